@@ -1,0 +1,113 @@
+vanlin loop_cm: common-mode loop gain by double injection at the CMFB output
+* ------------------------------------------------------------------------------
+* loop_cm.sp    common-mode loop gain, phase and gain margin
+* ------------------------------------------------------------------------------
+
+.include netlist/core.sp
+.include benches/lib/drive.inc
+.include benches/lib/trim.inc
+
+.param vdd  = 3.3
+.param vocm = 1.3
+
+* ------------------------------------------------------------------------------
+* Source, 50 Ohm per input at VOCM
+* ------------------------------------------------------------------------------
+
+VCM     srccm  0      {vocm}
+RSP     srccm  inp    50
+RSN     srccm  inn    50
+
+* ------------------------------------------------------------------------------
+* Circuit, wired as in vanlin
+* ------------------------------------------------------------------------------
+
+Xcore     vip vin outp outn vocm vcmo vcmi irefp irefn irefc vdd 0 core
+Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vdd 0 bias
+Xfeedback inp inn vip vin outp outn 0 feedback
+
+Xwireinp   inp    0 cparasitic c=20f
+Xwireinn   inn    0 cparasitic c=20f
+Xwirevip   vip    0 cparasitic c=8f
+Xwirevin   vin    0 cparasitic c=8f
+Xwireoutp  outp   0 cparasitic c=30f
+Xwireoutn  outn   0 cparasitic c=30f
+Xwirevocm  vocm   0 cparasitic c=10f
+Xwirevcmc  vcmi   0 cparasitic c=5f
+Xwireirefp irefp  0 cparasitic c=15f
+Xwireirefn irefn  0 cparasitic c=15f
+Xwireirefc irefc  0 cparasitic c=15f
+
+CLP     outp   0      2p
+CLN     outn   0      2p
+
+* ------------------------------------------------------------------------------
+* Probes
+* ------------------------------------------------------------------------------
+* The loop that the CMFB closes is broken between the CMFB output (VCMO, the
+* diode) and the folding-sink gates (VCMI). AC values are set per run.
+
+VPRB    vcmi   vcmo   DC 0 AC 0
+IINJ    0      vcmi   DC 0 AC 0
+
+* The operating point failed to converge at ff_cold without a start at the
+* intended output common mode.
+.nodeset v(outp)={vocm} v(outn)={vocm}
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+save v(outp) v(outn) v(vcmo) v(vcmi) v(vocm) i(vprb) @n.xcore.xota.xm3.nsg13_hv_pmos[ids]
+
+* operating state
+op
+let outcm = (v(outp) + v(outn)) / 2
+let tail  = @n.xcore.xota.xm3.nsg13_hv_pmos[ids]
+let state = abs(outcm - v(vocm)) lt 0.05 and abs(tail / 1.2e-3 - 1) lt 0.3
+echo "outcm_v = $&outcm"
+let tail_ma = tail * 1e3
+echo "tail_ma = $&tail_ma"
+if state = 0
+  echo "state_ok = 0"
+  quit
+end
+echo "state_ok = 1"
+
+* voltage injection
+alter @vprb[acmag] = 1
+ac dec 40 1k 100g
+let tv = -v(vcmo) / v(vcmi)
+set tvplot = $curplot
+
+* current injection
+alter @vprb[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 100g
+let ia = i(vprb)
+let ti = ia / (1 - ia)
+
+* Middlebrook's combination of the two runs
+let t   = ({$tvplot}.tv * ti - 1) / ({$tvplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+meas ac ugf  when tdb = 0 fall = 1
+meas ac phu  find tph at = ugf
+
+* The unwrapped phase may start at +180 (common mode, where the tail's
+* drain conductance makes the broken loop latch at DC), so the margins are
+* taken against the -180 degree line that lies just below the crossover.
+let turns  = floor(phu / 360) + 1
+let pm_deg = 180 + phu - 360 * turns
+let p180   = 360 * turns - 180
+meas ac f180 when tph = $&p180 fall = 1 from = $&ugf
+meas ac t180 find tdb at = f180
+let gm_db   = -t180
+let ugf_mhz = ugf / 1e6
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end

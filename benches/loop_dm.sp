@@ -1,0 +1,118 @@
+vanlin loop_dm: differential loop gain by double injection at the OTA outputs
+* ------------------------------------------------------------------------------
+* loop_dm.sp    differential loop gain, phase and gain margin
+* ------------------------------------------------------------------------------
+
+.include netlist/core.sp
+.include benches/lib/drive.inc
+.include benches/lib/trim.inc
+
+.param vdd  = 3.3
+.param vocm = 1.3
+
+* ------------------------------------------------------------------------------
+* Source, 50 Ohm per input at VOCM
+* ------------------------------------------------------------------------------
+
+VCM     srccm  0      {vocm}
+RSP     srccm  inp    50
+RSN     srccm  inn    50
+
+* ------------------------------------------------------------------------------
+* Circuit, wired as in vanlin
+* ------------------------------------------------------------------------------
+
+Xcore     vip vin otap otan vocm vcmc vcmc irefp irefn irefc vdd 0 core
+Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vdd 0 bias
+Xfeedback inp inn vip vin outp outn 0 feedback
+
+Xwireinp   inp    0 cparasitic c=20f
+Xwireinn   inn    0 cparasitic c=20f
+Xwirevip   vip    0 cparasitic c=8f
+Xwirevin   vin    0 cparasitic c=8f
+Xwireoutp  outp   0 cparasitic c=30f
+Xwireoutn  outn   0 cparasitic c=30f
+Xwirevocm  vocm   0 cparasitic c=10f
+Xwirevcmc  vcmc   0 cparasitic c=5f
+Xwireirefp irefp  0 cparasitic c=15f
+Xwireirefn irefn  0 cparasitic c=15f
+Xwireirefc irefc  0 cparasitic c=15f
+
+CLP     outp   0      2p
+CLN     outn   0      2p
+
+* ------------------------------------------------------------------------------
+* Probes
+* ------------------------------------------------------------------------------
+* The series sources and the shunt currents sit between the OTA output node
+* (M4, M5, Cc) and the external network. Their AC values are set per run.
+
+VPRBP   outp   otap   DC 0 AC 0
+VPRBN   outn   otan   DC 0 AC 0
+IINJP   0      outp   DC 0 AC 0
+IINJN   0      outn   DC 0 AC 0
+
+* The operating point failed to converge at ff_cold without a start at the
+* intended output common mode.
+.nodeset v(outp)={vocm} v(outn)={vocm}
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+save v(otap) v(otan) v(outp) v(outn) v(vocm) i(vprbp) i(vprbn) @n.xcore.xota.xm3.nsg13_hv_pmos[ids]
+
+* operating state
+op
+let outcm = (v(otap) + v(otan)) / 2
+let tail  = @n.xcore.xota.xm3.nsg13_hv_pmos[ids]
+let state = abs(outcm - v(vocm)) lt 0.05 and abs(tail / 1.2e-3 - 1) lt 0.3
+echo "outcm_v = $&outcm"
+let tail_ma = tail * 1e3
+echo "tail_ma = $&tail_ma"
+if state = 0
+  echo "state_ok = 0"
+  quit
+end
+echo "state_ok = 1"
+
+* voltage injection
+alter @vprbp[acmag] = 1
+alter @vprbn[acmag] = 1
+alter @vprbn[acphase] = 180
+ac dec 40 1k 100g
+let tv = -(v(otap) - v(otan)) / (v(outp) - v(outn))
+set tvplot = $curplot
+
+* current injection
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+alter @iinjn[acphase] = 180
+ac dec 40 1k 100g
+let ia = i(vprbp) - i(vprbn)
+let ti = ia / (2 - ia)
+
+* Middlebrook's combination of the two runs
+let t   = ({$tvplot}.tv * ti - 1) / ({$tvplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+meas ac ugf  when tdb = 0 fall = 1
+meas ac phu  find tph at = ugf
+
+* margins against the -180 degree line just below the crossover, as in loop_cm
+let turns  = floor(phu / 360) + 1
+let pm_deg = 180 + phu - 360 * turns
+let p180   = 360 * turns - 180
+meas ac f180 when tph = $&p180 fall = 1 from = $&ugf
+meas ac t180 find tdb at = f180
+let gm_db   = -t180
+let ugf_mhz = ugf / 1e6
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end

@@ -1,0 +1,148 @@
+* ------------------------------------------------------------------------------
+* bias.sp    trimmed weak-inversion bias generator
+* ------------------------------------------------------------------------------
+
+.subckt bias TRIM3 TRIM2 TRIM1 TRIM0 IBTEST IREFP IREFN IREFC VDD VSS
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+* Beta multiplier with K = 8. The NMOS pair runs in weak to moderate inversion,
+* so the core current is close to n VT ln(8) / R, about 4 uA.
+
+* W/L 50 keeps M1 near IC 0.4 at 4 uA; L 2u for lower DIBL
+XM1   ncore  ncore  VSS    VSS  sg13_hv_nmos w=100u l=2u  ng=10
+* K = 8 against M1, same finger, one instance
+XM2   m2d    ncore  rtop   VSS  sg13_hv_nmos w=800u l=2u  ng=80
+* stacked diode and cascode hold the drain of M2 at that of M1, which sets
+* the supply rejection; their gate needs no bias path of its own
+XM1C  nstack nstack ncore  VSS  sg13_hv_nmos w=40u  l=1u  ng=4
+XM2C  pcore  nstack m2d    VSS  sg13_hv_nmos w=40u  l=1u  ng=4
+* strong inversion, long L for matching of the two branches
+XM3   nstack pcore  VDD    VDD  sg13_hv_pmos w=20u  l=6u  ng=2
+XM4   pcore  pcore  VDD    VDD  sg13_hv_pmos w=20u  l=6u  ng=2
+* 59 squares, trimmed so that code 8 gives 50 uA at tt
+XR1   rtop   VSS    VSS    rppd w=1u l=59u
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* While the core is off, MS1 and MS2 pull kick up and MS4 draws current from
+* pcore into M1. Once the core runs, MS3 holds kick near VSS and MS4 is cut
+* off with a negative gate-source voltage. The gate of MS2 is tied to VSS,
+* but its source sits one diode drop below VDD, so its gate-source voltage
+* stays near 2.1 V at VDD = 3.6 V.
+
+* long L limits the standing current to about 0.2 uA
+XMS1  kickm  kickm  VDD    VDD  sg13_hv_pmos w=1u   l=40u
+XMS2  kick   VSS    kickm  VDD  sg13_hv_pmos w=1u   l=40u
+* half of M1, still several times stronger than MS1 and MS2
+XMS3  kick   ncore  VSS    VSS  sg13_hv_nmos w=50u  l=2u  ng=5
+* injects into M1 rather than the stack, where body effect starved it at ss_cold
+XMS4  pcore  kick   ncore  VSS  sg13_hv_nmos w=10u  l=1u
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+
+* 2 uA copy of the core into a long diode, ncasc near 1.5 V
+XMB1  ncasc  pcore  VDD    VDD  sg13_hv_pmos w=10u  l=6u
+XMB2  ncasc  ncasc  VSS    VSS  sg13_hv_nmos w=1u   l=18u
+* 1 uA weak-inversion copy into a long diode, pcasc near VDD - 1.6 V
+XMB3  pcasc  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XMB4  pcasc  pcasc  VDD    VDD  sg13_hv_pmos w=1u   l=12u
+
+* ------------------------------------------------------------------------------
+* Trim DAC
+* ------------------------------------------------------------------------------
+* A 4 uA copy of the core sets the gate of 1 uA strong-inversion units
+* (W 2u, L 6u, about 0.25 V overdrive, so they match far better than the core
+* devices would). The DAC sums 32 + code units into psum. Each switch is an
+* NMOS driven from its pin. With the pin high its source sits just below
+* psum, about 1.2 V under VDD, so its gate-source voltage stays near 1.2 V.
+* With the pin low the leg collapses to VSS and the switch sees none.
+
+* copy of M4, cascoded against supply
+XM5   m5d    pcore  VDD    VDD  sg13_hv_pmos w=20u  l=6u  ng=2
+XM5C  ndac   pcasc  m5d    VDD  sg13_hv_pmos w=20u  l=1u  ng=2
+* reference diode, 4 units with their cascode
+XMDC  ndac   ncasc  mdd    VSS  sg13_hv_nmos w=8u   l=1u  ng=4
+XMD   mdd    ndac   VSS    VSS  sg13_hv_nmos w=8u   l=6u  ng=4
+
+* fixed part, 32 units, so code 0 gives 0.8 of code 8; cascodes at L 1u
+* only need a low gate-source voltage, they play no part in matching
+XMU9  u9     ndac   VSS    VSS  sg13_hv_nmos w=64u  l=6u  ng=32
+XMC9  psum   ncasc  u9     VSS  sg13_hv_nmos w=64u  l=1u  ng=32
+
+* bit 3, 8 units; switch L 0.6u because its gate swings rail to rail, and
+* W 4u keeps its triode drop small at 8 uA
+XMU3  u3     ndac   VSS    VSS  sg13_hv_nmos w=16u  l=6u  ng=8
+XMC3  c3     ncasc  u3     VSS  sg13_hv_nmos w=16u  l=1u  ng=8
+XSW3  psum   TRIM3  c3     VSS  sg13_hv_nmos w=4u   l=0.6u
+
+* bit 2, 4 units
+XMU2  u2     ndac   VSS    VSS  sg13_hv_nmos w=8u   l=6u  ng=4
+XMC2  c2     ncasc  u2     VSS  sg13_hv_nmos w=8u   l=1u  ng=4
+XSW2  psum   TRIM2  c2     VSS  sg13_hv_nmos w=2u   l=0.6u
+
+* bit 1, 2 units
+XMU1  u1     ndac   VSS    VSS  sg13_hv_nmos w=4u   l=6u  ng=2
+XMC1  c1     ncasc  u1     VSS  sg13_hv_nmos w=4u   l=1u  ng=2
+XSW1  psum   TRIM1  c1     VSS  sg13_hv_nmos w=2u   l=0.6u
+
+* bit 0, 1 unit
+XMU0  u0     ndac   VSS    VSS  sg13_hv_nmos w=2u   l=6u
+XMC0  c0     ncasc  u0     VSS  sg13_hv_nmos w=2u   l=1u
+XSW0  psum   TRIM0  c0     VSS  sg13_hv_nmos w=2u   l=0.6u
+
+* ------------------------------------------------------------------------------
+* Output mirrors
+* ------------------------------------------------------------------------------
+* 10 uA PMOS units (W 24u, L 4u) and NMOS units (W 9u, L 4u), each with a
+* cascode at the same current density. The summing diode holds 4 units and
+* every output 5, so code 8 gives 50 uA on each line.
+
+* summing diode, 4 units for 40 uA at code 8
+XMT   mtd    psum   VDD    VDD  sg13_hv_pmos w=96u  l=4u  ng=4
+XMTC  psum   pcasc  mtd    VDD  sg13_hv_pmos w=96u  l=1u  ng=4
+
+* IBTEST, sourced, 5 units
+XMOB  mobd   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMOBC IBTEST pcasc  mobd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
+
+* IREFN, sourced, 5 units
+XMON  mond   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMONC IREFN  pcasc  mond   VDD  sg13_hv_pmos w=120u l=1u  ng=5
+
+* feed of the NMOS master, 5 units
+XMOM  momd   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMOMC nout   pcasc  momd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
+
+* NMOS master diode, 5 units at 50 uA
+XMNMC nout   ncasc  mnmd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
+XMNM  mnmd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
+
+* IREFP, sunk, 1:1 with the master
+XMOP  mopd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
+XMOPC IREFP  ncasc  mopd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
+
+* IREFC, sunk, 1:1 with the master
+XMOC  mocd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
+XMOCC IREFC  ncasc  mocd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Gate lines that run across the block, 0.1 fF/um over their estimated length
+
+XWPC  pcore  VSS  cparasitic c=15f
+XWNC  ncore  VSS  cparasitic c=15f
+XWNS  nstack VSS  cparasitic c=5f
+XWKK  kick   VSS  cparasitic c=5f
+XWCN  ncasc  VSS  cparasitic c=20f
+XWCP  pcasc  VSS  cparasitic c=20f
+XWND  ndac   VSS  cparasitic c=15f
+XWPS  psum   VSS  cparasitic c=20f
+XWNO  nout   VSS  cparasitic c=15f
+
+.ends bias

@@ -1,0 +1,102 @@
+* ------------------------------------------------------------------------------
+* ota.sp    folded-cascode two-stage Miller OTA, PMOS input
+* ------------------------------------------------------------------------------
+
+.subckt ota VIP VIN VOP VON VCMC IREFP IREFN VDD VSS
+
+* ------------------------------------------------------------------------------
+* PMOS bias
+* ------------------------------------------------------------------------------
+* Unit PMOS finger 5.5u x 0.5u, 16.7 uA at the typical corner. Every PMOS
+* source mirrors this diode, so its ratios are whole fingers.
+
+* diode for IREFP, 3 fingers at 50 uA
+XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
+
+* The output swing reaches this gate through the Cgd of M5. The 3 pF
+* decoupling cap holds it, because the top sources would otherwise feed the
+* output common mode back into the first stage.
+XCDP   VDD    IREFP                cap_cmim     w=45u    l=45u
+
+* top cascode gate, two diodes below VDD, 50 uA from the replica gate
+XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
+XMSB   biaspc biaspc stack  VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
+XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=4.7u   l=0.45u ng=1
+
+* ------------------------------------------------------------------------------
+* NMOS bias
+* ------------------------------------------------------------------------------
+* XMR copies M4 at about 1.3 times its current density, so its Vgs follows
+* the gate of M4 from a few tens of mV above. The cascode gate sits one
+* resistor drop higher, which splits the room below the gate of M4 between
+* the sinks and the cascodes. XRCAS is set so that both keep 0.1 V above
+* saturation at the signal peaks from ff_cold to ff_hot. XMRC holds the drain
+* of XMR at the folding-node voltage, so the fixed sinks mirror it at equal
+* Vds over the corners.
+
+XRCAS  IREFN   replica VSS         rppd         w=1u     l=25.8u
+* cascode replica at the current density of XMCASP
+XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
+XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=4.7u   l=0.45u ng=1
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+
+* M3 1.2 mA, 24 x the diode
+XM3    tail   IREFP  VDD    VDD    sg13_hv_pmos w=396u   l=0.5u  ng=72
+* M1, M2 0.6 mA each, gm/Id near 10 for 6 mS, bulk on the tail for headroom
+XM1    foldp  VIP    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
+XM2    foldn  VIN    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
+
+* ------------------------------------------------------------------------------
+* Folded cascode
+* ------------------------------------------------------------------------------
+
+* top sources 1.0 mA, 20 x the diode
+XMTP   topp   IREFP  VDD    VDD    sg13_hv_pmos w=330u   l=0.5u  ng=60
+XMTN   topn   IREFP  VDD    VDD    sg13_hv_pmos w=330u   l=0.5u  ng=60
+* top cascodes, short and wide to keep the first-stage output light
+XMCP   gatep  biaspc topp   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
+XMCN   gaten  biaspc topn   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
+
+* NMOS cascodes 1.0 mA, gm/Id near 11 for gm_c of 11 mS
+XMCASP gatep  IREFN  foldp  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
+XMCASN gaten  IREFN  foldn  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
+
+* fixed sinks 0.7 mA, 14 x the replica, below the 1.0 mA top source
+XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=65.8u  l=0.45u ng=14
+XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=65.8u  l=0.45u ng=14
+* CMFB sinks 0.9 mA, 18 x the cascoded CMFB diode
+XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=84.6u  l=0.45u ng=18
+XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=84.6u  l=0.45u ng=18
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* M4 2.5 mA, 64 fingers, the density at which its Vgs meets its K3gm null
+XM4P   VOP    gatep  VSS    VSS    sg13_hv_nmos w=300.8u l=0.45u ng=64
+XM4N   VON    gaten  VSS    VSS    sg13_hv_nmos w=300.8u l=0.45u ng=64
+* M5 2.5 mA, 50 x the diode
+XM5P   VOP    IREFP  VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
+XM5N   VON    IREFP  VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
+
+* Cc 1.6 pF to the cascode source, bottom plate on the output
+XCCP   foldp  VOP                  cap_cmim     w=32.7u  l=32.7u
+XCCN   foldn  VON                  cap_cmim     w=32.7u  l=32.7u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+XWOP   VOP    VSS                  cparasitic   c=30f
+XWON   VON    VSS                  cparasitic   c=30f
+XWGP   gatep  VSS                  cparasitic   c=10f
+XWGN   gaten  VSS                  cparasitic   c=10f
+XWFP   foldp  VSS                  cparasitic   c=15f
+XWFN   foldn  VSS                  cparasitic   c=15f
+XWIP   VIP    VSS                  cparasitic   c=10f
+XWIN   VIN    VSS                  cparasitic   c=10f
+
+.ends ota

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* vanlin.sp    top level: core, bias and feedback network
+* ------------------------------------------------------------------------------
+
+.subckt vanlin inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd vss
+
+* blocks
+* The cmfb output and the ota's sink input are joined here as vcmc.
+Xcore     vip vin outp outn vocm vcmc vcmc irefp irefn irefc vdd vss core
+Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vdd vss bias
+Xfeedback inp inn vip vin outp outn vss feedback
+
+* estimated wire loads
+* Routing between the core and the feedback network. The blocks carry the
+* loads of their own wiring, which the core loses once it is extracted.
+Xwireinp   inp    vss cparasitic c=20f
+Xwireinn   inn    vss cparasitic c=20f
+Xwirevip   vip    vss cparasitic c=8f
+Xwirevin   vin    vss cparasitic c=8f
+Xwireoutp  outp   vss cparasitic c=30f
+Xwireoutn  outn   vss cparasitic c=30f
+Xwirevocm  vocm   vss cparasitic c=10f
+Xwirevcmc  vcmc   vss cparasitic c=5f
+Xwireirefp irefp  vss cparasitic c=15f
+Xwireirefn irefn  vss cparasitic c=15f
+Xwireirefc irefc  vss cparasitic c=15f
+
+.ends vanlin
