@@ -40,14 +40,16 @@ configuration and has not been made.
      - medium
      - The low-swing sink and cascode keep 0.1 V, and the cascode gate is a
        replica of the Vgs of M4.
-     - Bench op prints both margins. It was run at ff_hot and ss_hot.
+     - Bench op prints both margins, run at the five corners (vanlin runs
+       outside CI, section 1). Row hd3 at ff_hot.
    * - DR3
      - A strong-inversion constant-gm bias drops the output stage to 0.665
        of its current at -40 C, and HD3 reaches -70.5 dBc before mismatch.
      - high
      - The bias core runs in weak inversion, and the output stage carries
        2.5 mA a side.
-     - Benches hd3 and op at ss_cold, row hd3 at every corner.
+     - Benches hd3 and op at ss_cold (vanlin runs outside CI, sections 1
+       and 2), row hd3 at every corner.
    * - DR4
      - Five times the signal current in the output stage at -40 C with a
        constant-gm drift needs 35 mW at tt.
@@ -68,8 +70,9 @@ configuration and has not been made.
      - medium
      - The weak-inversion core narrows the spread, and the law covers 0.8 to
        1.25 in steps of 3 % or less, with code 8 at the target at tt.
-     - Rows bias_trim and bias_trim_mismatch (bench trim). The crossings
-       ss with res bcs and ff with res wcs are pending.
+     - Rows bias_trim and bias_trim_mismatch (bench trim), and the
+       crossings ss with res bcs and ff with res wcs at 3.0 V and 3.6 V
+       (vanlin runs outside CI, section 3).
    * - DR7
      - About fourteen whole-circuit transients at 3 CPU-minutes each fill most
        of the 30-minute CI budget, and a transient from a supply ramp costs
@@ -78,8 +81,9 @@ configuration and has not been made.
      - Bench hd3 starts from its operating point with a fixed largest step
        and fixed tolerances.
      - The FFT floor test on a linear network in the Python tests, and one
-       timed hd3 run at ss_cold on the schematic. The timed run on the
-       extracted netlist is pending until the core is drawn.
+       timed hd3 run at ss_cold on the schematic (vanlin runs outside CI,
+       section 2). The timed run on the extracted netlist is pending until
+       the core is drawn.
    * - DR8
      - At ss_cold during the supply ramp the outputs can rise to VDD and hold
        there with the pair and the CMFB cut off.
@@ -87,16 +91,19 @@ configuration and has not been made.
      - The fixed part of each folding sink carries less than its top source,
        every bench checks the operating state before it prints a figure, and
        the start-up figure ends at the last excursion.
-     - Row startup at every corner, and the planted fault that swaps the
-       CMFB inputs. Ramps of 1 us and 1 ms and a start from OUTP = OUTN =
-       VDD are pending.
+     - Row startup at every corner, the planted fault that swaps the CMFB
+       inputs, a 1 us ramp and a start from OUTP = OUTN = VDD (vanlin runs
+       outside CI, section 4). The 1 ms ramp at ss_cold stops the simulator
+       and is open in the pending list.
    * - DR9
      - Trim-pin inverters or rail-driven switches put 3.6 V across a gate
        rated at 3.3 V at the ff corners.
      - medium
      - No gate is driven rail to rail. Trim switches have their sources at
        least 0.3 V from their rail and a long channel.
-     - Bench op prints the largest gate-source voltage at every corner.
+     - Bench op prints the largest gate-source voltage at every corner, and
+       the bias block alone was run at codes 0 and 15 (vanlin runs outside
+       CI, section 5). The whole circuit at codes 0 and 15 is pending.
    * - DR10
      - A kit MIM as the ADC load follows the cap corner and reads the
        margins high at ff.

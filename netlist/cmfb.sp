@@ -44,7 +44,7 @@ XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=40u    l=0.4u  ng=4
 * matches XMDB at DC, and the common-mode offset stays small.
 
 XMTR   cref   IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
-XRCR   cref   crep   VSS           rppd         w=1u     l=25.8u
+XRCR   cref   crep   VSS           rppd         w=1u     l=28.0u
 XMRC   crep   cref   csrc   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    csrc   crep   VSS    VSS    sg13_hv_nmos w=4.7u   l=0.45u ng=1
 

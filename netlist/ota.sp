@@ -34,7 +34,7 @@ XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=4.7u   l=0.45u ng=1
 * of XMR at the folding-node voltage, so the fixed sinks mirror it at equal
 * Vds over the corners.
 
-XRCAS  IREFN   replica VSS         rppd         w=1u     l=25.8u
+XRCAS  IREFN   replica VSS         rppd         w=1u     l=28.0u
 * cascode replica at the current density of XMCASP
 XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=4.7u   l=0.45u ng=1

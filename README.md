@@ -1,0 +1,97 @@
+# vanlin
+
+vanlin is a fully differential ADC driver with a gain of -1 for the IF chain of a radio receiver, built in IHP SG13G2 with sg13_hv MOS on a 3.0 V to 3.6 V supply from -40 C to 85 C. It drives 1.6 Vppd at 10 MHz into 2 pF on each output from a 100 Ohm differential source, and holds the output common mode at the VOCM pin. The amplifier is a cascoded two-stage Miller OTA with a PMOS input pair, closed by an rppd feedback network. A resistive-sense CMFB sets the common mode, and a weak-inversion bias generator with start-up and a 4-bit trim from pins sets every current.
+
+## 1 Block diagram
+
+The signal path and the blocks are shown below. Each block is one hand-written SPICE subcircuit in `netlist/`.
+
+```
+INP --R1--+------------------ R2 || Cf ------------------+
+          |      +------------ core ----------------+      |
+          +- VIN | ota   PMOS pair, folded cascode, | VOP -+--- OUTP --> ADC, 2 pF
+          +- VIP | NMOS output, Cc to cascode source| VON -+--- OUTN --> ADC, 2 pF
+          |      | cmfb  rppd sense, error amp      |<---- VOCM
+          |      | VCMO, VCMI   joined in vanlin    |      |
+          |      +-------------^--------------------+      |
+INN --R1--+------------------ R2 || Cf ------------------+
+                               | IREFP, IREFN, IREFC
+                 bias  weak-inversion core, start-up, trim
+                       <-- TRIM3..TRIM0       --> IBTEST
+```
+
+The blocks are listed in the table below.
+
+| Block | File | Contents |
+|---|---|---|
+| ota | `netlist/ota.sp` | PMOS pair M1, M2 and tail M3, NMOS folded cascode, PMOS cascoded top sources, output M4 with source M5, Cc to the cascode source |
+| cmfb | `netlist/cmfb.sp` | 2 x 20 kOhm rppd sense with feed-forward caps, degenerated PMOS pair, cascoded output diodes |
+| core | `netlist/core.sp` | ota and cmfb, with the CMFB output (VCMO) and the sink input (VCMI) on separate pins |
+| bias | `netlist/bias.sp` | beta multiplier (K = 8) in weak inversion, start-up, binary trim DAC, cascoded output mirrors |
+| feedback | `netlist/feedback.sp` | R1 = 950 Ohm, R2 = 1000 Ohm in rppd, Cf across R2 |
+| vanlin | `netlist/vanlin.sp` | the top level |
+
+## 2 Ports
+
+The top cell `vanlin` has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input from a 100 Ohm source whose common mode is VOCM |
+| OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF on each |
+| VOCM | input | output common-mode reference, 1.2 V to 1.4 V |
+| TRIM3 to TRIM0 | input | static binary bias trim, VSS or VDD levels |
+| IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V, tied to VSS in use |
+| VDD, VSS | supply | 3.0 V to 3.6 V |
+
+## 3 Results
+
+The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` on the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain at 10 MHz, tt | -0.1 to 0.1 dB | -0.008 dB | tt | schematic |
+| Gain at 10 MHz | -0.2 to 0.2 dB | -0.056 dB | ff_cold | schematic |
+| HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -98.9 dBc | ss_cold | schematic |
+| HD3 under mismatch, 8 samples | -66 dBc or less | -110.7 dBc | tt | schematic |
+| HD3, stretch | -74 dBc or less | -110.9 dBc | tt | schematic |
+| Differential phase margin | 55 deg or more | 66.0 deg | ff_hot | schematic |
+| Differential gain margin | 6 dB or more | 8.5 dB | ss_hot | schematic |
+| Common-mode phase margin | 45 deg or more | 52.7 deg | ff_hot | schematic |
+| Common-mode gain margin | 6 dB or more | 14.8 dB | ff_cold | schematic |
+| Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 81.8 uVrms | ss_hot | schematic |
+| Bias error after trim, 27 C | 5 % or less | 0.95 % | ss corners | schematic |
+| Bias error after trim, 8 samples | 5 % or less | 1.09 % | tt | schematic |
+| Bias drift to -40 C and 85 C | reported | -20.3 % | ss corners | schematic |
+| Power at tt | 33 mW or less | 29.3 mW | tt | schematic |
+| Start-up from a 10 us ramp | 20 us or less | 10.1 us | ss_cold | schematic |
+| Model HD3 against transistors | 3 dB or less | not built | | |
+
+The figures at each corner are given in the table below, from the same run.
+
+| Corner | HD3 (dBc) | pm_dm (deg) | pm_cm (deg) | f_u dm (MHz) | Noise (uVrms) | Start-up (us) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | -110.9 | 71.1 | 62.6 | 281 | 72.5 | 8.0 | 29.3 |
+| ss_cold | -98.9 | 74.9 | 69.5 | 247 | 67.3 | 10.1 | 20.9 |
+| ss_hot | -110.8 | 74.1 | 69.6 | 261 | 81.8 | 8.7 | 30.7 |
+| ff_cold | -107.8 | 67.1 | 53.0 | 297 | 62.1 | 7.5 | 26.2 |
+| ff_hot | -99.8 | 66.0 | 52.7 | 310 | 75.7 | 6.6 | 38.3 |
+
+Power is a row at tt only. Its 38.3 mW at ff_hot is reported here and gates nothing.
+
+## 4 Build and test
+
+The project needs the `signoff` command, which is the project's sign-off tool, together with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict of `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the hd3 bench at tt and prints HD3, gain and power |
+| `make test` | runs the Python tests, then `signoff run signoff/vanlin.toml`, then prints `signoff/pending` |
+| `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
+| `bash .ci/run` | installs what CI needs and runs `make test` |
+
+The benches are plain ngspice decks in `benches/`. Every whole-circuit bench first applies the production trim code (`benches/lib/trim.inc`) and checks the operating state (output common mode within 50 mV of VOCM, tail current within 30 % of 1.2 mA) before it prints a row figure. The FFT, the harmonic measurement and the production trim procedure are Python in `vanlin/`, with tests in `tests/`.
+
+## 5 Open items
+
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, the drawn core, the datasheet, the remaining crossing runs and the slow supply ramp at ss_cold are among them. Design failures met so far are kept in `doc/failures/`, and the review findings with their coverage in `doc/design_review.rst`.
