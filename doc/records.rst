@@ -142,11 +142,16 @@ The whole circuit settled in 2.6 us (ss_cold) and 2.3 us (ss_hot) after a
 1 us ramp. Started from OUTP = OUTN = VDD at full supply, it recovered in
 0.33 us (ss_cold), 0.37 us (ss_hot) and 0.21 us (ff_hot).
 
-A 1 ms ramp at ss_cold stops with "timestep too small" at 1.8 V to 2.0 V of
-supply, with the tail current still zero and both outputs about 12 mV under
-the supply. Whether the circuit leaves that state is not shown. The same ramp
-at ss_hot had not finished after 14 CPU-minutes and was stopped. This case is
-open in the pending list.
+A 1 ms ramp at ss_cold stops with "timestep too small" at node vocm at
+1.8 V to 2.0 V of supply, with the tail current still zero and both outputs
+about 12 mV under the supply. Loosened tolerances (reltol 1e-3, abstol 1e-10,
+vntol 1e-5, gmin 1e-11) stop at the same place (596 us). A 300 us ramp stops
+the same way at 197 us (1.97 V of supply). A 100 us ramp at ss_cold completes,
+and the outputs leave VDD as the bias starts: the common mode is within 20 mV
+of VOCM from 76 us and the tail current within 5 % from 83 us, at 2.3 V to
+2.5 V of supply. The same 1 ms ramp at ss_hot had not finished after 14
+CPU-minutes and was stopped. Whether the circuit leaves the state on ramps
+slower than 100 us is not shown, and the case is open in the pending list.
 
 5 Gate voltages
 ===============
