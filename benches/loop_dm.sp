@@ -97,22 +97,8 @@ let ti = ia / (2 - ia)
 
 * Middlebrook's combination of the two runs
 let t   = ({$tvplot}.tv * ti - 1) / ({$tvplot}.tv + ti + 2)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac ugf  when tdb = 0 fall = 1
-meas ac phu  find tph at = ugf
-
-* margins against the -180 degree line just below the crossover, as in loop_cm
-let turns  = floor(phu / 360) + 1
-let pm_deg = 180 + phu - 360 * turns
-let p180   = 360 * turns - 180
-meas ac f180 when tph = $&p180 fall = 1 from = $&ugf
-meas ac t180 find tdb at = f180
-let gm_db   = -t180
-let ugf_mhz = ugf / 1e6
-echo "pm_deg = $&pm_deg"
-echo "gm_db = $&gm_db"
-echo "ugf_mhz = $&ugf_mhz"
 .endc
+
+.include benches/lib/margins.inc
 
 .end
