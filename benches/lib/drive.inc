@@ -25,3 +25,8 @@ RTRIM0  trimsrc0 trim0  10k
 
 * IBTEST is tied to VSS in use and held at 1.0 V by the tester
 VTEST   ibtest  0       0
+
+* A crossing run may fix the code (0 to 15) in place of the production trim.
+* The level of this unconnected source carries it into trim.inc.
+.param trim_fixed = -1
+VFIXED  fixed   0       {trim_fixed}

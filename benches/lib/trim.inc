@@ -49,6 +49,13 @@ if $trim_best_error > 10e-6
   quit 1
 end
 
+* fixed code of a crossing run
+let trim_fixed_code = @vfixed[dc]
+if trim_fixed_code >= 0
+  set trim_best_code = "$&trim_fixed_code"
+  echo "Note: trim code fixed at $trim_best_code by the run, not picked by the production rule"
+end
+
 * corner restored, code kept
 alterparam vdd = $trim_corner_vdd
 alterparam code = $trim_best_code
