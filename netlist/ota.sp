@@ -8,15 +8,19 @@
 * PMOS bias
 * ------------------------------------------------------------------------------
 * Unit PMOS finger 5.5u x 0.5u, 16.7 uA at the typical corner. Every PMOS
-* source mirrors this diode, so its ratios are whole fingers.
+* source mirrors a 3-finger diode, so its ratios are whole fingers.
 
 * diode for IREFP, 3 fingers at 50 uA
 XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 
-* The output swing reaches this gate through the Cgd of M5. The 3 pF
-* decoupling cap holds it, because the top sources would otherwise feed the
-* output common mode back into the first stage.
-XCDP   VDD    IREFP                cap_cmim     w=45u    l=45u
+* M5 gate line
+* M5 has a diode of its own, fed by a cascoded copy of the replica sink. Its
+* gates see the output common mode through Cgd, and on the IREFP line that
+* swing reached the top sources and the tail. The 3 pF cap holds the line.
+XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
+XMN5C  biasp5 IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
+XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=4.7u   l=0.45u ng=1
+XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 
 * top cascode gate, two diodes below VDD, 50 uA from the replica gate
 XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
@@ -53,9 +57,10 @@ XM2    foldn  VIN    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
 * Folded cascode
 * ------------------------------------------------------------------------------
 
-* top sources 1.0 mA, 20 x the diode
-XMTP   topp   IREFP  VDD    VDD    sg13_hv_pmos w=330u   l=0.5u  ng=60
-XMTN   topn   IREFP  VDD    VDD    sg13_hv_pmos w=330u   l=0.5u  ng=60
+* top sources 1.07 mA, 64 fingers, 1.0 mA for the cascode and about 70 uA
+* for the common-mode load
+XMTP   topp   IREFP  VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
+XMTN   topn   IREFP  VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
 * top cascodes, short and wide to keep the first-stage output light
 XMCP   gatep  biaspc topp   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
 XMCN   gaten  biaspc topn   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
@@ -79,8 +84,18 @@ XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=84.6u  l=0.45u ng=18
 XM4P   VOP    gatep  VSS    VSS    sg13_hv_nmos w=300.8u l=0.45u ng=64
 XM4N   VON    gaten  VSS    VSS    sg13_hv_nmos w=300.8u l=0.45u ng=64
 * M5 2.5 mA, 50 x the diode
-XM5P   VOP    IREFP  VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
-XM5N   VON    IREFP  VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
+XM5P   VOP    biasp5 VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
+XM5N   VON    biasp5 VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
+
+* Common-mode load on the M4 gates
+* The tail's drain conductance closes a positive common-mode loop through the
+* first stage (output, feedback network, pair, folding nodes), which made the
+* CMFB loop latch at DC when broken. Two 2-finger copies of M4, driven from the
+* mid-point of 50 kOhm across the gates, load the common mode alone.
+XMLP   gatep  gatecm VSS    VSS    sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMLN   gaten  gatecm VSS    VSS    sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XRLP   gatep  gatecm VSS           rppd         w=0.5u   l=96u
+XRLN   gaten  gatecm VSS           rppd         w=0.5u   l=96u
 
 * Cc 1.6 pF to the cascode source, bottom plate on the output
 XCCP   foldp  VOP                  cap_cmim     w=32.7u  l=32.7u
@@ -98,5 +113,7 @@ XWFP   foldp  VSS                  cparasitic   c=15f
 XWFN   foldn  VSS                  cparasitic   c=15f
 XWIP   VIP    VSS                  cparasitic   c=10f
 XWIN   VIN    VSS                  cparasitic   c=10f
+XWB5   biasp5 VSS                  cparasitic   c=15f
+XWGC   gatecm VSS                  cparasitic   c=5f
 
 .ends ota
