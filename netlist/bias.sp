@@ -2,7 +2,7 @@
 * bias.sp    trimmed weak-inversion bias generator
 * ------------------------------------------------------------------------------
 
-.subckt bias TRIM3 TRIM2 TRIM1 TRIM0 IBTEST IREFP IREFN IREFC VDD VSS
+.subckt bias TRIM3 TRIM2 TRIM1 TRIM0 IBTEST IREFP IREFN IREFC VOCM VDD VSS
 
 * ------------------------------------------------------------------------------
 * Core
@@ -53,6 +53,32 @@ XMB3  pcasc  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
 XMB4  pcasc  pcasc  VDD    VDD  sg13_hv_pmos w=1u   l=12u
 
 * ------------------------------------------------------------------------------
+* Supply release
+* ------------------------------------------------------------------------------
+* The output currents are held off until the supply gives the ota's tail M3
+* headroom at the applied VOCM. Below that M3 falls into triode, the input
+* pair then passes the output common mode back in phase through the feedback
+* network, and the common mode relaxes rail to rail at a few MHz. A replica
+* of M3 and M1 with its gate on VOCM sets the threshold, so it follows VOCM and
+* the PMOS threshold as the need does. Hold rises only while the supply is
+* below the threshold, so no gate here sees more than 3.0 V.
+
+* M3 replica, 2 uA, half of M4
+XMHT  hsrc   pcore  VDD    VDD  sg13_hv_pmos w=10u  l=6u
+* 0.3 V drop, which puts the threshold about 0.3 V above the supply at
+* which the common mode first settles
+XRHT  hsrc   hmid   VSS         rppd w=0.5u l=288u
+* M1 replica at twice its current density, for margin; bulk on its source
+XMHP  hdet   VOCM   hmid   hmid sg13_hv_pmos w=1u   l=0.4u
+* mirror of the replica current, compared with 1.6 uA from XMHU at hold, so
+* hold falls once XMHT is within reach of saturation
+XMHN  hdet   hdet   VSS    VSS  sg13_hv_nmos w=2u   l=2u
+XMHM  hold   hdet   VSS    VSS  sg13_hv_nmos w=2u   l=2u
+XMHU  hold   pcore  VDD    VDD  sg13_hv_pmos w=8u   l=6u
+* clamps ndac while hold is high, which stops the DAC and every output mirror
+XMHD  ndac   hold   VSS    VSS  sg13_hv_nmos w=2u   l=1u
+
+* ------------------------------------------------------------------------------
 * Trim DAC
 * ------------------------------------------------------------------------------
 * A 4 uA copy of the core sets the gate of 1 uA strong-inversion units
@@ -73,6 +99,13 @@ XMD   mdd    ndac   VSS    VSS  sg13_hv_nmos w=8u   l=6u  ng=4
 * only need a low gate-source voltage, they play no part in matching
 XMU9  u9     ndac   VSS    VSS  sg13_hv_nmos w=64u  l=6u  ng=32
 XMC9  psum   ncasc  u9     VSS  sg13_hv_nmos w=64u  l=1u  ng=32
+
+* Open-pin pull-downs, 1 uA copies of M1, so that an open pin reads as 0.
+* Their gate sits at ncore, so none sees the pin's full swing.
+XPD3  TRIM3  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPD2  TRIM2  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPD1  TRIM1  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPD0  TRIM0  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
 
 * bit 3, 8 units; switch L 0.6u because its gate swings rail to rail, and
 * W 4u keeps its triode drop small at 8 uA
@@ -108,7 +141,10 @@ XMTC  psum   pcasc  mtd    VDD  sg13_hv_pmos w=96u  l=1u  ng=4
 
 * IBTEST, sourced, 5 units
 XMOB  mobd   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
-XMOBC IBTEST pcasc  mobd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
+XMOBC ibout  pcasc  mobd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
+* 2 kOhm limits the current that a tester drives into the drain junction of
+* XMOBC while VDD is off, and costs 0.1 V at 50 uA
+XRTEST ibout IBTEST VSS         rppd w=2u   l=15u
 
 * IREFN, sourced, 5 units
 XMON  mond   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5

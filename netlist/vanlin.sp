@@ -7,7 +7,7 @@
 * blocks
 * The cmfb output and the ota's sink input are joined here as vcmc.
 Xcore     vip vin outp outn vocm vcmc vcmc irefp irefn irefc vdd vss core
-Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vdd vss bias
+Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vocm vdd vss bias
 Xfeedback inp inn vip vin outp outn vss feedback
 
 * estimated wire loads
