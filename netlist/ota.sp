@@ -86,17 +86,4 @@ XM5N   VON    IREFP  VDD    VDD    sg13_hv_pmos w=825u   l=0.5u  ng=150
 XCCP   foldp  VOP                  cap_cmim     w=32.7u  l=32.7u
 XCCN   foldn  VON                  cap_cmim     w=32.7u  l=32.7u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XWOP   VOP    VSS                  cparasitic   c=30f
-XWON   VON    VSS                  cparasitic   c=30f
-XWGP   gatep  VSS                  cparasitic   c=10f
-XWGN   gaten  VSS                  cparasitic   c=10f
-XWFP   foldp  VSS                  cparasitic   c=15f
-XWFN   foldn  VSS                  cparasitic   c=15f
-XWIP   VIP    VSS                  cparasitic   c=10f
-XWIN   VIN    VSS                  cparasitic   c=10f
-
 .ends ota
