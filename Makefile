@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 test pytest signoff pending ramps pins backpower clean
+.PHONY: all hd3 layout test pytest signoff pending ramps pins backpower clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -14,16 +14,44 @@ hd3:
 	signoff sim $(CONFIG) hd3 --corner tt
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic draws the core from its script, then EXTBlock is added over the rppd
+# bodies, which Magic leaves out of its GDS. signoff extracts it (capacitance
+# only), and the parallel fingers of that netlist are merged into multi-finger
+# devices, which the benches simulate about fifteen times faster.
+
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/core.gds
+CORE_EXT := build/layout/core_merged.spice
+
+layout: $(CORE_EXT)
+
+$(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+	signoff extract -D core_netlist= signoff/core.toml core
+	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $@ \
+		netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+
+$(CORE_GDS): layout/core.tcl layout/extblock.py
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 \
+		|| { tail -20 build/layout.log; exit 1; }
+	grep -q "^core:" build/layout.log || { tail -20 build/layout.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run, so that a drawn-core failure still shows the rest.
+signoff: layout
+	signoff run signoff/core.toml; status=$$?; \
+	signoff run $(CONFIG) && exit $$status
 
 pending:
 	@echo "--- signoff/pending"

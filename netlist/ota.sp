@@ -101,19 +101,4 @@ XRLN   gaten  gatecm VSS           rppd         w=0.5u   l=96u
 XCCP   foldp  VOP                  cap_cmim     w=32.7u  l=32.7u
 XCCN   foldn  VON                  cap_cmim     w=32.7u  l=32.7u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XWOP   VOP    VSS                  cparasitic   c=30f
-XWON   VON    VSS                  cparasitic   c=30f
-XWGP   gatep  VSS                  cparasitic   c=10f
-XWGN   gaten  VSS                  cparasitic   c=10f
-XWFP   foldp  VSS                  cparasitic   c=15f
-XWFN   foldn  VSS                  cparasitic   c=15f
-XWIP   VIP    VSS                  cparasitic   c=10f
-XWIN   VIN    VSS                  cparasitic   c=10f
-XWB5   biasp5 VSS                  cparasitic   c=15f
-XWGC   gatecm VSS                  cparasitic   c=5f
-
 .ends ota

@@ -1,0 +1,212 @@
+"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
+
+Magic extracts every finger of the drawn core as its own transistor, about a
+thousand PSP instances where the schematic has about sixty, and each operating
+point and AC point then costs about twenty times as much. With capacitance
+only extracted, fingers that share drain, gate, source and bulk lie between
+the same nodes, so one device of the summed width, ng the number of fingers,
+and the summed junction areas and perimeters carries the same currents and
+charges. A finger whose drain and source are swapped is the same device.
+Every capacitor and resistor is kept as Magic wrote it.
+
+Each merged group is m fingers of the average finger (m passes straight to
+the kit's PSP model, so each finger keeps its own width and junctions), and
+the kit scales its mismatch by the summed area, as for the schematic device.
+Where the schematic of the core has a transistor between the same nets, the
+group takes that transistor's hierarchical name (xota.xm3), so that a bench
+probes the same device in both views.
+
+    python3 -m vanlin.merge_fingers IN.spice OUT.spice [SCHEMATIC.sp ...]
+
+The schematic files are the core and its blocks (netlist/core.sp and the
+files of the subcircuits that it calls).
+
+The output is generated; it says so in its first line.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def value(text):
+    """A SPICE number with an optional scale letter."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable number: {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def logical_lines(text):
+    """Join '+' continuation lines to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """Terminals, model and parameters of a transistor line, or None."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
+        return None
+    params = OrderedDict()
+    for field in fields[6:]:
+        if "=" not in field:
+            raise ValueError(f"unreadable parameter '{field}' in: {line}")
+        key, val = field.split("=", 1)
+        params[key.lower()] = val
+    for key in ("w", "l"):
+        if key not in params:
+            raise ValueError(f"transistor without {key}: {line}")
+    return fields[0], fields[1:5], fields[5], params
+
+
+def subcircuits(text):
+    """Ports and element lines of each subcircuit in a netlist."""
+    cells, name = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1].lower()
+            cells[name] = {"ports": fields[2:], "lines": []}
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            cells[name]["lines"].append(fields)
+    return cells
+
+
+def schematic_names(text, top="core"):
+    """Device keys of the flattened schematic, mapped to hierarchical names.
+
+    A net inside a called block is named as Magic names it (xota_tail); a
+    port takes the net of the level above.
+    """
+    cells = subcircuits(text)
+    if top not in cells:
+        raise ValueError(f"no subcircuit {top} in the schematic")
+    names = {}
+    for fields in cells[top]["lines"]:
+        cell = fields[-1].lower()
+        if not fields[0].upper().startswith("X") or cell not in cells:
+            continue
+        inst = fields[0].lower()
+        ports = {p.lower(): n for p, n in zip(cells[cell]["ports"], fields[1:-1])}
+        net = lambda n: ports.get(n.lower(), f"{inst}_{n}")
+        for dev in cells[cell]["lines"]:
+            if len(dev) < 6 or dev[5] not in MOS_MODELS:
+                continue
+            d, g, s, b = (net(n) for n in dev[1:5])
+            length = dict(f.split("=", 1) for f in dev[6:] if "=" in f)["l"]
+            key = device_key(dev[5], d, g, s, b, length)
+            if key in names:
+                raise ValueError(f"two schematic transistors between the same nets: {key}")
+            names[key] = (f"{inst}.{dev[0].lower()}", d, s)
+    return names
+
+
+def device_key(model, d, g, s, b, length):
+    """What makes two fingers parallel: model, drain-source pair, gate, bulk, length."""
+    return (model, tuple(sorted((d.lower(), s.lower()))), g.lower(), b.lower(), value(length))
+
+
+def merge(text, names=None):
+    """Return the netlist with parallel fingers merged, and the counts.
+
+    A finger's drain area and perimeter belong to its drain net and its
+    source's to its source net, whichever way round it was drawn.
+    """
+    out, groups, order = [], {}, []
+    fingers = 0
+    for line in logical_lines(text):
+        mos = parse_mos(line)
+        if mos is None:
+            out.append(line)
+            if line.lower().startswith(".ends"):
+                out[-1:-1] = [("MOS", key) for key in order]
+                order = []
+            continue
+        name, (d, g, s, b), model, params = mos
+        fingers += 1
+        if "m" in params:
+            raise ValueError(f"extracted transistor with m: {line}")
+        key = device_key(model, d, g, s, b, params["l"]) + (params.get("pre_layout"),)
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": [d, g, s, b], "model": model, "w": 0.0,
+                           "count": 0, "area": {}, "perim": {}, "params": params}
+            order.append(key)
+        group = groups[key]
+        group["w"] += value(params["w"]) * int(params.get("ng", "1"))
+        group["count"] += int(params.get("ng", "1"))
+        for net, area, perim in ((d, "ad", "pd"), (s, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + value(params.get(area, "0"))
+            group["perim"][net] = group["perim"].get(net, 0.0) + value(params.get(perim, "0"))
+    if order:
+        raise ValueError("transistors outside a subcircuit")
+    names = dict(names or {})
+    lines = ["* generated by vanlin.merge_fingers from Magic's extraction: "
+             "parallel fingers merged, capacitors and resistors as extracted"]
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        group = groups[item[1]]
+        d, g, s, b = group["nodes"]
+        key = device_key(group["model"], d, g, s, b, group["params"]["l"])
+        if key in names:
+            group["name"], sch_d, _ = names.pop(key)
+            if sch_d.lower() != d.lower():
+                d, s = s, d
+        count = group["count"]
+        if d == s:
+            area = {"ad": group["area"][d] / 2, "as": group["area"][d] / 2}
+            perim = {"pd": group["perim"][d] / 2, "ps": group["perim"][d] / 2}
+        else:
+            area = {"ad": group["area"][d], "as": group["area"][s]}
+            perim = {"pd": group["perim"][d], "ps": group["perim"][s]}
+        each = [f"w={group['w'] / count:.6g}"]
+        each += [f"{k}={v / count:.6g}" for k, v in (*area.items(), *perim.items())]
+        extra = [f"{k}={v}" for k, v in group["params"].items()
+                 if k not in ("w", "ng", "ad", "as", "pd", "ps")]
+        lines.append(" ".join([group["name"], d, g, s, b, group["model"]] + each
+                              + [f"m={count}"] + extra))
+    if names:
+        raise ValueError("schematic transistors with no drawn match: "
+                         + ", ".join(sorted(n for n, _, _ in names.values())))
+    return "\n".join(lines) + "\n", fingers, len(groups)
+
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: python3 -m vanlin.merge_fingers IN.spice OUT.spice [SCHEMATIC.sp ...]",
+              file=sys.stderr)
+        return 2
+    names = None
+    if len(argv) > 3:
+        schematic = ""
+        for path in argv[3:]:
+            with open(path) as handle:
+                schematic += handle.read() + "\n"
+        names = schematic_names(schematic)
+    with open(argv[1]) as handle:
+        text, fingers, devices = merge(handle.read(), names)
+    if fingers == 0:
+        print(f"no transistor in {argv[1]}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.write(text)
+    print(f"{argv[2]}: {fingers} fingers merged into {devices} transistors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
