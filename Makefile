@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest signoff pending ramps pins backpower clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -43,15 +43,24 @@ $(CORE_GDS): layout/core.tcl layout/extblock.py
 # Checks
 # ------------------------------------------------------------------------------
 
-test: pytest layout signoff pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, so that a drawn-core failure still shows the rest.
+# LU.b and the wide-metal spacing rules, measured on the drawn core
+rules: layout
+	$(PYTHON) -m vanlin.layout_rules $(CORE_GDS)
+
+# Every configuration runs, so that one failure still shows the rest.
 signoff: layout
-	signoff run signoff/core.toml; status=$$?; \
-	signoff run $(CONFIG) && exit $$status
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "--- signoff/pending"
@@ -66,7 +75,7 @@ pending:
 POWER := benches/power.toml
 OUT   := build/signoff/power
 
-# slow supply ramps, about 3 to 15 CPU-minutes each
+# slow supply ramps, about 2 to 4 CPU-minutes each
 ramps:
 	@status=0; \
 	for run in "ss_cold 1m" "ss_hot 1m" "ss_cold 300u"; do \

@@ -11,7 +11,8 @@ vanlin design review findings
 
 The plan was reviewed before design work by reading it against the
 specification and working concrete cases by hand. A second reading added
-DR11 to DR13. The table below keeps each failing case, its severity, the fix
+DR11 to DR13. DR14 to DR20 were found by simulating and reading the first
+transistor cut. The table below keeps each failing case, its severity, the fix
 that the design carries, and the test or run that covers it. "Pending" means
 that the covering run is listed in the pending list of the sign-off
 configuration and has not been made.
@@ -80,10 +81,11 @@ configuration and has not been made.
      - medium
      - Bench hd3 starts from its operating point with a fixed largest step
        and fixed tolerances.
-     - The FFT floor test on a linear network in the Python tests, and one
-       timed hd3 run at ss_cold on the schematic (vanlin runs outside CI,
-       section 2). The timed run on the extracted netlist is pending until
-       the core is drawn.
+     - The FFT floor test on a linear network in the Python tests, one timed
+       hd3 run at ss_cold on the schematic, and one at tt on the extracted
+       core (vanlin runs outside CI, sections 8 and 9.2). The extracted core
+       is simulated with its parallel fingers merged, which keeps the
+       extracted runs near the schematic's CPU time.
    * - DR8
      - At ss_cold during the supply ramp the outputs can rise to VDD and hold
        there with the pair and the CMFB cut off.
@@ -93,8 +95,7 @@ configuration and has not been made.
        the start-up figure ends at the last excursion.
      - Row startup at every corner, the planted fault that swaps the CMFB
        inputs, a 1 us ramp and a start from OUTP = OUTN = VDD (vanlin runs
-       outside CI, section 4). The 1 ms ramp at ss_cold stops the simulator
-       and is open in the pending list.
+       outside CI, section 9.4), and the slow ramps of DR15.
    * - DR9
      - Trim-pin inverters or rail-driven switches put 3.6 V across a gate
        rated at 3.3 V at the ff corners.
@@ -131,3 +132,76 @@ configuration and has not been made.
      - The start-up figure is the later of the last common-mode excursion
        over 20 mV and the last tail-current excursion over 5 %.
      - Row startup at every corner.
+   * - DR14
+     - The broken common-mode loop started at +180 deg at DC and crossed
+       -180 deg again at 17 MHz to 20 MHz with only 5.7 dB to 6.7 dB of
+       loop gain, below its 70 MHz to 82 MHz crossover. A 20 mV VOCM step
+       overshot by 45 % to 62 % and rang at 18 MHz, while gm_cm read only the
+       upper phase crossing (about 15 dB).
+     - high
+     - M5 has a gate line of its own (biasp5), so the output common mode no
+       longer reaches the top sources and the tail through the Cgd of M5. A
+       small copy of M4 on the mid-point of 50 kOhm across the M4 gates loads
+       the first-stage common mode alone, which breaks the positive loop
+       through the tail's drain conductance. The margin measurement takes
+       every crossing of -180 deg, with the loop gain above or below unity,
+       and prints the smallest.
+     - Rows pm_cm and gm_cm (bench loop_cm) and pm_dm and gm_dm at every
+       corner on the extracted core, the known loop gains of the Python
+       tests, and the VOCM step at the five corners (vanlin runs outside
+       CI, section 3).
+   * - DR15
+     - Supply ramps of 300 us and 1 ms at ss_cold stopped the simulator at
+       1.8 V to 2.0 V of supply, with both outputs near VDD and no tail
+       current.
+     - high
+     - Below about 2.5 V the tail M3 falls into triode, the input pair then
+       passes the output common mode back in phase through the feedback
+       network, and the output common mode runs in a limit cycle. The
+       bias holds its output currents off until a replica of M3 and M1 on
+       VOCM shows that the supply gives the tail headroom.
+     - Row startup at every corner, and the 1 ms ramps at ss_cold and
+       ss_hot and the 300 us ramp at ss_cold (make ramps, vanlin runs
+       outside CI, section 4).
+   * - DR16
+     - The folding sinks keep 102 mV at ff_cold and the NMOS cascodes 104 mV
+       at ff_hot, against the 100 mV rule, on the nominal circuit only.
+     - medium
+     - The margins were run under mismatch on the extracted core.
+     - Bench op with 8 mismatch samples at ff_cold and ff_hot (vanlin runs
+       outside CI, section 2).
+   * - DR17
+     - The loop benches repeat the instances and wire loads of the top level
+       by hand, and a change to the top level would leave them behind.
+     - low
+     - A Python test compares every instance and wire load of loop_dm and
+       loop_cm with the top-level netlist, apart from the probes.
+     - The bench wiring test in CI.
+   * - DR18
+     - On overload, or with VOCM at 0 V while the supply is up, the cascode
+       current falls under the top source and the M4 gate is pulled to VDD
+       (3.58 V at ff_hot), above the 3.3 V gate rule.
+     - medium-high
+     - See vanlin runs outside CI, section 5.
+     - Bench stress at ff_cold and ff_hot with +14 dB over full scale, and
+       with VOCM at 0 V (make stress, vanlin runs outside CI, section 5).
+   * - DR19
+     - With VDD at 0 V and the trim pins at 3.6 V the trim switches see
+       3.6 V from gate to source and drain, and an open trim pin gives an
+       undefined code.
+     - medium
+     - The trim pins and IBTEST have an absolute maximum of VDD + 0.3 V,
+       stated in the port table. Each trim pin has a 1 uA pull-down, a copy
+       of the bias core's M1, so an open pin reads as 0.
+     - Bench pins at tt, ss_cold and ff_hot (make pins, vanlin runs outside
+       CI, section 6).
+   * - DR20
+     - Pins driven while VDD is off back-power the rail: 2.88 mA through the
+       drain junction of XMOBC from the tester's 1.0 V on IBTEST and 1.10 mA
+       through the drains of M5 from the source and VOCM.
+     - low
+     - 2 kOhm of rppd in series with IBTEST limits the tester's current and
+       costs 0.1 V at 50 uA. The README states the currents that the source
+       and VOCM push into an unpowered part.
+     - Bench backpower at tt, ff_hot and ss_cold (make backpower, vanlin
+       runs outside CI, section 6).

@@ -14,4 +14,6 @@ Up to the abort the tail current is zero and both outputs sit about 12 mV below 
 3 Fix
 -----
 
-Open. A 300 us ramp stops the same way at 197 us (1.97 V), with reltol 1e-3, abstol 1e-10, vntol 1e-5 and gmin 1e-11 the 1 ms ramp still stops at 596 us, and a 100 us ramp completes with the common mode settled at 76 us and the tail current at 83 us. The only device on node vocm is the VOCM-side transistor of the CMFB pair (XMPB), whose bias changes fastest at that supply, so its model is the first place to look. The 10 us ramp of the startup row and the 1 us ramp (settle_us = 2.6 us at ss_cold, 2.3 us at ss_hot) complete, and so do starts from OUTP = OUTN = VDD at full supply (0.33 us at ss_cold, 0.37 us at ss_hot, 0.21 us at ff_hot). The slow ramp needs a deck that gets through the start of the bias core before that case can be closed.
+Below about 2.5 V of supply the tail M3 has no headroom and falls into triode. The input pair then passes the output common mode back in phase through the feedback network, and the output common mode runs in a limit cycle, which the simulator has to follow in small steps. The bias now holds its output currents off until a replica of M3 and M1, with its gate on VOCM, shows that the supply gives the tail headroom (XMHT to XMHD in the bias block).
+
+With the hold, on the extracted core (``make ramps``), the 1 ms ramp settles at 846 us (2.54 V of supply) at ss_cold and at 873 us (2.62 V) at ss_hot, and the 300 us ramp at 254 us (2.54 V) at ss_cold. The output common mode enters its 20 mV band 6 times or fewer in each. In a scratch copy with XMHD left out, the same 300 us ramp at ss_cold now runs to its end on the extracted core, but the common mode enters its band 2278 times before it settles at 251 us, and the run takes 5.8 CPU-minutes against 2.1 with the hold.

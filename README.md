@@ -40,9 +40,11 @@ The top cell `vanlin` has the ports below.
 | INP, INN | input | differential input from a 100 Ohm source whose common mode is VOCM |
 | OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF on each |
 | VOCM | input | output common-mode reference, 1.2 V to 1.4 V |
-| TRIM3 to TRIM0 | input | static binary bias trim, VSS or VDD levels |
-| IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V, tied to VSS in use |
+| TRIM3 to TRIM0 | input | static binary bias trim, VSS or VDD levels, pulled to VSS by about 1 uA when open |
+| IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V through 2 kOhm, tied to VSS in use |
 | VDD, VSS | supply | 3.0 V to 3.6 V |
+
+Every input, TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the trim levels and the tester come up with the supply or after it. An open trim pin reads as 0. BACKPOWER_TEXT
 
 ## 3 Results
 
@@ -81,17 +83,23 @@ Power is a row at tt only. Its 38.3 mW at ff_hot is reported here and gates noth
 
 ## 4 Build and test
 
-The project needs the `signoff` command, which is the project's sign-off tool, together with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict of `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which CI prints.
+The project needs the `signoff` command, which is the project's sign-off tool, together with ngspice 45, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict of `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the hd3 bench at tt and prints HD3, gain and power |
-| `make test` | runs the Python tests, then `signoff run signoff/vanlin.toml`, then prints `signoff/pending` |
+| `make layout` | draws the core in Magic (`layout/core.tcl`), extracts it and merges its parallel fingers |
+| `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on the core, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
+| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings` | runs outside CI, recorded in `doc/records.rst` |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
+
+There are two sign-off configurations. `signoff/core.toml` checks the drawn core (DRC in the kit's deck, LVS in Netgen, extraction) and its differential loop margin at the five corners, with the bias and feedback schematics around it. `signoff/vanlin.toml` holds every row of the specification, on the whole circuit with the extracted core and the bias and feedback schematics.
+
+The extracted core is simulated with its parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in both views.
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit bench first applies the production trim code (`benches/lib/trim.inc`) and checks the operating state (output common mode within 50 mV of VOCM, tail current within 30 % of 1.2 mA) before it prints a row figure. The FFT, the harmonic measurement and the production trim procedure are Python in `vanlin/`, with tests in `tests/`.
 
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, the drawn core, the datasheet, the remaining crossing runs and the slow supply ramp at ss_cold are among them. Design failures met so far are kept in `doc/failures/`, and the review findings with their coverage in `doc/design_review.rst`.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, its planted fault and the datasheet are among them. Design failures met so far are kept in `doc/failures/`, and the review findings with their coverage in `doc/design_review.rst`.
