@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest signoff pending ramps pins backpower clean
+.PHONY: all hd3 layout test pytest signoff pending ramps pins backpower crossings clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -93,6 +93,11 @@ backpower:
 	        --out $(OUT)/backpower_$$corner || status=1; \
 	done; \
 	exit $$status
+
+# crossing corners of the specification's ranges, three runs at a time, each
+# into its own folder, then the table of their figures (about 6 CPU-minutes)
+crossings: layout
+	$(PYTHON) -m vanlin.crossings run build/signoff/crossings --jobs 3
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ vanlin backpower: pin currents into the unpowered circuit
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 
 * ------------------------------------------------------------------------------
 * Pins driven while the supply is off
@@ -34,8 +35,8 @@ RTRIM0  trim0   0       10k
 
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Operating points

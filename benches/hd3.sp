@@ -10,6 +10,7 @@ vanlin hd3: 10 MHz tone at 1.6 Vppd, coherent record for the FFT
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 
 * ------------------------------------------------------------------------------
 * Source, 100 Ohm differential, 0.8 V peak differential
@@ -27,8 +28,8 @@ RSN  srcn  inn   50
 
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Transient

@@ -9,6 +9,7 @@ vanlin loop_dm: differential loop gain by double injection at the OTA outputs
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 
 * ------------------------------------------------------------------------------
 * Source, 50 Ohm per input at VOCM
@@ -38,8 +39,8 @@ Xwireirefp irefp  0 cparasitic c=15f
 Xwireirefn irefn  0 cparasitic c=15f
 Xwireirefc irefc  0 cparasitic c=15f
 
-CLP     outp   0      2p
-CLN     outn   0      2p
+CLP     outp   0      {cload}
+CLN     outn   0      {cload}
 
 * ------------------------------------------------------------------------------
 * Probes

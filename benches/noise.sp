@@ -10,6 +10,7 @@ vanlin noise: differential output noise, 1 kHz to 20 MHz
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 
 * ------------------------------------------------------------------------------
 * Source, 100 Ohm differential
@@ -27,8 +28,8 @@ RSN  srcn  inn   50
 
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Operating state, then noise

@@ -10,6 +10,7 @@ vanlin ramp: slow supply ramp, settling of bias and output common mode
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 .param ramp = 1m
 
 * ramp time, read back by the control block
@@ -32,8 +33,8 @@ RSN  srcn  inn   50
 
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Ramp and transient

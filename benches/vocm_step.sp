@@ -10,6 +10,7 @@ vanlin vocm_step: 20 mV step on VOCM, output common-mode overshoot and settling
 
 .param vdd  = 3.3
 .param vocm = 1.3
+.param cload = 2p
 
 * ------------------------------------------------------------------------------
 * Source at the common mode, no signal
@@ -25,8 +26,8 @@ RSN  srccm inn   50
 
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Step and transient

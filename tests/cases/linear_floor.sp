@@ -5,6 +5,8 @@ linear floor: the hd3 transient and record on an RC network
 * Source, load, options, transient and record must stay those of the hd3
 * bench, and the test compares them line by line.
 
+.param cload = 2p
+
 * ------------------------------------------------------------------------------
 * Source, 100 Ohm differential, 0.8 V peak differential
 * ------------------------------------------------------------------------------
@@ -27,8 +29,8 @@ CFP  outp  mid   1.2p
 CFN  outn  mid   1.2p
 RMID mid   srccm 500
 
-CLP  outp  0     2p
-CLN  outn  0     2p
+CLP  outp  0     {cload}
+CLN  outn  0     {cload}
 
 * ------------------------------------------------------------------------------
 * Transient
