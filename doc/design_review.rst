@@ -167,7 +167,11 @@ configuration and has not been made.
      - The folding sinks keep 102 mV at ff_cold and the NMOS cascodes 104 mV
        at ff_hot, against the 100 mV rule, on the nominal circuit only.
      - medium
-     - The margins were run under mismatch on the extracted core.
+     - Under mismatch on the extracted core the sinks fell to 88 mV
+       (ff_cold) and the cascodes to 90 mV (ff_hot). The sinks and their
+       replica line were doubled in width, XRCAS lengthened to 33.5 um, and
+       the CMFB degeneration doubled to keep the common-mode loop's phase
+       (failure note: output-stack margins under mismatch).
      - Bench op with 8 mismatch samples at ff_cold and ff_hot (vanlin runs
        outside CI, section 2).
    * - DR17

@@ -119,7 +119,7 @@ proc slot {spec} {
 proc height {spec} {
     switch [lindex $spec 0] {
         mos { return [expr {[lindex $spec 2] + 1.3}] }
-        res { return [expr {[lindex $spec 2] + 1.0}] }
+        res { return [expr {double([lindex $spec 2]) / [lindex $spec 3] + 1.5}] }
         cap { return [expr {[lindex $spec 1] + 1.2}] }
     }
 }
@@ -399,25 +399,25 @@ row "" "" [list \
 # the ends
 row "" "" [list \
     [cap 26 VCMO gatea] \
-    [res 0.5 96 4 dummy gatea] [res 1 28 2 IREFN replica] [res 0.5 96 4 gatep gatecm] \
+    [res 0.5 96 4 dummy gatea] [res 1 33.5 2 IREFN replica] [res 0.5 96 4 gatep gatecm] \
     [res 1 77.6 4 VOP sense] [res 1 77.6 4 VON sense] \
-    [res 0.5 96 4 gaten gatecm] [res 1 28 2 cref crep] [res 1 77.6 4 srca srcb] \
-    [cap 10 srca srcb 27.2]]
+    [res 0.5 96 4 gaten gatecm] [res 1 28 2 cref crep] [res 1 155.4 6 srca srcb] \
+    [cap 7.07 srca srcb 27.2]]
 
 # M4 and its common-mode load mirrored, fixed sinks interleaved between
 row n VSS [concat \
     [list [nmos 4.7 0.45 64 VOP gatep VSS] [nmos 4.7 0.45 2 gatep gatecm VSS]] \
-    [interleave ABBAABBAABBAAB [nmos 4.7 0.45 2 foldp replica VSS] [nmos 4.7 0.45 2 foldn replica VSS]] \
+    [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replica VSS] [nmos 4.7 0.45 4 foldn replica VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 4.7 0.45 64 VON gaten VSS]]]
 
 # cascodes, CMFB sinks interleaved, NMOS bias, CMFB output diodes
 set dummy_n [nmos 4.7 1.8 2 VSS VSS VSS]
 row n VSS [concat \
     [list [nmos 10 0.45 30 gatep IREFN foldp] \
-        [nmos 4.7 0.45 1 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
-        [nmos 4.7 0.45 1 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 1 n5src replica VSS]] \
-    [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 2 foldp VCMI VSS] [nmos 4.7 0.45 2 foldn VCMI VSS]] \
+        [nmos 4.7 0.45 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
+        [nmos 4.7 0.45 2 rsrc replica VSS] \
+        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replica VSS]] \
+    [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 4 foldp VCMI VSS] [nmos 4.7 0.45 4 foldn VCMI VSS]] \
     [list $dummy_n] \
     [interleave ABBA [nmos 4.7 1.8 2 dioa gatea VSS] [nmos 4.7 1.8 2 diob dummy VSS]] \
     [list $dummy_n \

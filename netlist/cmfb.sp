@@ -26,11 +26,11 @@ XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
 XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
 
 * The degeneration carries no bias current. It sets the loop gain, because
-* the 1:18 mirror into the folding sinks would otherwise put the common-mode
+* the 1:36 mirror into the folding sinks would otherwise put the common-mode
 * crossover far above the differential one. The cap across it bypasses it
 * near the crossover, a lead that offsets the pole at VCMC.
-XRDEG  srca   srcb   VSS           rppd         w=1u     l=77.6u
-XCDEG  srca   srcb                 cap_cmim     w=10u    l=10u
+XRDEG  srca   srcb   VSS           rppd         w=1u     l=155.4u
+XCDEG  srca   srcb                 cap_cmim     w=7.07u  l=7.07u
 
 * pair, sense side drives the output diode, so a high common mode lowers VCMC
 XMPA   VCMC   sense  srca   VDD    sg13_hv_pmos w=40u    l=0.4u  ng=4

@@ -19,29 +19,30 @@ XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 * swing reached the top sources and the tail. The 3 pF cap holds the line.
 XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMN5C  biasp5 IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
-XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=4.7u   l=0.45u ng=1
+XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 
 * top cascode gate, two diodes below VDD, 50 uA from the replica gate
 XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMSB   biaspc biaspc stack  VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=4.7u   l=0.45u ng=1
+XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 
 * ------------------------------------------------------------------------------
 * NMOS bias
 * ------------------------------------------------------------------------------
-* XMR copies M4 at about 1.3 times its current density, so its Vgs follows
-* the gate of M4 from a few tens of mV above. The cascode gate sits one
-* resistor drop higher, which splits the room below the gate of M4 between
-* the sinks and the cascodes. XRCAS is set so that both keep 0.1 V above
-* saturation at the signal peaks from ff_cold to ff_hot. XMRC holds the drain
-* of XMR at the folding-node voltage, so the fixed sinks mirror it at equal
-* Vds over the corners.
+* XMR mirrors the folding sinks at their own current density, about 0.64 of
+* that of M4, and the cascode gate sits one resistor drop above it. The sinks
+* run wide for a low saturation voltage, and XRCAS splits the room below the
+* gate of M4 so that the sinks (short at ff_cold) and the cascodes (short at
+* ff_hot) both keep 0.1 V above saturation at the signal peaks in every
+* mismatch sample. The drop is PTAT, so it cannot centre both at every
+* temperature. XMRC holds the drain of XMR at the folding-node voltage, so the
+* fixed sinks mirror it at equal Vds over the corners.
 
-XRCAS  IREFN   replica VSS         rppd         w=1u     l=28.0u
+XRCAS  IREFN   replica VSS         rppd         w=1u     l=33.5u
 * cascode replica at the current density of XMCASP
 XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
-XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=4.7u   l=0.45u ng=1
+XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=9.4u   l=0.45u ng=2
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -70,11 +71,11 @@ XMCASP gatep  IREFN  foldp  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 XMCASN gaten  IREFN  foldn  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 
 * fixed sinks 0.7 mA, 14 x the replica, below the 1.0 mA top source
-XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=65.8u  l=0.45u ng=14
-XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=65.8u  l=0.45u ng=14
-* CMFB sinks 0.9 mA, 18 x the cascoded CMFB diode
-XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=84.6u  l=0.45u ng=18
-XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=84.6u  l=0.45u ng=18
+XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
+XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
+* CMFB sinks 0.9 mA, 36 x the cascoded CMFB diode in W/L
+XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
+XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
 
 * ------------------------------------------------------------------------------
 * Output stage
