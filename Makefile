@@ -103,10 +103,29 @@ backpower:
 	done; \
 	exit $$status
 
+# gate voltages of every transistor, typed out from the schematic netlists
+NETLISTS := netlist/vanlin.sp netlist/core.sp netlist/ota.sp netlist/cmfb.sp \
+            netlist/bias.sp netlist/feedback.sp
+STRESS_INC := benches/lib/stress_save.inc benches/lib/stress_gates.inc
+
+$(STRESS_INC) &: vanlin/stress_probes.py $(NETLISTS)
+	$(PYTHON) -m vanlin.stress_probes $(STRESS_INC) $(NETLISTS)
+
 # crossing corners of the specification's ranges, three runs at a time, each
-# into its own folder, then the table of their figures (about 6 CPU-minutes)
-crossings: layout
+# into its own folder, then the table of their figures
+crossings: layout $(STRESS_INC)
 	$(PYTHON) -m vanlin.crossings run build/signoff/crossings --jobs 3
+
+# +14 dB overload at 10 MHz and VOCM at 0 V, largest Vgs and Vgd of every
+# transistor and the recovery time, about 1 CPU-minute each
+stress: layout $(STRESS_INC)
+	@status=0; \
+	for run in "stress ff_cold" "stress ff_hot" "stress_vocm0 ff_hot" "stress_vocm0 ff_cold"; do \
+	    set -- $$run; \
+	    signoff sim benches/stress.toml $$1 --corner $$2 --samples 0 \
+	        --out build/signoff/stress/$$1_$$2 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ def fake_all(out):
 
 def test_every_run_gets_a_folder_of_its_own():
     names = [run.name for run in crossings.RUNS]
-    assert len(names) == len(set(names)) == 34
+    assert len(names) == len(set(names)) == 38
 
 
 def test_complete_folder_prints_every_run(tmp_path, capsys):

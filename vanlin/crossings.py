@@ -47,6 +47,7 @@ class Run(NamedTuple):
 RUNS = (
     [Run(bench, corner) for corner in RANGE_CORNERS for bench in ("hd3", "loop_dm", "loop_cm")]
     + [Run("op", corner) for corner in TRIM_CORNERS]
+    + [Run("stress", corner, "overload_db=0") for corner in TRIM_CORNERS]
     + [Run(bench, corner) for corner in ("ff_cold", "ss_hot") for bench in ("step_dm", "loop_dm")]
     + [Run(bench, "ff_cold", "cload=2.2p") for bench in ("hd3", "loop_dm")]
 )
@@ -87,6 +88,12 @@ COLUMNS = {
         ("id_m4_ma",          "M4 (mA)",          "{:.2f}"),
         ("k3_offset_mv",      "M4 from null (mV)", "{:+.1f}"),
     ],
+    "stress": COMMON + [
+        ("gatep_max_v",       "M4 gate max (V)",  "{:.2f}"),
+        ("gatep_min_v",       "M4 gate min (V)",  "{:.2f}"),
+        ("vgs_worst_v",       "Largest Vgs (V)",  "{:.2f}"),
+        ("vgd_worst_v",       "Largest Vgd (V)",  "{:.2f}"),
+    ],
     "step_dm": COMMON + [
         ("step_mv",           "Step (mV)",        "{:.2f}"),
         ("overshoot_pct",     "Overshoot (%)",    "{:.2f}"),
@@ -98,6 +105,7 @@ TITLES = {
     "loop_dm": "Differential loop (loop_dm)",
     "loop_cm": "Common-mode loop (loop_cm)",
     "op": "Operating point at the trim codes (op)",
+    "stress": "Gate voltages at full scale and the trim codes (stress)",
     "step_dm": "Differential 20 mV step (step_dm)",
 }
 
