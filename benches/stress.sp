@@ -21,7 +21,6 @@ vanlin stress: 10 MHz overload burst, gate voltages and recovery
 
 .param overload_db = 14
 .param peak_full   = 0.4
-.param peak_over   = {peak_full * pow(10, overload_db / 20)}
 .param burst_start = 200n
 .param burst_end   = 700n
 .param run_end     = 2.7u
@@ -30,10 +29,10 @@ vanlin stress: 10 MHz overload burst, gate voltages and recovery
 .csparam run_end     = {run_end}
 
 VCM  srccm 0     {vocm}
-BSP  srcp  srccm V = sin(2 * pi * 10e6 * time) *
-+ (time < {burst_start} ? {peak_full} : (time < {burst_end} ? {peak_over} : 0))
-BSN  srccm srcn  V = sin(2 * pi * 10e6 * time) *
-+ (time < {burst_start} ? {peak_full} : (time < {burst_end} ? {peak_over} : 0))
+BSP  srcp  srccm V = sin(2 * pi * 10e6 * time) * {peak_full} *
++ (time < {burst_start} ? 1 : (time < {burst_end} ? pow(10, {overload_db} / 20) : 0))
+BSN  srccm srcn  V = sin(2 * pi * 10e6 * time) * {peak_full} *
++ (time < {burst_start} ? 1 : (time < {burst_end} ? pow(10, {overload_db} / 20) : 0))
 RSP  srcp  inp   50
 RSN  srcn  inn   50
 

@@ -13,9 +13,7 @@ The plan was reviewed before design work by reading it against the
 specification and working concrete cases by hand. A second reading added
 DR11 to DR13. DR14 to DR20 were found by simulating and reading the first
 transistor cut. The table below keeps each failing case, its severity, the fix
-that the design carries, and the test or run that covers it. "Pending" means
-that the covering run is listed in the pending list of the sign-off
-configuration and has not been made.
+that the design carries, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +31,9 @@ configuration and has not been made.
      - high
      - The cascode carries 1.0 mA a side, and the output node load is taken
        as 3.3 pF. Gain-margin rows of 6 dB hold both loops.
-     - Rows pm_dm and gm_dm (bench loop_dm) at every corner. The small-step
-       transient at ff_cold is pending.
+     - Rows pm_dm and gm_dm (bench loop_dm) at every corner, and the 20 mV
+       differential step at ff_cold and ss_hot (vanlin runs outside CI,
+       section 7).
    * - DR2
      - A sink and a cascode that each keep 0.3 V above saturation need about
        0.9 V, more than the 0.82 V gate of M4 at ff_hot.
@@ -50,7 +49,7 @@ configuration and has not been made.
      - The bias core runs in weak inversion, and the output stage carries
        2.5 mA a side.
      - Benches hd3 and op at ss_cold (vanlin runs outside CI, sections 1
-       and 2), row hd3 at every corner.
+       and 9.2), row hd3 at every corner.
    * - DR4
      - Five times the signal current in the output stage at -40 C with a
        constant-gm drift needs 35 mW at tt.
@@ -73,7 +72,7 @@ configuration and has not been made.
        1.25 in steps of 3 % or less, with code 8 at the target at tt.
      - Rows bias_trim and bias_trim_mismatch (bench trim), and the
        crossings ss with res bcs and ff with res wcs at 3.0 V and 3.6 V
-       (vanlin runs outside CI, section 3).
+       (vanlin runs outside CI, section 9.3).
    * - DR7
      - About fourteen whole-circuit transients at 3 CPU-minutes each fill most
        of the 30-minute CI budget, and a transient from a supply ramp costs
@@ -103,14 +102,16 @@ configuration and has not been made.
      - No gate is driven rail to rail. Trim switches have their sources at
        least 0.3 V from their rail and a long channel.
      - Bench op prints the largest gate-source voltage at every corner, and
-       the bias block alone was run at codes 0 and 15 (vanlin runs outside
-       CI, section 5). The whole circuit at codes 0 and 15 is pending.
+       bench stress the largest gate-source and gate-drain voltages of every
+       transistor of the whole circuit at codes 0 and 15, 3.0 V and 3.6 V
+       (vanlin runs outside CI, section 7).
    * - DR10
      - A kit MIM as the ADC load follows the cap corner and reads the
        margins high at ff.
      - low
      - Every bench loads each output with a fixed 2 pF.
-     - Every bench. The crossing at ff_cold with 2.2 pF is pending.
+     - Every bench, and hd3 and loop_dm at ff_cold with 2.2 pF (vanlin runs
+       outside CI, section 7).
    * - DR11
      - On the drawn core the common-mode loop stays closed inside the core,
        so probes at the outputs measure the wrong loop or none.
@@ -186,7 +187,12 @@ configuration and has not been made.
        current falls under the top source and the M4 gate is pulled to VDD
        (3.58 V at ff_hot), above the 3.3 V gate rule.
      - medium-high
-     - See vanlin runs outside CI, section 5.
+     - The common-mode gate load of DR14 holds the M4 gates once the
+       cascode current falls, so no clamp was added to the signal path.
+       Under +14 dB of overload the gates swing 0.12 V to 2.92 V at most,
+       and with VOCM at 0 V they sit at 1.22 V to 1.53 V. The largest gate
+       voltage of any device is 3.28 V (M4N, gate to drain, overload at
+       ff_hot), and recovery takes 88 ns at most.
      - Bench stress at ff_cold and ff_hot with +14 dB over full scale, and
        with VOCM at 0 V (make stress, vanlin runs outside CI, section 5).
    * - DR19

@@ -6,14 +6,959 @@
 vanlin runs outside CI
 =========================
 
-Every figure below comes from the schematic netlists with estimated wire
-loads, run with ``signoff sim signoff/vanlin.toml BENCH --corner CORNER``
-unless a section names another deck. None comes from an extracted layout or
-from the model, because neither exists yet. Each whole-circuit run applies the
-production trim code of its corner first.
+Sections 1 to 8 come from the whole circuit with the extracted core (ota and
+cmfb, capacitance only, parallel fingers merged) and the bias and feedback
+schematics, run with ``signoff sim signoff/vanlin.toml BENCH --corner CORNER``
+unless a section names another configuration or make target. Section 9 keeps
+the records of the first cut, which are schematic with estimated wire loads
+and predate the changes of DR14 to DR20. No figure here comes from the model,
+which is not built yet. Each whole-circuit run applies the production trim
+code of its corner first.
 
 1 Operating point over the corners
 ==================================
+
+The op bench was run at the five corners on the extracted core after the
+output-stack change of DR16 (``signoff sim signoff/vanlin.toml op --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``). Margins are the distance
+above saturation in mV, the minimum over a full-scale 10 MHz tone, so the
+signal peaks are included. The rule is 300 mV for the signal current sources
+(M3, M5, top sources) and 100 mV for the folding sinks and NMOS cascodes. The
+sink column is the smaller of the fixed and the CMFB sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - M3
+     - M5
+     - Top
+     - Top cascode
+     - Sink
+     - Cascode
+     - CMFB tail
+     - Largest Vgs (V)
+     - M4 current (mA)
+     - M4 from K3gm null (mV)
+   * - tt
+     - 8
+     - 1038
+     - 1361
+     - 719
+     - 1190
+     - 198
+     - 241
+     - 639
+     - 1.93
+     - 2.61
+     - +4.3
+   * - ss_cold
+     - 12
+     - 580
+     - 1002
+     - 802
+     - 842
+     - 180
+     - 379
+     - 322
+     - 1.76
+     - 2.03
+     - -1.0
+   * - ss_hot
+     - 12
+     - 569
+     - 920
+     - 682
+     - 752
+     - 270
+     - 184
+     - 245
+     - 1.77
+     - 2.98
+     - +33.0
+   * - ff_cold
+     - 4
+     - 1515
+     - 1805
+     - 755
+     - 1634
+     - 129
+     - 293
+     - 1056
+     - 2.10
+     - 2.16
+     - -22.4
+   * - ff_hot
+     - 4
+     - 1504
+     - 1725
+     - 636
+     - 1549
+     - 194
+     - 124
+     - 972
+     - 2.10
+     - 3.13
+     - +8.8
+
+The thinnest margins are the sinks at ff_cold (129 mV) and the cascodes at
+ff_hot (124 mV). M4 stays within 33 mV of its K3gm null at every corner.
+
+2 Headroom under mismatch
+=========================
+
+The op bench was run with 8 mismatch samples at ff_cold and ff_hot on the
+extracted core (``signoff sim signoff/vanlin.toml op --corner ff_cold,ff_hot
+--samples 8``). The first such run, before DR16, read 98.4 mV on the fixed
+sinks and 88.4 mV on the CMFB sinks at ff_cold and 90.3 mV on the cascodes at
+ff_hot, below the rule. The stack was then changed as the failure note on the
+output-stack margins under mismatch describes, and the run below was made on
+the changed core. The table gives the range over the 8 samples, with the
+production code of each sample applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot
+   * - Code
+     - 3 to 4
+     - 3 to 4
+   * - Fixed sinks (mV)
+     - 122.8 to 135.0
+     - 186.2 to 201.0
+   * - CMFB sinks (mV)
+     - 116.3 to 140.0
+     - 176.9 to 204.4
+   * - NMOS cascodes (mV)
+     - 287.7 to 302.0
+     - 117.3 to 137.3
+   * - Top sources (mV)
+     - 715.6 to 776.0
+     - 597.9 to 654.1
+   * - M3 (mV)
+     - 1497.6 to 1531.1
+     - 1484.6 to 1519.4
+   * - Output common mode at VOCM = 1.2 V (V)
+     - 1.1819 to 1.2205
+     - 1.1801 to 1.2242
+   * - Tail current (mA)
+     - 0.945 to 1.037
+     - 1.405 to 1.508
+
+Every margin keeps the rule in every sample, the smallest being 116.3 mV on a
+CMFB sink at ff_cold and 117.3 mV on a cascode at ff_hot. The worst output
+common-mode offset is +24.2 mV (ff_hot), with a sigma of 14.8 mV. The halved
+common-mode loop gain of DR16 raised that sigma from about 9.5 mV, and it
+stays well inside the 50 mV that every bench allows before it prints a
+figure.
+
+3 Loop margins and the VOCM step
+================================
+
+loop_dm and loop_cm were run at the five corners on the extracted core
+(``signoff sim signoff/vanlin.toml loop_cm loop_dm --samples 0``). The gain
+margin is the smallest over every crossing of -180 deg, and each loop now
+crosses -180 deg once, above its crossover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_dm (deg)
+     - Crossover dm (MHz)
+     - gm_dm (dB)
+     - pm_cm (deg)
+     - Crossover cm (MHz)
+     - gm_cm (dB)
+   * - tt
+     - 73.5
+     - 312
+     - 7.87
+     - 76.0
+     - 58.8
+     - 20.57
+   * - ss_cold
+     - 77.7
+     - 272
+     - 7.97
+     - 79.3
+     - 56.4
+     - 20.43
+   * - ss_hot
+     - 76.0
+     - 290
+     - 7.70
+     - 80.4
+     - 52.4
+     - 20.87
+   * - ff_cold
+     - 70.3
+     - 330
+     - 8.06
+     - 68.8
+     - 65.7
+     - 20.14
+   * - ff_hot
+     - 68.2
+     - 347
+     - 7.83
+     - 70.9
+     - 60.4
+     - 20.78
+
+A 20 mV step with a 1 ns edge was put on VOCM after 2 us of settling
+(``signoff sim signoff/vanlin.toml vocm_step --samples 0`` at the five
+corners, extracted core). Overshoot is taken against the final common-mode
+step, and settling is the last time the output common mode leaves a band of
+1 % of the step around its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Step (mV)
+     - Overshoot (%)
+     - Settling 1 % (ns)
+   * - tt
+     - 8
+     - 19.99
+     - 5.2
+     - 84.9
+   * - ss_cold
+     - 12
+     - 19.99
+     - 4.7
+     - 95.6
+   * - ss_hot
+     - 12
+     - 19.99
+     - 3.5
+     - 92.1
+   * - ff_cold
+     - 4
+     - 19.99
+     - 5.9
+     - 71.7
+   * - ff_hot
+     - 4
+     - 19.99
+     - 5.8
+     - 73.8
+
+The first cut overshot by 45 % to 62 % and rang at 18 MHz (DR14).
+
+4 Start-up and slow ramps
+=========================
+
+The slow ramps of DR15 were run from 0 V to the corner's 3.0 V on the
+extracted core (``make ramps``). Settling is the later of the last time the
+output common mode enters its 20 mV band and the last time the tail current
+enters its 5 % band, and the supply at that time is given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Settling (us)
+     - Supply then (V)
+     - Entries into the common-mode band
+     - Final common-mode error (mV)
+     - CPU time of the transient (s)
+   * - ss_cold, 1 ms
+     - 846.3
+     - 2.54
+     - 6
+     - 1.3
+     - 249
+   * - ss_hot, 1 ms
+     - 873.3
+     - 2.62
+     - 4
+     - 1.6
+     - 162
+   * - ss_cold, 300 us
+     - 254.2
+     - 2.54
+     - 6
+     - 1.3
+     - 103
+
+Every ramp runs to its end and settles once the supply passes about 2.5 V, so
+the case of DR15 is closed. The 10 us ramp of the startup row is judged in CI
+at every corner.
+
+5 Overload and gate voltages
+============================
+
+The stress bench drives two periods of full scale at 10 MHz, then five periods
+at +14 dB over full scale (4.0 V peak differential at the source), then
+nothing, and prints the M4 gate swing, the largest absolute Vgs and Vgd of
+each of the 96 transistors and the recovery time until the differential output
+stays within 8 mV of zero and the common mode within 20 mV of VOCM. The
+stress_vocm0 bench holds VOCM at 0 V for 2 us with the source at its common
+mode. Both ran on the extracted core (``make stress``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - M4 gate (V)
+     - Largest Vgs (V)
+     - Largest Vgd (V)
+     - Recovery (ns)
+     - Transient CPU (s)
+   * - stress, ff_cold
+     - 0.07 to 2.48
+     - 2.48 (M4P)
+     - 3.01 (bias XPD2)
+     - 65.9
+     - 63.5
+   * - stress, ff_hot
+     - 0.12 to 2.92
+     - 2.92 (M4P)
+     - 3.28 (M4N)
+     - 87.4
+     - 51.2
+   * - stress_vocm0, ff_cold
+     - 1.22 (end)
+     - 2.10 (bias XMS2)
+     - 3.01 (bias XPD2)
+     - n/a
+     - 5.3
+   * - stress_vocm0, ff_hot
+     - 1.53 (end)
+     - 2.10 (bias XMS2)
+     - 3.11 (bias XPD2)
+     - n/a
+     - 4.5
+
+The first cut put both M4 gates at 3.58 V with VOCM at 0 V and swung them
+from 0.07 V to 3.54 V under overload. The common-mode gate load of DR14
+(the small copy of M4 on the mid-point of the two 50 kOhm resistors across
+the M4 gates) now holds the gates, so no clamp was added to the signal path.
+Every gate stays below the 3.3 V rating. The largest, 3.28 V from gate to
+drain of M4N under overload at ff_hot, leaves 20 mV, and the M4 gates swing
+2.80 V at most, below the 3.0 V above which the longer channel would be
+needed. XPD2 is the static pull-down of a trim pin, with L = 2 um, whose gate
+sits at the bias line and whose drain is the pin.
+
+6 Trim pins and back-power
+==========================
+
+The pins bench opens each trim pin in turn on the bias block (schematic) at
+3.0 V and 3.6 V, with its driver left at VDD behind 1 TOhm, and compares the
+IBTEST current with that of the pin driven low (``make pins``). The table
+gives the worst of the four pins. The pin current is that of a pin driven to
+VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Open pin (mV)
+     - IBTEST, open against low (%)
+     - Pin current (uA)
+   * - tt
+     - 3.0, 3.6
+     - 0.0001
+     - 0
+     - 1.18, 1.25
+   * - ss_cold
+     - 3.0, 3.6
+     - 0.0001
+     - 0
+     - 0.88, 0.94
+   * - ff_hot
+     - 3.0, 3.6
+     - 0.0001
+     - 0
+     - 1.51, 1.60
+
+The backpower bench holds VDD at 0 V (then leaves it open into 10 kOhm) with
+the source at a 1.4 V common mode through 50 Ohm a side, VOCM at 1.4 V
+through 1 kOhm, IBTEST held at 1.0 V by the tester and the trim pins low
+(``make backpower``, extracted core). Currents flow into the circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source, VDD at 0 V (uA)
+     - IBTEST, VDD at 0 V (uA)
+     - Into the rail, VDD at 0 V (uA)
+     - VDD when open (V)
+     - Source, VDD open (uA)
+   * - tt
+     - 931
+     - 125
+     - 1057
+     - 0.94
+     - 94
+   * - ff_hot
+     - 1098
+     - 168
+     - 1266
+     - 1.04
+     - 112
+   * - ss_cold
+     - 789
+     - 102
+     - 891
+     - 0.84
+     - 84
+
+VOCM draws less than 1 nA in every case. The 2 kOhm in series with IBTEST cut
+the tester's current from 2.88 mA in the first cut to 168 uA at most.
+
+7 Crossings
+===========
+
+The crossings of the specification's ranges that the five sign-off corners
+leave out were run once on the extracted core (``make crossings``, 38 runs of
+``benches/crossings.toml``). The 34 runs other than stress took 1305
+CPU-seconds. The four stress runs first stopped on a deck error, because the
+deck used overload_db only inside an expression, and were run again once the
+deck used it in braces. The tables below are those that ``python3 -m
+vanlin.crossings table`` writes from these runs, with their headings numbered
+here. Every run printed its operating state within range.
+
+7.1 Distortion, gain and power (hd3)
+------------------------------------
+
+The table below gives distortion, gain and power at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - CM error (mV)
+     - HD3 (dBc)
+     - HD2 (dBc)
+     - Gain (dB)
+     - Power (mW)
+     - Result
+   * - ff_hot_3v0_vocm1v2
+     - 4
+     - 1.436
+     - +2.6
+     - -100.9
+     - -103.4
+     - -0.0592
+     - 32.31
+     - all rows met
+   * - ff_hot_3v0_vocm1v4
+     - 4
+     - 1.427
+     - +2.5
+     - -104.9
+     - -103.3
+     - -0.0591
+     - 32.19
+     - all rows met
+   * - ss_cold_3v6_vocm1v2
+     - 12
+     - 0.969
+     - +1.6
+     - -98.3
+     - -98.3
+     - +0.0134
+     - 26.31
+     - all rows met
+   * - ss_cold_3v6_vocm1v4
+     - 12
+     - 0.963
+     - +1.5
+     - -97.4
+     - -98.3
+     - +0.0135
+     - 26.20
+     - all rows met
+   * - ss_rbcs_3v0
+     - 4
+     - 1.213
+     - +1.5
+     - -111.9
+     - -101.8
+     - -0.0637
+     - 27.51
+     - all rows met
+   * - ss_rbcs_3v6
+     - 4
+     - 1.238
+     - +1.7
+     - -113.0
+     - -102.0
+     - -0.0635
+     - 33.55
+     - power missed on the schematic
+   * - ff_rwcs_3v0
+     - 13
+     - 1.218
+     - +2.2
+     - -107.5
+     - -100.7
+     - +0.0181
+     - 27.50
+     - all rows met
+   * - ff_rwcs_3v6
+     - 13
+     - 1.243
+     - +2.5
+     - -107.5
+     - -100.9
+     - +0.0184
+     - 33.55
+     - power missed on the schematic
+   * - ff_cold cload=2.2p
+     - 4
+     - 0.998
+     - +2.5
+     - -110.0
+     - -100.1
+     - -0.0670
+     - 27.07
+     - all rows met
+
+7.2 Differential loop (loop_dm)
+-------------------------------
+
+The table below gives the differential loop's margins at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - Output CM (V)
+     - PM (deg)
+     - Crossover (MHz)
+     - GM (dB)
+     - GM at (MHz)
+     - -180 crossings
+     - Result
+   * - ff_hot_3v0_vocm1v2
+     - 4
+     - 1.436
+     - 1.203
+     - 68.2
+     - 343
+     - 7.90
+     - 1132
+     - 1
+     - all rows met
+   * - ff_hot_3v0_vocm1v4
+     - 4
+     - 1.427
+     - 1.402
+     - 68.3
+     - 342
+     - 7.93
+     - 1134
+     - 1
+     - all rows met
+   * - ss_cold_3v6_vocm1v2
+     - 12
+     - 0.969
+     - 1.202
+     - 77.5
+     - 277
+     - 7.83
+     - 1179
+     - 1
+     - all rows met
+   * - ss_cold_3v6_vocm1v4
+     - 12
+     - 0.963
+     - 1.401
+     - 77.6
+     - 277
+     - 7.86
+     - 1182
+     - 1
+     - all rows met
+   * - ss_rbcs_3v0
+     - 4
+     - 1.213
+     - 1.301
+     - 70.5
+     - 329
+     - 7.97
+     - 1146
+     - 1
+     - all rows met
+   * - ss_rbcs_3v6
+     - 4
+     - 1.238
+     - 1.302
+     - 70.4
+     - 334
+     - 7.88
+     - 1157
+     - 1
+     - all rows met
+   * - ff_rwcs_3v0
+     - 13
+     - 1.218
+     - 1.302
+     - 75.7
+     - 298
+     - 7.88
+     - 1204
+     - 1
+     - all rows met
+   * - ff_rwcs_3v6
+     - 13
+     - 1.243
+     - 1.303
+     - 75.7
+     - 302
+     - 7.80
+     - 1215
+     - 1
+     - all rows met
+   * - ff_cold
+     - 4
+     - 0.998
+     - 1.202
+     - 70.3
+     - 330
+     - 8.06
+     - 1191
+     - 1
+     - all rows met
+   * - ss_hot
+     - 12
+     - 1.390
+     - 1.402
+     - 76.0
+     - 290
+     - 7.70
+     - 1133
+     - 1
+     - all rows met
+   * - ff_cold cload=2.2p
+     - 4
+     - 0.998
+     - 1.202
+     - 69.7
+     - 330
+     - 8.06
+     - 1159
+     - 1
+     - all rows met
+
+7.3 Common-mode loop (loop_cm)
+------------------------------
+
+The table below gives the common-mode loop's margins at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - Output CM (V)
+     - PM (deg)
+     - Crossover (MHz)
+     - GM (dB)
+     - GM at (MHz)
+     - -180 crossings
+     - Result
+   * - ff_hot_3v0_vocm1v2
+     - 4
+     - 1.436
+     - 1.203
+     - 70.7
+     - 59
+     - 20.95
+     - 457
+     - 1
+     - all rows met
+   * - ff_hot_3v0_vocm1v4
+     - 4
+     - 1.427
+     - 1.402
+     - 70.2
+     - 59
+     - 21.00
+     - 458
+     - 1
+     - all rows met
+   * - ss_cold_3v6_vocm1v2
+     - 12
+     - 0.969
+     - 1.202
+     - 79.6
+     - 58
+     - 20.24
+     - 439
+     - 1
+     - all rows met
+   * - ss_cold_3v6_vocm1v4
+     - 12
+     - 0.963
+     - 1.401
+     - 79.4
+     - 58
+     - 20.26
+     - 440
+     - 1
+     - all rows met
+   * - ss_rbcs_3v0
+     - 4
+     - 1.213
+     - 1.301
+     - 70.4
+     - 61
+     - 20.53
+     - 455
+     - 1
+     - all rows met
+   * - ss_rbcs_3v6
+     - 4
+     - 1.238
+     - 1.302
+     - 70.8
+     - 63
+     - 20.37
+     - 456
+     - 1
+     - all rows met
+   * - ff_rwcs_3v0
+     - 13
+     - 1.218
+     - 1.302
+     - 80.9
+     - 56
+     - 20.75
+     - 458
+     - 1
+     - all rows met
+   * - ff_rwcs_3v6
+     - 13
+     - 1.243
+     - 1.303
+     - 80.9
+     - 57
+     - 20.58
+     - 458
+     - 1
+     - all rows met
+
+7.4 Operating point at the trim codes (op)
+------------------------------------------
+
+The table below gives the headroom margins in mV at the fixed trim codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - M3 (mV)
+     - M5 (mV)
+     - Top (mV)
+     - Top cascode (mV)
+     - Cascode (mV)
+     - Sink (mV)
+     - CMFB tail (mV)
+     - Fixed to top
+     - Largest Vgs (V)
+     - M4 (mA)
+     - M4 from null (mV)
+     - Result
+   * - tt_code0_3v6
+     - 0
+     - 0.983
+     - 1374
+     - 1678
+     - 737
+     - 1536
+     - 295
+     - 135
+     - 908
+     - 0.655
+     - 2.11
+     - 2.12
+     - -20.7
+     - ran, no rows
+   * - tt_code15_3v6
+     - 15
+     - 1.437
+     - 1306
+     - 1646
+     - 741
+     - 1414
+     - 193
+     - 253
+     - 837
+     - 0.656
+     - 2.11
+     - 3.08
+     - +26.4
+     - ran, no rows
+   * - tt_code0_3v0
+     - 0
+     - 0.962
+     - 777
+     - 1080
+     - 695
+     - 980
+     - 293
+     - 136
+     - 452
+     - 0.656
+     - 1.76
+     - 2.07
+     - -23.4
+     - ran, no rows
+   * - tt_code15_3v0
+     - 15
+     - 1.408
+     - 710
+     - 1047
+     - 697
+     - 860
+     - 191
+     - 253
+     - 381
+     - 0.657
+     - 1.76
+     - 3.02
+     - +23.7
+     - ran, no rows
+
+7.5 Gate voltages at full scale and the trim codes (stress)
+-----------------------------------------------------------
+
+The table below gives the gate voltages over a full-scale tone at the fixed trim codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - M4 gate max (V)
+     - M4 gate min (V)
+     - Largest Vgs (V)
+     - Largest Vgd (V)
+     - Result
+   * - tt_code0_3v6 overload_db=0
+     - 0
+     - 0.983
+     - 0.84
+     - 0.78
+     - 2.11
+     - 2.65
+     - ran, no rows
+   * - tt_code15_3v6 overload_db=0
+     - 15
+     - 1.437
+     - 0.89
+     - 0.83
+     - 2.11
+     - 3.02
+     - ran, no rows
+   * - tt_code0_3v0 overload_db=0
+     - 0
+     - 0.962
+     - 0.84
+     - 0.77
+     - 1.76
+     - 2.05
+     - ran, no rows
+   * - tt_code15_3v0 overload_db=0
+     - 15
+     - 1.408
+     - 0.89
+     - 0.82
+     - 1.76
+     - 2.42
+     - ran, no rows
+
+7.6 Differential 20 mV step (step_dm)
+-------------------------------------
+
+The table below gives the response to a 20 mV differential input step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail (mA)
+     - Step (mV)
+     - Overshoot (%)
+     - Settling 1 % (ns)
+     - PM, loop_dm (deg)
+     - Result
+   * - ff_cold
+     - 4
+     - 0.998
+     - -19.86
+     - 0.00
+     - 3.6
+     - 70.3
+     - ran, no rows
+   * - ss_hot
+     - 12
+     - 1.390
+     - -20.08
+     - 0.00
+     - 5.3
+     - 76.0
+     - ran, no rows
+
+7.7 Findings
+------------
+
+Every row is met at every crossing except power at 3.6 V (33.55 mW with MOS
+ss and rppd bcs, and with MOS ff and rppd wcs). The power row of the
+specification holds at the typical corner only, where it reads 30.12 mW, so
+these figures are reported and gate nothing. HD3 is worst at ss, -40 C and
+3.6 V with VOCM at 1.4 V (-97.4 dBc), and the 2.2 pF load costs little
+(-110.0 dBc and 69.7 deg at ff_cold, against -110.5 dBc and 70.3 deg with
+2 pF from ``signoff sim signoff/vanlin.toml hd3 --corner ff_cold`` and
+section 3).
+
+The trim-code runs set the code by hand, at tt and 27 C. Code 0 moves the
+sinks down to 135 mV and M4 up to 23 mV below its K3gm null, and code 15 the
+cascodes down to 191 mV and M4 up to 26 mV above it. The stress bench at full
+scale (overload_db = 0) reads the largest absolute Vgs and Vgd of every
+transistor at those codes, 3.02 V at most (XPD0 at code 15 and 3.6 V).
+
+The 20 mV differential step shows no overshoot at ff_cold or ss_hot (its
+peak is within 0.001 % of the final value) and settles within 1 % in 3.6 ns
+and 5.3 ns, so the 70.3 deg and 76.0 deg of loop_dm show no ringing in the
+closed loop with its 1 ns input edge.
+
+8 CPU time
+==========
+
+One hd3 run at tt on the extracted core (``signoff sim signoff/vanlin.toml
+hd3 --corner tt --samples 0``) took 50.1 CPU-seconds, of which the transient
+took 20.6 s, and read -111.89 dBc. The remainder is the trim scan, the model
+loading and the FFT.
+
+9 First cut on the schematic
+============================
+
+The runs below were made on the first cut, before the changes of DR14 to
+DR20, and are kept as they were read then.
+
+9.1 Operating point over the corners
+------------------------------------
 
 The op bench was run at each corner after the cascode-gate change of the
 ota (XRCAS at 28.0 um). Margins are the distance above saturation in mV, the
@@ -88,8 +1033,8 @@ rule is 300 mV for the signal current sources (M3, M5, top sources) and
 The sink margin at ff_cold and the cascode margin at ff_hot are the thinnest
 and have not been run under mismatch.
 
-2 Distortion and CPU time at ss_cold
-====================================
+9.2 Distortion and CPU time at ss_cold
+--------------------------------------
 
 The hd3 bench at ss_cold, the corner with the least output-stage current,
 read -98.9 dBc with M4 at 2.02 mA (code 12). Under its 8 mismatch samples it
@@ -103,8 +1048,8 @@ cascode-gate change. HD3 moved from -110.88 dBc to -110.89 dBc, so the figure
 is not set by the time step. The FFT floor on a linear RC network with the
 transient settings of hd3 is -119.8 dBc, shown by the Python tests in CI.
 
-3 Trim at the resistor crossings
-================================
+9.3 Trim at the resistor crossings
+----------------------------------
 
 The trim bench was run on the bias block at the crossings that set the trim
 range, at 3.0 V and 3.6 V, from a configuration outside the project.
@@ -129,8 +1074,8 @@ The untrimmed current at code 8 spans 0.896 to 1.127 of 50 uA over the
 corners, so codes 4 to 13 are used. The law spans 0.800 to 1.175 of the code-8
 current in steps of 2.2 % to 2.8 %.
 
-4 Start-up
-==========
+9.4 Start-up
+------------
 
 The bias block alone, loaded by the diodes of the ota and the cmfb, settled
 to within 1 % in 6.4 us to 9.9 us after a 10 us ramp, in 1.7 us to 2.5 us
@@ -153,8 +1098,8 @@ of VOCM from 76 us and the tail current within 5 % from 83 us, at 2.3 V to
 CPU-minutes and was stopped. Whether the circuit leaves the state on ramps
 slower than 100 us is not shown, and the case is open in the pending list.
 
-5 Gate voltages
-===============
+9.5 Gate voltages
+-----------------
 
 The largest gate-source voltage of any device in the whole circuit is 2.10 V
 at the ff corners, from the op bench at the trimmed code. The bias block alone
@@ -162,8 +1107,8 @@ was also run at 3.6 V with codes 0 and 15 and IBTEST at 0 V and 1.0 V, where
 the largest gate-source voltage was 2.10 V and the largest gate-drain voltage
 2.69 V. The whole circuit at codes 0 and 15 has not been run.
 
-6 Other checks
-==============
+9.6 Other checks
+----------------
 
 The table below lists the remaining single checks.
 

@@ -109,6 +109,15 @@ TITLES = {
     "step_dm": "Differential 20 mV step (step_dm)",
 }
 
+INTROS = {
+    "hd3": "The table below gives distortion, gain and power at each crossing.",
+    "loop_dm": "The table below gives the differential loop's margins at each crossing.",
+    "loop_cm": "The table below gives the common-mode loop's margins at each crossing.",
+    "op": "The table below gives the headroom margins in mV at the fixed trim codes.",
+    "stress": "The table below gives the gate voltages over a full-scale tone at the fixed trim codes.",
+    "step_dm": "The table below gives the response to a 20 mV differential input step.",
+}
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 EXIT = re.compile(r"^exit status (-?\d+)$")
@@ -210,7 +219,8 @@ def table(results, problems):
                 loop = by_run.get(run._replace(bench="loop_dm"))
                 row.append(cell(loop.figures, "pm_deg", "{:.1f}") if loop else "n/a")
             body.append(row + [result.verdict])
-        lines += [TITLES[bench], "-" * len(TITLES[bench]), ""] + list_table(header, body) + [""]
+        lines += [TITLES[bench], "-" * len(TITLES[bench]), "", INTROS[bench], ""]
+        lines += list_table(header, body) + [""]
     return "\n".join(lines)
 
 

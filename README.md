@@ -44,7 +44,9 @@ The top cell `vanlin` has the ports below.
 | IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V through 2 kOhm, tied to VSS in use |
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 
-Every input, TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the trim levels and the tester come up with the supply or after it. An open trim pin reads as 0. BACKPOWER_TEXT
+TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the trim levels and the tester come up with the supply or after it. An open trim pin reads as 0.
+
+INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source at a common mode of 1.4 V pushes up to 1.10 mA into the inputs, which reaches the VDD rail through the output stage, and VOCM draws less than 1 nA. With VDD left open into 10 kOhm, the rail rises to 1.04 V and the source supplies up to 112 uA. A tester that holds IBTEST at 1.0 V against an unpowered part drives up to 168 uA through the 2 kOhm series resistor. These are the worst figures of tt, ff_hot and ss_cold from `make backpower`, with the extracted core.
 
 ## 3 Results
 
