@@ -50,38 +50,38 @@ INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` on the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
+The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` in `make test` on a clean clone. Every bench simulates the drawn core (ota and cmfb) from its extracted netlist, capacitance only, with the bias and feedback blocks as schematics, so the source column names the view of the block that sets each row. The trim rows run on the bias block alone. signoff prints these rows as met "on the schematic", its wording for every row of a configuration of kind models, although the core that they simulate is the extracted netlist. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 10 MHz, tt | -0.1 to 0.1 dB | -0.008 dB | tt | schematic |
-| Gain at 10 MHz | -0.2 to 0.2 dB | -0.056 dB | ff_cold | schematic |
-| HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -98.9 dBc | ss_cold | schematic |
-| HD3 under mismatch, 8 samples | -66 dBc or less | -110.7 dBc | tt | schematic |
-| HD3, stretch | -74 dBc or less | -110.9 dBc | tt | schematic |
-| Differential phase margin | 55 deg or more | 66.0 deg | ff_hot | schematic |
-| Differential gain margin | 6 dB or more | 8.5 dB | ss_hot | schematic |
-| Common-mode phase margin | 45 deg or more | 52.7 deg | ff_hot | schematic |
-| Common-mode gain margin | 6 dB or more | 14.8 dB | ff_cold | schematic |
-| Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 81.8 uVrms | ss_hot | schematic |
-| Bias error after trim, 27 C | 5 % or less | 0.95 % | ss corners | schematic |
-| Bias error after trim, 8 samples | 5 % or less | 1.09 % | tt | schematic |
-| Bias drift to -40 C and 85 C | reported | -20.3 % | ss corners | schematic |
-| Power at tt | 33 mW or less | 29.3 mW | tt | schematic |
-| Start-up from a 10 us ramp | 20 us or less | 10.1 us | ss_cold | schematic |
+| Gain at 10 MHz, tt | -0.1 to 0.1 dB | -0.018 dB | tt | extracted core |
+| Gain at 10 MHz | -0.2 to 0.2 dB | -0.067 dB | ff_cold | extracted core |
+| HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -97.0 dBc | ss_cold | extracted core |
+| HD3 under mismatch, 8 samples | -66 dBc or less | -110.3 dBc | tt | extracted core |
+| HD3, stretch | -74 dBc or less | -111.9 dBc | tt | extracted core |
+| Differential phase margin | 55 deg or more | 68.2 deg | ff_hot | extracted core |
+| Differential gain margin | 6 dB or more | 7.7 dB | ss_hot | extracted core |
+| Common-mode phase margin | 45 deg or more | 68.8 deg | ff_cold | extracted core |
+| Common-mode gain margin | 6 dB or more | 20.1 dB | ff_cold | extracted core |
+| Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 76.8 uVrms | ss_hot | extracted core, `.noise` |
+| Bias error after trim, 27 C | 5 % or less | 0.95 % | ss corners | bias schematic |
+| Bias error after trim, 8 samples | 5 % or less | 1.00 % | tt | bias schematic |
+| Bias drift to -40 C and 85 C | reported | -20.3 % | ss corners | bias schematic |
+| Power at tt | 33 mW or less | 30.1 mW | tt | extracted core |
+| Start-up from a 10 us ramp | 20 us or less | 10.1 us | ss_cold | extracted core |
 | Model HD3 against transistors | 3 dB or less | not built | | |
 
 The figures at each corner are given in the table below, from the same run.
 
 | Corner | HD3 (dBc) | pm_dm (deg) | pm_cm (deg) | f_u dm (MHz) | Noise (uVrms) | Start-up (us) | Power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | -110.9 | 71.1 | 62.6 | 281 | 72.5 | 8.0 | 29.3 |
-| ss_cold | -98.9 | 74.9 | 69.5 | 247 | 67.3 | 10.1 | 20.9 |
-| ss_hot | -110.8 | 74.1 | 69.6 | 261 | 81.8 | 8.7 | 30.7 |
-| ff_cold | -107.8 | 67.1 | 53.0 | 297 | 62.1 | 7.5 | 26.2 |
-| ff_hot | -99.8 | 66.0 | 52.7 | 310 | 75.7 | 6.6 | 38.3 |
+| tt | -111.9 | 73.5 | 76.0 | 312 | 68.1 | 8.0 | 30.1 |
+| ss_cold | -97.0 | 77.7 | 79.3 | 272 | 63.5 | 10.1 | 21.4 |
+| ss_hot | -114.9 | 76.0 | 80.4 | 290 | 76.8 | 9.5 | 31.5 |
+| ff_cold | -110.5 | 70.3 | 68.8 | 330 | 58.3 | 7.5 | 27.1 |
+| ff_hot | -101.4 | 68.2 | 70.9 | 347 | 70.7 | 7.0 | 39.4 |
 
-Power is a row at tt only. Its 38.3 mW at ff_hot is reported here and gates nothing.
+Power is a row at tt only. Its 39.4 mW at ff_hot is reported here and gates nothing. The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power and the crossings of the ranges) are recorded in vanlin runs outside CI.
 
 ## 4 Build and test
 
@@ -93,7 +93,7 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 | `make layout` | draws the core in Magic (`layout/core.tcl`), extracts it and merges its parallel fingers |
 | `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on the core, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
-| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings` | runs outside CI, recorded in `doc/records.rst` |
+| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings` | runs outside CI, recorded in vanlin runs outside CI |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
 There are two sign-off configurations. `signoff/core.toml` checks the drawn core (DRC in the kit's deck, LVS in Netgen, extraction) and its differential loop margin at the five corners, with the bias and feedback schematics around it. `signoff/vanlin.toml` holds every row of the specification, on the whole circuit with the extracted core and the bias and feedback schematics.
@@ -104,4 +104,4 @@ The benches are plain ngspice decks in `benches/`. Every whole-circuit bench fir
 
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, its planted fault and the datasheet are among them. Design failures met so far are kept in `doc/failures/`, and the review findings with their coverage in `doc/design_review.rst`.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, its planted fault and the datasheet are among them. Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
