@@ -50,7 +50,7 @@ INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` in `make test` on a clean clone. Every bench simulates the drawn core (ota and cmfb) from its extracted netlist, capacitance only, with the bias and feedback blocks as schematics, so the source column names the view of the block that sets each row. The trim rows run on the bias block alone. signoff prints these rows as met "on the schematic", its wording for every row of a configuration of kind models, although the core that they simulate is the extracted netlist. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
+The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` in `make test` on a clean clone. Every bench simulates the drawn core (ota and cmfb) from its extracted netlist, capacitance only, with the bias and feedback blocks as schematics, so the source column names the view of the block that sets each row. The trim rows run on the bias block alone. signoff prints every row of this configuration as met "on the schematic", although the core that they simulate is the extracted netlist. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
