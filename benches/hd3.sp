@@ -1,6 +1,6 @@
-vanlin hd3: 10 MHz tone at 1.6 Vppd, coherent record for the FFT
+vanlin hd3: one tone at freq and vppd, coherent record for the FFT
 * ------------------------------------------------------------------------------
-* hd3.sp    distortion, gain and power at 10 MHz
+* hd3.sp    distortion, gain and power at one tone
 * ------------------------------------------------------------------------------
 
 .include netlist/core.sp
@@ -12,13 +12,19 @@ vanlin hd3: 10 MHz tone at 1.6 Vppd, coherent record for the FFT
 .param vocm = 1.3
 .param cload = 2p
 
+* tone, and its differential peak-to-peak level at the source, which the
+* gain of -1 carries to the output
+.param freq  = 10meg
+.param vppd  = 1.6
+.csparam tone_hz = {freq}
+
 * ------------------------------------------------------------------------------
-* Source, 100 Ohm differential, 0.8 V peak differential
+* Source, 100 Ohm differential, vppd / 4 peak on each side
 * ------------------------------------------------------------------------------
 
 VCM  srccm 0     {vocm}
-VSP  srcp  srccm SIN(0 0.4 10meg)
-VSN  srccm srcn  SIN(0 0.4 10meg)
+VSP  srcp  srccm SIN(0 {vppd/4} {freq})
+VSN  srccm srcn  SIN(0 {vppd/4} {freq})
 RSP  srcp  inp   50
 RSN  srcn  inn   50
 
@@ -34,8 +40,10 @@ CLN  outn  0     {cload}
 * ------------------------------------------------------------------------------
 * Transient
 * ------------------------------------------------------------------------------
-* Three periods settle, then eight periods are sampled 1024 times. linearize
-* takes its grid from the tran step, so the step is exactly 800 ns / 1024.
+* 300 ns settle, then 800 ns are sampled 1024 times, which holds a whole
+* number of periods at 5, 10, 15 and 20 MHz. linearize takes its grid from the
+* tran step, so the step is exactly 800 ns / 1024. The tone is written beside
+* the waveforms, so that the FFT takes it from the run.
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 
@@ -47,9 +55,10 @@ rusage time
 
 linearize
 let tail = @n.xdut.xcore.xota.xm3.nsg13_hv_pmos[ids]
+let tone = tone_hz + 0 * time
 set wr_singlescale
 set wr_vecnames
-wrdata hd3.dat v(outp) v(outn) v(srcp) v(srcn) v(vocm) v(vdd) i(vdd) tail
+wrdata hd3.dat v(outp) v(outn) v(srcp) v(srcn) v(vocm) v(vdd) i(vdd) tail tone
 .endc
 
 .end

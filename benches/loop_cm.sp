@@ -91,6 +91,13 @@ let ti = ia / (1 - ia)
 
 * Middlebrook's combination of the two runs
 let t   = ({$tvplot}.tv * ti - 1) / ({$tvplot}.tv + ti + 2)
+
+* loop gain for the datasheet, phase continuous from the start of the sweep
+let loop_db = db(t)
+let loop_phase_deg = cph(t) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_db loop_phase_deg
 .endc
 
 .include benches/lib/margins.inc

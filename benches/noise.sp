@@ -59,8 +59,14 @@ if abs(vcm_error_mv) < 50 & abs(tail_ma / 1.2 - 1) < 0.3
   let onoise_uv = 1e6 * onoise_total
   print onoise_uv
 
-  * meas refuses noise plots, so 1 MHz is taken as point 150 of the sweep
+  * density spectrum for the datasheet, in nV/rtHz
   setplot previous
+  let density_spectrum_nv = 1e9 * onoise_spectrum
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.dat density_spectrum_nv
+
+  * meas refuses noise plots, so 1 MHz is taken as point 150 of the sweep
   if abs(frequency[150] / 1e6 - 1) < 1e-9
     let density_nv = 1e9 * onoise_spectrum[150]
     print density_nv

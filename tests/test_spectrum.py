@@ -226,22 +226,29 @@ def test_short_file_fails(tmp_path):
 # hd3 post script
 # ------------------------------------------------------------------------------
 
-def bench_record(folder, common_error=0.0, tail=-1.2e-3, hd3_dbc=-72.0, hd2_dbc=-85.0, supply_a=8.9e-3):
-    time = grid(start=300e-9)
-    source = 0.5 * signal(time, phase_deg=-90)
-    output = 0.5 * signal(time, amplitude=0.8 * 10 ** (-0.05 / 20), phase_deg=86, hd2_dbc=hd2_dbc, hd3_dbc=hd3_dbc)
+def bench_record(folder, common_error=0.0, tail=-1.2e-3, hd3_dbc=-72.0, hd2_dbc=-85.0, supply_a=8.9e-3,
+                 frequency=TONE_HZ, tone=None):
+    # the hd3 record: 800 ns after 300 ns, 1024 samples, at any tone
+    time = 300e-9 + np.arange(1024) * (800e-9 / 1024)
+    scaled = time * frequency / TONE_HZ
+    source = 0.5 * signal(scaled, phase_deg=-90)
+    output = 0.5 * signal(scaled, amplitude=0.8 * 10 ** (-0.05 / 20), phase_deg=86, hd2_dbc=hd2_dbc, hd3_dbc=hd3_dbc)
     columns = {
         "v(outp)": 1.3 + common_error + output, "v(outn)": 1.3 + common_error - output,
         "v(srcp)": 1.3 + source,               "v(srcn)": 1.3 - source,
         "v(vocm)": np.full_like(time, 1.3),    "v(vdd)":  np.full_like(time, 3.3),
         "i(vdd)":  np.full_like(time, -supply_a),
-        "tail":    tail * (1 + 0.05 * np.cos(4 * math.pi * TONE_HZ * time)),
+        "tail":    tail * (1 + 0.05 * np.cos(4 * math.pi * frequency * time)),
+        "tone":    np.full_like(time, frequency) if tone is None else tone,
     }
     write_record(Path(folder) / hd3.RECORD, time, columns)
 
 
-def run_post(folder):
+def run_post(folder, asked=None):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "PYTHONPATH": str(ROOT)}
+    environment.pop("SIGNOFF_FREQ", None)
+    if asked is not None:
+        environment["SIGNOFF_FREQ"] = asked
     done = subprocess.run([sys.executable, "-m", "vanlin.hd3"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
@@ -280,6 +287,56 @@ def test_post_without_record_fails(tmp_path):
     code, figures = run_post(tmp_path)
     assert code != 0
     assert figures == {}
+
+
+@pytest.mark.parametrize("frequency, asked", [(5e6, "5meg"), (15e6, None), (20e6, "20e6")])
+def test_post_takes_the_tone_of_the_record(tmp_path, frequency, asked):
+    bench_record(tmp_path, frequency=frequency, hd3_dbc=-90.0, hd2_dbc=-70.0)
+    code, figures = run_post(tmp_path, asked)
+    assert code == 0
+    assert figures["hd3_dbc"] == pytest.approx(-90.0, abs=0.01)
+    assert figures["hd2_dbc"] == pytest.approx(-70.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_post_record_at_other_tone_than_written_fails(tmp_path):
+    bench_record(tmp_path, frequency=10e6, tone=np.full(1024, 5e6))
+    code, figures = run_post(tmp_path)
+    assert code != 0
+    assert "hd3_dbc" not in figures
+
+
+@pytest.mark.parametrize("tone, asked", [
+    (None, "5meg"),
+    (np.linspace(10e6, 10.1e6, 1024), None),
+    (np.full(1024, -10e6), None),
+])
+def test_post_tone_that_disagrees_fails(tmp_path, tone, asked):
+    bench_record(tmp_path, tone=tone)
+    code, figures = run_post(tmp_path, asked)
+    assert code != 0
+    assert "hd3_dbc" not in figures
+
+
+def test_post_record_without_tone_fails(tmp_path):
+    bench_record(tmp_path)
+    path = tmp_path / hd3.RECORD
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post(tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("text, value", [("10meg", 10e6), ("5MEG", 5e6), ("1.5e7", 15e6), ("20Meg", 20e6), ("2k", 2e3)])
+def test_spice_number(text, value):
+    assert hd3.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "meg", "ten", "1e7 Hz x"])
+def test_spice_number_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        hd3.spice_number(text)
 
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_trim.py    production trim rule and trim bench parser
+# test_trim.py    production trim rule, bench parser and scan file
 # ------------------------------------------------------------------------------
 
+import json
 import math
 from pathlib import Path
 
@@ -276,3 +277,84 @@ def test_bench_rejects_garbled_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert trim_bench.main() == 1
+
+
+# ------------------------------------------------------------------------------
+# Scan file
+# ------------------------------------------------------------------------------
+
+def test_scan_file_round_trip(tmp_path):
+    result = trim_bench.parse_scans(recorded_log(), SCANS)
+    trim_bench.write_scans(tmp_path / "scans.json", SCANS, result, "tt")
+    corner, conditions, read = trim_bench.read_scans(tmp_path / "scans.json")
+    assert corner == "tt"
+    assert [condition[:3] for condition in conditions] == [scan[:3] for scan in SCANS]
+    assert read == result
+    assert trim_bench.figures(read)["code"] == 8
+
+
+def scan_file(tmp_path, change):
+    result = trim_bench.parse_scans(synthetic_log(), SCANS)
+    trim_bench.write_scans(tmp_path / "scans.json", SCANS, result, "tt")
+    record = json.loads((tmp_path / "scans.json").read_text())
+    change(record)
+    (tmp_path / "scans.json").write_text(json.dumps(record))
+    return tmp_path / "scans.json"
+
+
+def drop_hot(record):
+    record["scans"] = [scan for scan in record["scans"] if scan["label"] != "hot"]
+
+
+def short_trim(record):
+    record["scans"][0]["ibtest_a"].pop()
+
+
+def nan_current(record):
+    record["scans"][1]["ibtest_a"][3] = math.nan
+
+
+def zero_current(record):
+    record["scans"][1]["ibtest_a"][3] = 0.0
+
+
+def twice(record):
+    record["scans"].append(record["scans"][0])
+
+
+def no_corner(record):
+    del record["corner"]
+
+
+@pytest.mark.parametrize("change", [drop_hot, short_trim, nan_current, zero_current, twice, no_corner])
+def test_garbled_scan_file_raises(tmp_path, change):
+    with pytest.raises(BenchError):
+        trim_bench.read_scans(scan_file(tmp_path, change))
+
+
+def test_missing_or_unparsed_scan_file_raises(tmp_path):
+    with pytest.raises(BenchError):
+        trim_bench.read_scans(tmp_path / "absent.json")
+    (tmp_path / "cut.json").write_text('{"corner": "tt", "scans": [')
+    with pytest.raises(BenchError):
+        trim_bench.read_scans(tmp_path / "cut.json")
+
+
+def test_bench_writes_scan_file(monkeypatch, tmp_path):
+    simulator = tmp_path / "simulator"
+    simulator.write_text(f"#!/bin/sh\ncat '{CASES / 'trim_tt.log'}'\n")
+    simulator.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(trim_bench, "NGSPICE", str(simulator))
+    assert trim_bench.main() == 0
+    corner, _, result = trim_bench.read_scans(tmp_path / trim_bench.SCANS_FILE)
+    assert corner == "tt"
+    assert result["trim"][3] == pytest.approx(4.36637e-05, rel=1e-9)
+    assert sorted(result) == ["again", "cold", "corner", "hot", "ref", "trim"]

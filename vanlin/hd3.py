@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,13 +11,59 @@ import numpy as np
 
 from vanlin import spectrum
 
-TONE_HZ        = 10e6
 RECORD         = "hd3.dat"
 TAIL_NOMINAL_A = 1.2e-3
 TAIL_TOLERANCE = 0.30
 CM_TOLERANCE_V = 0.050
 
-COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(vocm)", "v(vdd)", "i(vdd)", "tail"]
+TONE    = "tone"
+COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(vocm)", "v(vdd)", "i(vdd)", "tail", TONE]
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+# ------------------------------------------------------------------------------
+# Tone of the run
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    """Value of a number as ngspice reads it, with its scale suffix."""
+    match = SPICE_NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise spectrum.MeasurementError(f"not a number: {text!r}")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def record_tone(path):
+    """Tone frequency that the deck wrote in the first row of its record."""
+    path = Path(path)
+    if not path.is_file():
+        raise spectrum.MeasurementError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise spectrum.MeasurementError(f"{path}: no data rows")
+    header = [name.lower() for name in lines[0].split()]
+    if TONE not in header:
+        raise spectrum.MeasurementError(f"{path}: no column {TONE}, so the tone of the run is unknown")
+    words = lines[1].split()
+    if len(words) != len(header):
+        raise spectrum.MeasurementError(f"{path}:2: {len(words)} fields, header has {len(header)}")
+    try:
+        frequency = float(words[header.index(TONE)])
+    except ValueError:
+        raise spectrum.MeasurementError(f"{path}:2: tone is not a number") from None
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise spectrum.MeasurementError(f"{path}: tone of {frequency!r} Hz")
+    return frequency
+
+
+def check_tone(columns, frequency, asked=None):
+    """The tone column must hold one value, and agree with the run's freq."""
+    if np.max(np.abs(columns[TONE] - frequency)) > 1e-9 * frequency:
+        raise spectrum.MeasurementError("the tone column changes within the record")
+    if asked is not None and abs(spice_number(asked) - frequency) > 1e-9 * frequency:
+        raise spectrum.MeasurementError(f"record tone {frequency:g} Hz, but the run set freq = {asked}")
 
 
 # ------------------------------------------------------------------------------
@@ -40,9 +87,9 @@ def state(columns):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(time, columns):
-    output = spectrum.tone(time, columns["v(outp)"] - columns["v(outn)"], TONE_HZ)
-    source = spectrum.tone(time, columns["v(srcp)"] - columns["v(srcn)"], TONE_HZ)
+def figures(time, columns, frequency):
+    output = spectrum.tone(time, columns["v(outp)"] - columns["v(outn)"], frequency)
+    source = spectrum.tone(time, columns["v(srcp)"] - columns["v(srcn)"], frequency)
     gain, phase = spectrum.transfer(output, source)
 
     # ngspice counts a supply's current into its positive terminal
@@ -63,7 +110,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise spectrum.MeasurementError("SIGNOFF_DIR is not set")
-    time, columns = spectrum.read_record(Path(folder) / RECORD, COLUMNS, TONE_HZ)
+    path = Path(folder) / RECORD
+    frequency = record_tone(path)
+    time, columns = spectrum.read_record(path, COLUMNS, frequency)
+    check_tone(columns, frequency, os.environ.get("SIGNOFF_FREQ"))
 
     error, tail, faults = state(columns)
     print(f"vcm_error_mv = {error * 1e3:.3f}")
@@ -72,7 +122,7 @@ def main():
         print("operating state out of range, no figures: " + "; ".join(faults))
         return 0
 
-    values = figures(time, columns)
+    values = figures(time, columns, frequency)
     if missing := [name for name, value in values.items() if not np.isfinite(value)]:
         raise spectrum.MeasurementError(f"no finite value for {', '.join(missing)}")
     for name, value in values.items():

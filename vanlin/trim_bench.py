@@ -6,6 +6,7 @@ need not draw the same mismatch sample, and the code is then picked from the
 27 C, 3.3 V scan by vanlin.trim, exactly as the tester does.
 """
 
+import json
 import math
 import os
 import subprocess
@@ -13,19 +14,17 @@ import sys
 from pathlib import Path
 
 from vanlin import trim
+from vanlin.command_bench import BenchError, environment_number, environment_path
 
 ROOT       = Path(__file__).resolve().parents[1]
 DRIVE      = ROOT / "benches" / "lib" / "drive.inc"
 NGSPICE    = "ngspice"
 TIMEOUT_S  = 600
+SCANS_FILE = "trim_scans.json"
 
 # the core counts as started above this IBTEST current with kick below this level
 STARTED_A  = 10e-6
 KICK_OFF_V = 0.3
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or printed something the bench can't use."""
 
 
 # ------------------------------------------------------------------------------
@@ -167,31 +166,51 @@ def figures(result):
 
 
 # ------------------------------------------------------------------------------
-# Run
+# Scan file
 # ------------------------------------------------------------------------------
 
-def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise BenchError(f"{name} is not set")
+def write_scans(path, scans, result, corner):
+    """IBTEST current against code of every scan, as JSON."""
+    lines = [json.dumps({"label": label, "temp_c": temp, "vdd_v": vdd, "codes": list(codes),
+                         "ibtest_a": [result[label][code] for code in codes]})
+             for label, temp, vdd, codes in scans]
+    Path(path).write_text(f'{{"corner": {json.dumps(corner)}, "scans": [\n  ' + ",\n  ".join(lines) + "\n]}\n")
+
+
+def read_scans(path):
+    """Return (corner, conditions, {label: {code: current}}) from a scan file."""
+    path = Path(path)
     try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite: {text!r}")
-    return value
+        record = json.loads(path.read_text())
+        corner = str(record["corner"])
+        scans = [(str(scan["label"]), float(scan["temp_c"]), float(scan["vdd_v"]),
+                  [int(code) for code in scan["codes"]], list(scan["ibtest_a"]))
+                 for scan in record["scans"]]
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: garbled scan file ({type(error).__name__}: {error})") from None
+
+    expected = {label: codes for label, _, _, codes in conditions(trim.TRIM_VDD, trim.TRIM_TEMP)}
+    result = {}
+    for label, _, _, codes, currents in scans:
+        if label in result:
+            raise BenchError(f"{path}: scan {label} appears twice")
+        if codes != expected.get(label) or len(currents) != len(codes):
+            raise BenchError(f"{path}: scan {label} holds {len(currents)} currents for codes {codes}")
+        try:
+            result[label] = {code: trim.check_number(current, f"scan {label} code {code}", positive=True)
+                             for code, current in zip(codes, currents)}
+        except trim.TrimError as error:
+            raise BenchError(f"{path}: {error}") from None
+    if missing := sorted(expected.keys() - result.keys()):
+        raise BenchError(f"{path}: no scan {', '.join(missing)}")
+    return corner, [scan[:4] for scan in scans], result
 
 
-def environment_path(name):
-    text = os.environ.get(name)
-    if not text:
-        raise BenchError(f"{name} is not set")
-    path = Path(text)
-    if not path.exists():
-        raise BenchError(f"{name} does not exist: {text}")
-    return path
-
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
 
 def run():
     header = environment_path("SIGNOFF_HEADER")
@@ -217,7 +236,10 @@ def run():
     if errors:
         raise BenchError(f"ngspice reported: {errors[0].strip()}; see {log_path}")
 
-    return figures(parse_scans(text, scans))
+    result = parse_scans(text, scans)
+    values = figures(result)
+    write_scans(folder / SCANS_FILE, scans, result, os.environ.get("SIGNOFF_CORNER", ""))
+    return values
 
 
 def main():

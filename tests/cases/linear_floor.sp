@@ -6,14 +6,16 @@ linear floor: the hd3 transient and record on an RC network
 * bench, and the test compares them line by line.
 
 .param cload = 2p
+.param freq  = 10meg
+.param vppd  = 1.6
 
 * ------------------------------------------------------------------------------
-* Source, 100 Ohm differential, 0.8 V peak differential
+* Source, 100 Ohm differential, vppd / 4 peak on each side
 * ------------------------------------------------------------------------------
 
 VCM  srccm 0     1.3
-VSP  srcp  srccm SIN(0 0.4 10meg)
-VSN  srccm srcn  SIN(0 0.4 10meg)
+VSP  srcp  srccm SIN(0 {vppd/4} {freq})
+VSN  srccm srcn  SIN(0 {vppd/4} {freq})
 RSP  srcp  inp   50
 RSN  srcn  inn   50
 
