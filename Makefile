@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -126,6 +126,16 @@ stress: layout $(STRESS_INC)
 	        --out build/signoff/stress/$$1_$$2 || status=1; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Every run goes into its own folder under build/datasheet, two at a time, and
+# the plots go to doc/plots. A plot whose runs failed or are missing is not
+# drawn, and the target fails.
+
+datasheet: layout
+	$(PYTHON) -m vanlin.datasheet run build/datasheet doc/plots --jobs 2
 
 clean:
 	rm -rf build

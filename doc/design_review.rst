@@ -39,9 +39,12 @@ that the design carries, and the test or run that covers it.
        0.9 V, more than the 0.82 V gate of M4 at ff_hot.
      - medium
      - The low-swing sink and cascode keep 0.1 V, and the cascode gate is a
-       replica of the Vgs of M4.
+       replica of the Vgs of M4. The phasor model carries their drain
+       nonlinearity.
      - Bench op prints both margins, run at the five corners (vanlin runs
-       outside CI, section 1). Row hd3 at ff_hot.
+       outside CI, section 1). Row hd3 at ff_hot. Row model_agreement at tt,
+       whose model lists the sinks' and cascodes' terms (vanlin runs outside
+       CI, section 11).
    * - DR3
      - A strong-inversion constant-gm bias drops the output stage to 0.665
        of its current at -40 C, and HD3 reaches -70.5 dBc before mismatch.
@@ -84,7 +87,8 @@ that the design carries, and the test or run that covers it.
        hd3 run at ss_cold on the schematic, and one at tt on the extracted
        core (vanlin runs outside CI, sections 8 and 9.2). The extracted core
        is simulated with its parallel fingers merged, which keeps the
-       extracted runs near the schematic's CPU time.
+       extracted runs near the schematic's CPU time. The model bench, with
+       its own transient, took 76 CPU-seconds at tt (section 11).
    * - DR8
      - At ss_cold during the supply ramp the outputs can rise to VDD and hold
        there with the pair and the CMFB cut off.

@@ -6,14 +6,15 @@
 vanlin runs outside CI
 =========================
 
-Sections 1 to 8 come from the whole circuit with the extracted core (ota and
-cmfb, capacitance only, parallel fingers merged) and the bias and feedback
-schematics, run with ``signoff sim signoff/vanlin.toml BENCH --corner CORNER``
-unless a section names another configuration or make target. Section 9 keeps
-the records of the first cut, which are schematic with estimated wire loads
-and predate the changes of DR14 to DR20. No figure here comes from the model,
-which is not built yet. Each whole-circuit run applies the production trim
-code of its corner first.
+Sections 1 to 8, 10 and 11 come from the whole circuit with the extracted core
+(ota and cmfb, capacitance only, parallel fingers merged) and the bias and
+feedback schematics, run with ``signoff sim signoff/vanlin.toml BENCH --corner
+CORNER`` unless a section names another configuration, make target or run.
+Section 9 keeps the records of the first cut, which are schematic with
+estimated wire loads and predate the changes of DR14 to DR20. Section 11
+compares the phasor model with the transistors, and its model figures are
+marked as such. Each whole-circuit run applies the production trim code of
+its corner first.
 
 1 Operating point over the corners
 ==================================
@@ -1128,3 +1129,828 @@ The table below lists the remaining single checks.
 
 The small-step transient at ff_cold, the 2.2 pF load at ff_cold and hd3 at the
 resistor crossings have not been run.
+
+10 Output noise by device group
+===============================
+
+The noise_parts bench repeats the noise bench (same source, load, production
+trim, operating-state check and extracted core) and keeps the output noise of
+every generator of every device. The points-per-summary argument of the
+analysis (``noise v(outp, outn) VSP dec 50 1k 20meg 1``) makes ngspice keep
+each generator in the density plot and in the integrated plot, and both plots
+are written whole as ASCII raw files. ``vanlin.noise_parts`` then reads them,
+names each extracted rppd segment of the core after its schematic resistor
+(by the end nets of its chain of segments) and sums the devices of each group
+in power. The runs were ``signoff sim benches/noise_parts.toml noise_parts
+--corner tt`` and ``--corner ss_hot``, about 31 CPU-seconds each. The run
+stops with an error when the generators of a device differ from the device,
+or the parts from the total, by more than 1 %, and when R1P does not give
+4kTR times its gain at 1 MHz. The gain of R1P is that of VSP alone, taken from
+an AC run after the noise plots are written. The checks read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - tt
+     - ss_hot
+   * - Sum of the parts (uVrms)
+     - 68.05
+     - 76.78
+   * - ``onoise_uv`` of the noise bench (uVrms)
+     - 68.05
+     - 76.78
+   * - R1P at 1 MHz, simulated (nV/rtHz)
+     - 3.9646
+     - 4.5781
+   * - R1P, 4kTR times its gain (nV/rtHz)
+     - 3.9646 (949.9 Ohm, 27 C, gain 0.9991)
+     - 4.5781 (1050.8 Ohm, 85 C, gain 1.0042)
+
+ngspice's integrated total of a PSP or r3_cmc device is not the sum of its
+generators (24.80 uVrms against 17.68 uVrms for R1P at tt), while the
+integrals of the generators agree with their densities. Every figure here is
+therefore summed from the generators. The thermal and flicker parts are those
+of the models' own generators (flicker in PSP, 1/f in r3_cmc and in the bench
+resistors, the rest thermal, with the few shot generators counted as
+thermal). A white level read at 20 MHz would still carry flicker, because the
+sinks cross over at 3.3 MHz and their flicker adds 17 % to their thermal power
+at 20 MHz.
+
+10.1 Groups at tt and ss_hot
+----------------------------
+
+The groups at tt, from the whole circuit with the extracted core, are given
+below. The density and the 1/f corner are those of the output, and the corner
+is where the group's flicker density falls to its thermal density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - uVrms
+     - Share of power (%)
+     - nV/rtHz at 1 MHz
+     - Thermal (uVrms)
+     - Flicker (uVrms)
+     - 1/f corner (kHz)
+   * - Input pair XM1, XM2
+     - 20.83
+     - 9.4
+     - 4.79
+     - 19.21
+     - 8.06
+     - 289
+   * - Tail XM3
+     - 0.01
+     - 0.0
+     - 0.00
+     - 0.01
+     - 0.00
+     - 491
+   * - Top sources XMTP, XMTN
+     - 23.94
+     - 12.4
+     - 5.59
+     - 20.86
+     - 11.76
+     - 484
+   * - Top cascodes XMCP, XMCN
+     - 0.16
+     - 0.0
+     - 0.03
+     - 0.12
+     - 0.10
+     - 1128
+   * - NMOS cascodes XMCASP, XMCASN
+     - 1.59
+     - 0.1
+     - 0.43
+     - 1.09
+     - 1.16
+     - 2486
+   * - Fixed sinks XMSFP, XMSFN
+     - 30.93
+     - 20.7
+     - 8.85
+     - 18.99
+     - 24.41
+     - 3327
+   * - CMFB sinks XMSCP, XMSCN
+     - 35.07
+     - 26.6
+     - 10.03
+     - 21.53
+     - 27.68
+     - 3327
+   * - Output M4
+     - 0.19
+     - 0.0
+     - 0.05
+     - 0.12
+     - 0.15
+     - 4982
+   * - Output M5
+     - 0.13
+     - 0.0
+     - 0.02
+     - 0.12
+     - 0.05
+     - 506
+   * - OTA bias branches
+     - 0.19
+     - 0.0
+     - 0.00
+     - 0.18
+     - 0.05
+     - 955
+   * - Common-mode load on the M4 gates
+     - 10.85
+     - 2.5
+     - 3.16
+     - 6.10
+     - 8.98
+     - 4363
+   * - CMFB sense resistors
+     - 0.02
+     - 0.0
+     - 0.00
+     - 0.02
+     - 0.00
+     - below 1
+   * - CMFB amplifier
+     - 0.31
+     - 0.0
+     - 0.01
+     - 0.31
+     - 0.03
+     - 33
+   * - Bias block
+     - 0.21
+     - 0.0
+     - 0.01
+     - 0.21
+     - 0.01
+     - 6
+   * - R1, R2 and the source
+     - 36.29
+     - 28.4
+     - 8.14
+     - 36.29
+     - 0.02
+     - below 1
+   * - Everything else
+     - 0.01
+     - 0.0
+     - 0.00
+     - 0.01
+     - 0.00
+     - below 1
+   * - Whole output
+     - 68.05
+     - 100
+     - 17.59
+     - 54.63
+     - 40.58
+     - 1065
+
+The OTA bias branches are the ota's own mirror diodes and replica (XMBP, XMB5,
+XMN5C, XMN5, XMSA, XMSB, XMSN, XMRC, XMR and XRCAS). The common-mode load is
+XMLP, XMLN, XRLP and XRLN. Everything else holds the extracted dummies, the
+series resistors of the MIM models and the bench's VOCM and trim drivers. The
+bias block reaches the output through IREFP, IREFN and IREFC. The groups at
+ss_hot are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - uVrms
+     - Share of power (%)
+     - nV/rtHz at 1 MHz
+     - Thermal (uVrms)
+     - Flicker (uVrms)
+     - 1/f corner (kHz)
+   * - Input pair XM1, XM2
+     - 23.50
+     - 9.4
+     - 5.42
+     - 21.52
+     - 9.42
+     - 311
+   * - Tail XM3
+     - 0.02
+     - 0.0
+     - 0.00
+     - 0.02
+     - 0.00
+     - 534
+   * - Top sources XMTP, XMTN
+     - 27.19
+     - 12.5
+     - 6.38
+     - 23.31
+     - 13.99
+     - 539
+   * - Top cascodes XMCP, XMCN
+     - 0.21
+     - 0.0
+     - 0.05
+     - 0.16
+     - 0.13
+     - 1261
+   * - NMOS cascodes XMCASP, XMCASN
+     - 1.68
+     - 0.0
+     - 0.46
+     - 1.15
+     - 1.23
+     - 2583
+   * - Fixed sinks XMSFP, XMSFN
+     - 34.60
+     - 20.3
+     - 9.94
+     - 20.92
+     - 27.57
+     - 3495
+   * - CMFB sinks XMSCP, XMSCN
+     - 38.97
+     - 25.8
+     - 11.19
+     - 23.61
+     - 31.00
+     - 3470
+   * - Output M4
+     - 0.22
+     - 0.0
+     - 0.05
+     - 0.15
+     - 0.17
+     - 5130
+   * - Output M5
+     - 0.16
+     - 0.0
+     - 0.03
+     - 0.14
+     - 0.06
+     - 558
+   * - OTA bias branches
+     - 0.24
+     - 0.0
+     - 0.00
+     - 0.23
+     - 0.07
+     - 998
+   * - Common-mode load on the M4 gates
+     - 12.02
+     - 2.5
+     - 3.51
+     - 6.68
+     - 10.00
+     - 4515
+   * - CMFB sense resistors
+     - 0.02
+     - 0.0
+     - 0.00
+     - 0.02
+     - 0.00
+     - below 1
+   * - CMFB amplifier
+     - 0.37
+     - 0.0
+     - 0.01
+     - 0.37
+     - 0.03
+     - 35
+   * - Bias block
+     - 0.27
+     - 0.0
+     - 0.01
+     - 0.27
+     - 0.02
+     - 6
+   * - R1, R2 and the source
+     - 41.72
+     - 29.5
+     - 9.36
+     - 41.72
+     - 0.02
+     - below 1
+   * - Everything else
+     - 0.02
+     - 0.0
+     - 0.00
+     - 0.02
+     - 0.00
+     - below 1
+   * - Whole output
+     - 76.78
+     - 100
+     - 19.85
+     - 61.55
+     - 45.91
+     - 1068
+
+10.2 Devices that set the flicker
+---------------------------------
+
+The NMOS folding sinks set the flicker part. The fixed and CMFB sinks hold
+83 % of the flicker power at tt (82 % at ss_hot), the top sources 8 %, the
+common-mode load 5 % and the input pair 4 %. Each sink runs at L = 0.45 um and
+gm/Id 9.5 at tt, where the kit's model puts the flicker corner of its drain
+current (sfl/sid) at 3.4 MHz. The top sources read 3.6 MHz on the same
+measure, but PMOS flicker falls faster in the kit's model (exponent 1.152), so
+they cross over at 0.48 MHz. Flicker carries 36 % of the output noise power at
+both corners, and the whole output crosses over at 1.07 MHz.
+
+Without R1, R2 and the source, the OTA gives 57.6 uVrms at tt and 64.5 uVrms at
+ss_hot. Referred to its input (noise gain 2), it reads 7.8 nV/rtHz (tt) and
+8.8 nV/rtHz (ss_hot) at 1 MHz, of which 4.6 and 5.1 nV/rtHz are thermal, and
+its own 1/f corner lies at 1.9 MHz and 2.0 MHz. The noise budget of vanlin
+architecture (section 5) gives the OTA 47 uVrms at the worst corner with a 1/f
+corner below 200 kHz. Its thermal part alone is 40.8 uVrms (tt) and 45.3 uVrms
+(ss_hot), so removing the flicker of the sinks can bring the OTA near its
+budget but not well inside it.
+
+10.3 Cost of a remedy, estimated
+--------------------------------
+
+The three largest flicker groups (CMFB sinks, fixed sinks, top sources) were
+sized again from single-device runs with the kit's models. Each device ran
+alone at its tt operating point (drain current, drain-source voltage, source
+on bulk, 27 C), with its gate voltage found by a DC sweep. L was stepped from
+1 to 6 times its drawn value, and at each step W was set to give the drawn
+gm/Id at the same current, so the thermal noise of the device stays as it is.
+The finger counts were kept. The flicker part of a group then scales as the
+square root of sfl, and its corner as sfl/sid to the power 1/1.152 (PMOS) or 1
+(NMOS), because the path from the device to the output does not change. The
+sizes that halve each group's flicker part, and those that bring its corner
+to 200 kHz, are given below. Areas are gate areas (W times L) of one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Target
+     - L (um)
+     - W (um)
+     - Area (um2)
+     - Added, both sides (um2)
+     - Vdsat (mV)
+     - Flicker at tt (uVrms)
+     - Corner at tt (kHz)
+   * - Fixed sinks
+     - as drawn
+     - 0.45
+     - 131.6
+     - 59.2
+     - 0
+     - 189.0
+     - 24.41
+     - 3327
+   * - Fixed sinks
+     - flicker halved
+     - 0.78
+     - 304.6
+     - 238.4
+     - 358
+     - 187.2
+     - 12.20
+     - 837
+   * - Fixed sinks
+     - corner 200 kHz
+     - 1.57
+     - 700.2
+     - 1096.9
+     - 2075
+     - 186.1
+     - 5.93
+     - 200
+   * - CMFB sinks
+     - as drawn
+     - 0.45
+     - 169.2
+     - 76.1
+     - 0
+     - 189.0
+     - 27.68
+     - 3327
+   * - CMFB sinks
+     - flicker halved
+     - 0.78
+     - 391.6
+     - 306.5
+     - 461
+     - 187.2
+     - 13.84
+     - 837
+   * - CMFB sinks
+     - corner 200 kHz
+     - 1.57
+     - 900.3
+     - 1410.3
+     - 2668
+     - 186.1
+     - 6.73
+     - 200
+   * - Top sources
+     - as drawn
+     - 0.50
+     - 352.0
+     - 176.0
+     - 0
+     - 235.3
+     - 11.76
+     - 484
+   * - Top sources
+     - flicker halved
+     - 0.89
+     - 672.0
+     - 599.9
+     - 848
+     - 229.3
+     - 5.88
+     - 142
+   * - Top sources
+     - corner 200 kHz
+     - 0.76
+     - 558.4
+     - 421.4
+     - 491
+     - 230.2
+     - 7.14
+     - 200
+
+At L = 0.45 um the sinks are short enough that W/L must rise by a third
+(flicker halved) to a half (200 kHz corner) to hold gm/Id at the longer
+length, and sfl falls about as the gate area grows. Vdsat,
+read from the model at the operating point, falls by 2 mV to 6 mV, so neither
+target takes headroom from the resized devices themselves. Their masters must
+take the same length to keep their ratios: XMR with XMN5 and XMSN at the
+replica gate, and XMBP with the tail XM3 at IREFP. The masters add 535 um2
+for the halved flicker and 510 um2 for the 200 kHz corner, most of it in
+XM3, which a diode of its own for the top sources would avoid. Halving the
+flicker of the three groups adds about 2200 um2 of gate area, and a 200 kHz
+corner about 5700 um2, to the 2894 um2 of the ota as drawn. The drain
+capacitance of the sinks (junction and overlap) grows from 134 fF to 310 fF
+on each folding node for the halved flicker, and to 712 fF for the 200 kHz
+corner.
+
+10.4 Check of the remedy on a copy of the whole circuit
+-------------------------------------------------------
+
+The estimates were then simulated on copies of the generated decks, outside
+the project, in which the resized devices and their masters replace those of
+the extracted core with their junctions scaled with W (no layout was drawn
+for them). Every corner used the tt sizes above. noise_parts ran at tt and
+ss_hot, the operating point at four corners, and loop_dm and loop_cm at
+ff_cold and ff_hot. The margins are those above Vdsat at rest, not the op
+bench's minimum over a full-scale tone. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As drawn
+     - Flicker halved
+     - Corner 200 kHz
+     - Flicker halved, CMFB sinks as drawn
+   * - Output noise, tt (uVrms)
+     - 68.05
+     - 59.20
+     - 56.87
+     - 64.01
+   * - Output noise, ss_hot (uVrms)
+     - 76.78
+     - 66.82
+     - 64.25
+     - 71.92
+   * - Flicker part, tt (uVrms)
+     - 40.58
+     - 22.72
+     - 16.48
+     - 33.14
+   * - 1/f corner of the output, tt (kHz)
+     - 1065
+     - 334
+     - 175
+     - 718
+   * - Fixed-sink margin at rest, ff_cold (mV)
+     - 131.2
+     - 160.7
+     - 141.2
+     - 160.7
+   * - NMOS cascode margin at rest, ff_hot (mV)
+     - 158.2
+     - 147.3
+     - 179.8
+     - 147.2
+   * - pm_cm, ff_cold and ff_hot (deg)
+     - 68.8, 70.9
+     - 53.7, 55.3
+     - 25.4, 27.0
+     - 74.0, 76.5
+   * - gm_dm, ff_cold and ff_hot (dB)
+     - 8.06, 7.83
+     - 7.56, 7.36
+     - 6.63, 6.40
+     - 7.86, 7.65
+   * - Gate area added (um2)
+     - 0
+     - 2201
+     - 5744
+     - 1741
+
+The estimates hold. With the halving sizes the groups read 12.18, 13.76 and
+5.83 uVrms at tt against 12.20, 13.84 and 5.88 uVrms estimated, and the
+200 kHz sizes put the three corners at 200 kHz to 201 kHz. The sum of the
+sink and cascode margins moves by 9 mV at most at any corner, as the model's
+Vdsat predicts. The split between them moves with the
+gate voltage of the sinks, because the cascode gate sits one XRCAS drop above
+the replica, so XRCAS would be set again with the change (the cascodes lose
+11 mV at ff_hot when the flicker is halved).
+
+The cost that decides is the common-mode loop. The gate area of the CMFB sinks
+loads VCMC, and pm_cm falls to 53.7 deg when their flicker is halved and to
+25.4 deg, below the specification's 45 deg, at the 200 kHz corner. Halving
+the fixed sinks and the top sources alone keeps both loops (pm_cm rises by
+5 deg, gm_dm falls by 0.2 dB), lowers the output noise by 4.0 uVrms (tt) and 4.9 uVrms (ss_hot) and adds
+1741 um2. A larger cut needs the CMFB sinks lengthened with the common-mode
+loop compensated again for their gate load, or a smaller CMFB share of the
+sink current, neither of which was tried. HD3, the VOCM step and mismatch
+were not run on the resized copies.
+
+11 Phasor model against the transistors
+=======================================
+
+The model bench (``signoff sim signoff/vanlin.toml model --corner CORNER``)
+makes its inputs from three ngspice runs of its own, then evaluates the
+phasor method of Design Criteria for Low Distortion in Feedback Opamp
+Circuits (sections 2.3, 3.2 and 4.2, Appendices A to C) in ``vanlin.phasor``.
+The first run holds the operating point, the AC responses to the source and
+the transistor transient of the whole circuit. The second injects a unit AC
+current in place of each of the 126 nonlinear elements of the core and the
+feedback network (40 channels, 52 drain and source junctions, 34 rppd
+segments) and of the 61 further noise sources, one at a time. The third
+sweeps a copy of each of those transistors and resistors about its operating
+point with the mismatch values drawn for it, and the coefficients of
+Appendix A are fitted to the sweeps. Gate charges are taken as linear, and
+the phasor method stops at the third order, as in the book. At tt the bench
+took 76 CPU-seconds, about 42 s of them the first run with its trim scan and
+transient.
+
+11.1 Agreement at 10 MHz and 1.6 Vppd
+-------------------------------------
+
+The table below compares the model's figures with the bench's own transient
+and with the noise bench at the same corner. Every figure is from the whole
+circuit with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD3 model (dBc)
+     - HD3 transistors (dBc)
+     - Error (dB)
+     - HD2 model (dBc)
+     - HD2 transistors (dBc)
+     - Noise model (uVrms)
+     - Noise, ``.noise`` (uVrms)
+     - Density model, ``.noise`` (nV/rtHz at 1 MHz)
+   * - tt
+     - -110.59
+     - -111.89
+     - 1.30
+     - -101.01
+     - -101.16
+     - 68.18
+     - 68.05
+     - 17.61, 17.60
+   * - ss_cold
+     - -97.18
+     - -96.95
+     - 0.23
+     - -98.07
+     - -98.07
+     - 63.64
+     - not run
+     - 16.54, not run
+   * - ss_hot
+     - -111.88
+     - -114.89
+     - 3.01
+     - -101.65
+     - -101.73
+     - 76.90
+     - 76.78
+     - 19.86, 19.85
+
+The specification holds the model to 3 dB at tt, which it meets with 1.30 dB.
+At ss_hot the model reads 3.01 dB high; no row applies there. The noise of
+the model groups as ``.noise`` does in section 10, each group within 2 %
+(tt: R1 and R2 with the source 36.99 against 36.29 uVrms, CMFB sinks 34.91
+against 35.07, fixed sinks 30.78 against 30.93, top sources 23.80 against
+23.94, input pair 20.69 against 20.83, common-mode load 10.73 against 10.85).
+
+11.2 Terms that set HD3 at tt
+-----------------------------
+
+M4 sits at its K3gm null, so its own K3gm term is only -146.2 dBc and the
+terms that usually hide come forward. The largest terms at the output are
+listed below, each summed over the two halves, from ``model_report.txt`` of
+the tt run. A term named "K2 x 2w from X" is the mixing of the fundamental
+through the element's second-order coefficients with the second-order
+voltages that group X causes. In the balanced circuit those voltages are
+common mode, so these terms are the common-mode path of the two-input view
+of section 3.2.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Term
+     - dBc
+   * - Input pair M1, M2
+     - K2 x 2w from the pair
+     - -100.49
+   * - M4
+     - K2 x 2w from M4
+     - -111.66
+   * - M4
+     - K3gm_2gd
+     - -115.06
+   * - M4
+     - K3gd
+     - -117.37
+   * - Input pair M1, M2
+     - K3gm
+     - -120.76
+   * - M4
+     - K3_2gm_gd
+     - -124.13
+   * - Common-mode load on the M4 gates
+     - K2 x 2w from M4
+     - -127.67
+   * - M5
+     - K3gd
+     - -134.28
+   * - NMOS cascodes
+     - K3gd
+     - -138.12
+   * - R1, R2 (rppd)
+     - K3g
+     - -139.66
+   * - M4
+     - K3gm
+     - -146.24
+   * - M5 drain junction
+     - K3jdC
+     - -154.08
+
+The first stage sets the figure. The second-order currents of M1 and M2 move
+the tail node at 2w, and its mixing with the differential input is the pair's
+own third-order term, -100.49 dBc, which grows at 60 dB a decade as (4-27)
+and (4-31) of the book give it. The output stage's drain-voltage terms (M4's
+K3gm_2gd and K3gd, and its K2 mixing) lie 135 to 180 deg away from it in
+phase and cancel part of it, which leaves -110.59 dBc. The direct third-order terms sum to
+-105.82 dBc and the mixing terms to -102.23 dBc. M5's drain nonlinearity
+(-134.3 dBc) and the rppd coefficients (-139.7 dBc for R1 and R2) are far
+below. The output common mode at 2w is -61.5 dBc of the fundamental and the
+OTA input common mode at 2w -67.5 dBc, and the input common mode at w is
+-62.9 dB of the output, so the common-mode input of the two-input view adds
+little at 10 MHz. The cancellation explains the
+notch near 8 MHz at tt and 6 MHz at ss_cold in the datasheet's curve. At
+ss_cold the pair's term is -93.53 dBc and M4's mixing term -107.60 dBc, and
+the total follows the pair.
+
+The resistor copy of R2 at -40 C, 27 C and 85 C gives tc1 = 1.308e-4 /K and
+tc2 = 3.862e-7 /K^2 for the whole device, against 1.7e-4 /K and 4e-7 /K^2 for
+the body in the kit's card, because the heads carry their own tc1 of
+-9.5e-4 /K.
+
+11.3 Amplitude and frequency
+----------------------------
+
+The datasheet's curves (``make datasheet``) put the model beside the hd3
+bench of the whole circuit at 5, 10, 15 and 20 MHz (1.6 Vppd) and at 0.4,
+0.8, 1.6 and 2 Vppd (10 MHz). The model and the transistors read as follows
+(model first, then transistors, in dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - HD3, tt
+     - HD3, ss_cold
+     - HD2, tt
+     - HD2, ss_cold
+   * - 5 MHz
+     - -111.97, -110.95
+     - -119.46, -120.62
+     - -112.10, -112.47
+     - -108.98, -109.18
+   * - 15 MHz
+     - -93.32, -93.69
+     - -84.66, -84.55
+     - -95.00, -95.05
+     - -92.14, -92.06
+   * - 20 MHz
+     - -84.44, -84.60
+     - -76.75, -76.59
+     - -91.10, -91.09
+     - -88.30, -88.14
+   * - 0.4 Vppd
+     - -134.68, -134.56
+     - -121.27, -120.90
+     - -113.06, -113.25
+     - -110.11, -110.20
+   * - 0.8 Vppd
+     - -122.63, -122.79
+     - -109.22, -108.89
+     - -107.03, -107.22
+     - -104.09, -104.16
+   * - 2 Vppd
+     - -106.72, -109.03
+     - -93.31, -93.17
+     - -99.08, -99.20
+     - -96.13, -96.09
+
+No point parts from the model by more than 3 dB. The error of HD3 at tt grows
+with the amplitude, from 0.1 dB at 0.4 Vppd to 1.30 dB at 1.6 Vppd and
+2.31 dB at 2 Vppd, while the transistors' HD3 rises by 10.9 dB from 0.8 to
+1.6 Vppd instead of the 12.0 dB of a pure third-order term. The missing term
+is therefore of fifth order (the pair's K2 and K3 mixed again at the tail
+node, and the fifth-order coefficients), which the phasor method to third
+order leaves out and which matters here only because the third-order terms
+cancel. At ss_cold, away from the cancellation, every point agrees to 0.4 dB
+but the one at 5 MHz, which lies near the notch.
+
+11.4 HD2 under mismatch
+-----------------------
+
+The model bench was run with the 8 fixed mismatch samples at tt (``signoff
+sim signoff/vanlin.toml model --corner tt --samples 8``). Each sample's device
+copies carry the delvto, factuo, w and l that the whole circuit drew, and the
+bench's transient runs the same sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - HD2 model (dBc)
+     - HD2 transistors (dBc)
+     - HD3 model (dBc)
+     - HD3 transistors (dBc)
+   * - 1
+     - -99.68
+     - -99.87
+     - -112.58
+     - -113.89
+   * - 2
+     - -102.46
+     - -101.76
+     - -111.31
+     - -112.77
+   * - 3
+     - -95.80
+     - -96.12
+     - -110.04
+     - -111.84
+   * - 4
+     - -93.43
+     - -93.50
+     - -109.91
+     - -111.32
+   * - 5
+     - -90.30
+     - -90.27
+     - -112.46
+     - -113.94
+   * - 6
+     - -95.59
+     - -95.70
+     - -111.53
+     - -113.27
+   * - 7
+     - -94.66
+     - -94.61
+     - -109.48
+     - -110.31
+   * - 8
+     - -89.28
+     - -89.14
+     - -109.37
+     - -111.16
+
+HD2 follows the transistors to 0.7 dB in every sample, and the worst sample
+reads -89.28 dBc. HD3's error stays between 0.83 dB and 1.80 dB.
+
+11.5 Planted fault
+------------------
+
+The fault feedback_narrow_rppd draws R1 and R2 0.5 um wide at their lengths
+for 2 um, four times their value. Run on a patched copy, the model's output
+noise moves from 68.18 to 93.39 uVrms at tt and its HD3 from -110.59 to
+-105.43 dBc (transistors -105.80 dBc), and the noise bench reads 92.48 uVrms
+at tt and 104.52 uVrms at ss_hot, so the noise row (90 uVrms) fails.

@@ -1,0 +1,546 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    datasheet of the vanlin ADC driver
+.. ------------------------------------------------------------------------------
+
+==================
+vanlin datasheet
+==================
+
+1 Description
+=============
+
+vanlin is a fully differential ADC driver with a gain of -1 for the IF chain
+of a radio receiver, built in IHP SG13G2 with sg13_hv MOS. It drives 1.6 Vppd
+at 10 MHz into 2 pF on each output from a 100 Ohm differential source, with
+HD3 of -66 dBc or better, and holds the output common mode at the VOCM pin.
+
+The amplifier is a cascoded two-stage Miller OTA with a PMOS input pair,
+closed by an rppd feedback network (R1 = 950 Ohm, R2 = 1000 Ohm with Cf across
+R2). A resistive-sense CMFB sets the output common mode. A weak-inversion
+bias generator with start-up sets every current, and its 4-bit binary trim is
+taken from pins and chosen in production at 27 C.
+
+Unless a figure says otherwise, the curves and tables below come from the
+whole circuit with the extracted core (ota and cmfb, capacitance only,
+parallel fingers merged) and the bias and feedback schematics. The trim
+figures come from the bias block schematic alone. Each whole-circuit run
+first applies the production trim code of its corner (code 8 at tt, 12 at
+ss, 4 at ff). The runs of sections 5 to 8 were made by ``make datasheet``,
+which runs each ``signoff sim signoff/vanlin.toml BENCH --corner CORNER``
+named below with ``--samples 0``, and draws the plots.
+
+2 Ports
+=======
+
+The top cell ``vanlin`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - differential input from a 100 Ohm source whose common mode is VOCM
+   * - OUTP, OUTN
+     - output
+     - differential output, 1.6 Vppd full scale, 2 pF on each
+   * - VOCM
+     - input
+     - output common-mode reference, 1.2 V to 1.4 V
+   * - TRIM3 to TRIM0
+     - input
+     - static binary bias trim, VSS or VDD levels, pulled to VSS by about
+       1 uA when open
+   * - IBTEST
+     - output
+     - mirrored bias current, 50 uA at the target into a tester at 1.0 V
+       through 2 kOhm, tied to VSS in use
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V
+
+TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so
+the trim levels and the tester come up with the supply or after it. An open
+trim pin reads as 0.
+
+3 Operating conditions
+======================
+
+The circuit is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 3.0 V to 3.6 V
+   * - Temperature
+     - -40 C to 85 C
+   * - VOCM
+     - 1.2 V to 1.4 V, driven through 1 kOhm in the testbenches
+   * - Source
+     - 100 Ohm differential (50 Ohm a side), common mode at VOCM
+   * - Load
+     - 2 pF on each output
+   * - Signal
+     - 1.6 Vppd at 10 MHz at full scale
+   * - Trim
+     - code 0 to 15 on TRIM3 to TRIM0, chosen at 27 C and VDD = 3.3 V with
+       IBTEST held at 1.0 V, as the code whose IBTEST current lies nearest
+       50 uA (the lower code on a tie)
+
+The five sign-off corners are given in the table below. The slow corners take
+the top of the VOCM range and the fast corners its bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - VDD (V)
+     - Temperature (C)
+     - VOCM (V)
+   * - tt
+     - tt
+     - typical
+     - 3.3
+     - 27
+     - 1.3
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0
+     - -40
+     - 1.4
+   * - ss_hot
+     - ss
+     - wcs
+     - 3.0
+     - 85
+     - 1.4
+   * - ff_cold
+     - ff
+     - bcs
+     - 3.6
+     - -40
+     - 1.2
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6
+     - 85
+     - 1.2
+
+4 Results
+=========
+
+The table below gives every row of the specification with its limit and the
+worst figure over the five corners. The figures are those of the sign-off run
+of a clean clone (``signoff run signoff/vanlin.toml`` in ``make test``), the
+run whose figures section 3 of the README gives. Every row simulates the
+extracted core with the bias and feedback schematics, except the trim rows,
+which run on the bias block schematic alone. The mismatch rows take 8 samples
+at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Gain at 10 MHz, tt
+     - -0.1 dB to 0.1 dB
+     - -0.018 dB
+     - tt
+     - extracted core
+   * - Gain at 10 MHz
+     - -0.2 dB to 0.2 dB
+     - -0.067 dB
+     - ff_cold
+     - extracted core
+   * - Start-up from a 10 us supply ramp
+     - 20 us or less
+     - 10.1 us
+     - ss_cold
+     - extracted core
+   * - HD3 at 10 MHz, 1.6 Vppd
+     - -66 dBc or less
+     - -97.0 dBc
+     - ss_cold
+     - extracted core
+   * - HD3 under mismatch
+     - -66 dBc or less
+     - -110.3 dBc
+     - tt
+     - extracted core
+   * - HD3, stretch
+     - -74 dBc or less
+     - -111.9 dBc
+     - tt
+     - extracted core
+   * - Differential phase margin
+     - 55 deg or more
+     - 68.2 deg
+     - ff_hot
+     - extracted core
+   * - Differential gain margin
+     - 6 dB or more
+     - 7.7 dB
+     - ss_hot
+     - extracted core
+   * - Common-mode phase margin
+     - 45 deg or more
+     - 68.8 deg
+     - ff_cold
+     - extracted core
+   * - Common-mode gain margin
+     - 6 dB or more
+     - 20.1 dB
+     - ff_cold
+     - extracted core
+   * - Output noise, 1 kHz to 20 MHz
+     - 90 uVrms or less
+     - 76.8 uVrms
+     - ss_hot
+     - extracted core, ``.noise``
+   * - Bias error after trim, 27 C
+     - 5 % or less
+     - 0.95 %
+     - ss corners
+     - bias schematic
+   * - Bias error after trim, under mismatch
+     - 5 % or less
+     - 1.00 %
+     - tt
+     - bias schematic
+   * - Bias drift to -40 C and 85 C
+     - reported
+     - -20.3 %
+     - ss corners
+     - bias schematic
+   * - Power at tt
+     - 33 mW or less
+     - 30.1 mW
+     - tt
+     - extracted core
+   * - Model HD3 against transistors at 10 MHz
+     - 3 dB or less
+     - not built
+     -
+     - model
+
+The model row had no bench at the time of that run, so it is not met there.
+
+5 Distortion against frequency and amplitude
+============================================
+
+HD2 and HD3 are plotted against frequency from 1 MHz to 50 MHz at 1.6 Vppd,
+and against output level from 0.2 Vppd to 2 Vppd at 10 MHz, both into 2 pF
+per output. The curves come from the model (``signoff sim
+signoff/vanlin.toml model --corner tt`` and ``--corner ss_cold``). The points
+come from the hd3 bench on the extracted core, at tt and ss_cold, without
+``--at`` (10 MHz, 1.6 Vppd) and with ``--at freq=5meg``, ``15meg``,
+``20meg`` and ``--at vppd=0.4``, ``0.8``, ``2``. The hd3 bench records 800 ns
+after 300 ns of settling, which holds a whole number of periods at each of
+these frequencies. No transistor point lies more than 3 dB from the model
+curve of its corner.
+
+.. image:: plots/distortion_frequency.png
+
+.. image:: plots/distortion_amplitude.png
+
+The model is the phasor method of Design Criteria for Low Distortion in
+Feedback Opamp Circuits (sections 2.3, 3.2 and 4.2), evaluated on the whole
+circuit at the corner of each curve. Its linear part comes from AC runs of the
+circuit at its operating point, one from the source and one from a unit
+current in place of each nonlinear element, so Cc, the node capacitances, the
+feedback network, the common-mode loop and the load enter as they are drawn
+and extracted. The second- and third-order coefficients of every transistor
+and rppd of the core and the feedback network come from DC sweeps of copies of
+them at their operating points. At 10 MHz and 1.6 Vppd the model reads
+-110.6 dBc at tt against -111.9 dBc from the transistors (1.3 dB), and
+-97.2 dBc against -97.0 dBc at ss_cold.
+
+HD3 at 10 MHz is set by the input pair. Its second-order currents move the
+tail node at twice the tone, and their mixing with the input is a third-order
+term that rises at 60 dB a decade. The output stage's drain-voltage terms,
+which come forward because M4 sits at its K3gm null, cancel part of it. This
+gives the notch near 8 MHz at tt and near 6 MHz at ss_cold, and a flat HD3 of
+about -111 dBc from 1 MHz to 10 MHz at tt. Above the notch the pair's term
+rules. The terms are listed, largest first, in the records of the runs
+outside CI (section 11).
+
+The model stops at the third order. Where the third-order terms cancel, at tt
+and full scale, the terms above it show: the model reads 1.3 dB high at
+1.6 Vppd and 2.3 dB high at 2 Vppd, and agrees to 0.2 dB at 0.8 Vppd and
+below. HD2 of the balanced circuit comes from the layout's asymmetry and from
+mismatch. Over the 8 mismatch samples at tt (``signoff sim signoff/vanlin.toml
+model --corner tt --samples 8``) the model's HD2 ranges from -102.5 dBc to
+-89.3 dBc and follows the transistors to 0.7 dB in every sample.
+
+The transistor points of the plots are given in the table below, from the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency (MHz)
+     - Level (Vppd)
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - tt
+     - 5
+     - 1.6
+     - -112.5
+     - -111.0
+   * - tt
+     - 10
+     - 1.6
+     - -101.2
+     - -111.9
+   * - tt
+     - 15
+     - 1.6
+     - -95.0
+     - -93.7
+   * - tt
+     - 20
+     - 1.6
+     - -91.1
+     - -84.6
+   * - tt
+     - 10
+     - 0.4
+     - -113.3
+     - -134.6
+   * - tt
+     - 10
+     - 0.8
+     - -107.2
+     - -122.8
+   * - tt
+     - 10
+     - 2
+     - -99.2
+     - -109.0
+   * - ss_cold
+     - 5
+     - 1.6
+     - -109.2
+     - -120.6
+   * - ss_cold
+     - 10
+     - 1.6
+     - -98.1
+     - -97.0
+   * - ss_cold
+     - 15
+     - 1.6
+     - -92.1
+     - -84.5
+   * - ss_cold
+     - 20
+     - 1.6
+     - -88.1
+     - -76.6
+   * - ss_cold
+     - 10
+     - 0.4
+     - -110.2
+     - -120.9
+   * - ss_cold
+     - 10
+     - 0.8
+     - -104.2
+     - -108.9
+   * - ss_cold
+     - 10
+     - 2
+     - -96.1
+     - -93.2
+
+HD3 rises steeply above 10 MHz, to -84.6 dBc at tt and -76.6 dBc at ss_cold
+at 20 MHz, and at tt it hardly changes between 5 MHz and 10 MHz. At 10 MHz it
+grows by about 12 dB for each doubling of level at both corners, as a
+third-order term does.
+
+6 Trim
+======
+
+The trim bench runs on the bias block schematic, with IBTEST held at 1.0 V
+and the reference lines held at the voltages of their ota and cmfb ends. At each corner
+it measures every code at 27 C and 3.3 V and picks the code as the tester
+does, then measures every code again at the corner's supply at 27 C, -40 C
+and 85 C (``signoff sim signoff/vanlin.toml trim --corner CORNER`` for the
+five corners). The bench runs at 27 C at every corner, as its rows require,
+so the two ss corners give the same figures, as do the two ff corners.
+
+.. image:: plots/trim.png
+
+The table below gives the chosen code, the range of the law, the larger step
+beside the chosen code, the error left at the corner's supply and the drift to
+-40 C and 85 C with that code, against its current at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Range at 27 C, 3.3 V (uA)
+     - Step beside the code (%)
+     - Error at the corner (%)
+     - Drift to -40 C (%)
+     - Drift to 85 C (%)
+   * - tt
+     - 8
+     - 39.9 to 58.6
+     - 2.49
+     - 0.20
+     - -20.2
+     - +17.4
+   * - ss_cold
+     - 12
+     - 36.0 to 52.9
+     - 2.25
+     - 0.95
+     - -20.3
+     - +17.5
+   * - ss_hot
+     - 12
+     - 36.0 to 52.9
+     - 2.25
+     - 0.95
+     - -20.3
+     - +17.5
+   * - ff_cold
+     - 4
+     - 44.7 to 65.7
+     - 2.80
+     - 0.73
+     - -20.0
+     - +17.4
+   * - ff_hot
+     - 4
+     - 44.7 to 65.7
+     - 2.80
+     - 0.73
+     - -20.0
+     - +17.4
+
+The step beside the chosen code is 2.2 % to 2.8 % of the target, and the
+error after trim stays below half a step. The bias current is not held over
+temperature. It falls by about 20 % at -40 C and rises by about 17.5 % at
+85 C, which the rows of the specification report and do not limit.
+
+7 Output noise
+==============
+
+The differential output noise density comes from ``.noise`` at the operating
+point of the trimmed circuit, from 1 kHz to 20 MHz at 50 points a decade
+(``signoff sim signoff/vanlin.toml noise --corner tt`` and ``--corner
+ss_hot``). The dashed curve is the model at tt (``signoff sim
+signoff/vanlin.toml model --corner tt``), which lies on the ``.noise`` curve
+of tt. The model integrates to 68.2 uVrms at tt and 76.9 uVrms at ss_hot.
+
+.. image:: plots/noise.png
+
+The table below gives the density at 1 MHz and the noise integrated over the
+sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density at 1 MHz (nV/rtHz)
+     - Integrated, 1 kHz to 20 MHz (uVrms)
+   * - tt
+     - 17.6
+     - 68.1
+   * - ss_hot
+     - 19.9
+     - 76.8
+
+The density falls with frequency over the whole band, to 12.5 nV/rtHz at tt
+and 14.1 nV/rtHz at ss_hot at the top of the sweep (19.95 MHz). R1, R2 and the
+source give 36 uVrms of the 68 uVrms at tt, and the folding sinks most of the
+rest. The sinks' flicker sets the output's 1/f corner near 1 MHz, and the
+cost of lowering it is given in the records (section 10).
+
+8 Loop gains and margins
+========================
+
+Both loops are broken by double injection, the differential loop at the OTA
+outputs and the common-mode loop between the CMFB output and the sink gates,
+and swept from 1 kHz to 100 GHz (``signoff sim signoff/vanlin.toml loop_dm``
+and ``loop_cm``, each at the five corners). The phase is continuous from the
+start of the sweep. The gain margin is the smallest distance from 0 dB at any
+crossing of -180 deg, and each loop crosses -180 deg once, above its
+crossover.
+
+.. image:: plots/loop_dm.png
+
+.. image:: plots/loop_cm.png
+
+The margins and crossovers are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PM dm (deg)
+     - Crossover dm (MHz)
+     - GM dm (dB)
+     - PM cm (deg)
+     - Crossover cm (MHz)
+     - GM cm (dB)
+   * - tt
+     - 73.5
+     - 312
+     - 7.9
+     - 76.0
+     - 59
+     - 20.6
+   * - ss_cold
+     - 77.7
+     - 272
+     - 8.0
+     - 79.3
+     - 56
+     - 20.4
+   * - ss_hot
+     - 76.0
+     - 290
+     - 7.7
+     - 80.4
+     - 52
+     - 20.9
+   * - ff_cold
+     - 70.3
+     - 330
+     - 8.1
+     - 68.8
+     - 66
+     - 20.1
+   * - ff_hot
+     - 68.2
+     - 347
+     - 7.8
+     - 70.9
+     - 60
+     - 20.8
+
+9 Layout
+========
+
+The core (ota and cmfb) is drawn in Magic from the PDK's device generators
+(``make layout``). Its bounding box is 203.0 um by 358.4 um. The bias
+generator and the feedback network are not drawn.
+
+.. image:: plots/core.png

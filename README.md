@@ -94,6 +94,7 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 | `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on the core, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings` | runs outside CI, recorded in vanlin runs outside CI |
+| `make datasheet` | reruns the model, hd3, trim, noise and loop benches and draws the plots of the vanlin datasheet into `doc/plots/` |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
 There are two sign-off configurations. `signoff/core.toml` checks the drawn core (DRC in the kit's deck, LVS in Netgen, extraction) and its differential loop margin at the five corners, with the bias and feedback schematics around it. `signoff/vanlin.toml` holds every row of the specification, on the whole circuit with the extracted core and the bias and feedback schematics.
@@ -102,6 +103,8 @@ The extracted core is simulated with its parallel fingers merged (`vanlin/merge_
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit bench first applies the production trim code (`benches/lib/trim.inc`) and checks the operating state (output common mode within 50 mV of VOCM, tail current within 30 % of 1.2 mA) before it prints a row figure. The FFT, the harmonic measurement and the production trim procedure are Python in `vanlin/`, with tests in `tests/`.
 
+The phasor model of HD2, HD3 and output noise is the command bench `model` (`vanlin/model_bench.py`). It runs the whole circuit at the corner for its operating point, its AC responses to the source and to a unit current at each nonlinear element and noise source, and its own transistor transient, then sweeps a copy of each transistor and rppd of the core and the feedback network about its operating point with the mismatch values drawn for it. `vanlin/taylor.py` fits the nonlinear coefficients of Design Criteria for Low Distortion in Feedback Opamp Circuits (Appendix A), and `vanlin/phasor.py` evaluates the book's phasor method on the whole circuit and the output noise from the devices' own noise densities. The bench prints the model's and the transistors' HD3 and their difference, which the model_agreement row holds to 3 dB at tt, and leaves `model_report.txt` with the terms of HD3 and HD2 largest first and the noise by device group. The vanlin datasheet (`doc/datasheet.rst`) gives its curves beside transistor points, and vanlin runs outside CI (section 11) compares the two.
+
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`. The phasor model, its planted fault and the datasheet are among them. Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`, which holds none at present. Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
