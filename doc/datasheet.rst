@@ -231,11 +231,9 @@ at tt.
      - extracted core
    * - Model HD3 against transistors at 10 MHz
      - 3 dB or less
-     - not built
-     -
-     - model
-
-The model row had no bench at the time of that run, so it is not met there.
+     - 1.30 dB
+     - tt
+     - model against extracted core
 
 5 Distortion against frequency and amplitude
 ============================================

@@ -194,6 +194,20 @@ def test_unknown_control_node_fails():
         phasor.closed_loop_harmonics(net, [element], TONE, 0.1)
 
 
+@pytest.mark.parametrize("coefficients", [
+    {},
+    {(2,): float("nan")},
+    {(2, 0): 1e-3},
+    {(1,): 1e-3},
+    {(4,): 1e-3},
+])
+def test_missing_or_garbled_coefficients_fail(coefficients):
+    net, _ = transconductor({(2,): 1e-3})
+    element = phasor.Nonlinearity("m1", "M1", 0, (("in", "0"),), coefficients)
+    with pytest.raises(phasor.ModelError):
+        phasor.closed_loop_harmonics(net, [element], TONE, 0.1)
+
+
 def test_falling_grid_fails():
     with pytest.raises(phasor.ModelError):
         network([3e6, 2e6, 1e6], lambda f: [1.0, 1.0], lambda f: [0.0, 1.0])

@@ -133,6 +133,20 @@ class Network:
 # Nonlinear currents, section 2.3
 # ------------------------------------------------------------------------------
 
+def check_coefficients(element):
+    """Every coefficient of order 2 or 3, finite, on the element's controls."""
+    if not element.coefficients:
+        raise ModelError(f"{element.name} has no coefficients")
+    for exponent, value in element.coefficients.items():
+        if len(exponent) != len(element.controls) or any(power < 0 for power in exponent):
+            raise ModelError(f"{element.name}: exponent {exponent} does not fit its"
+                             f" {len(element.controls)} controls")
+        if sum(exponent) not in (2, 3):
+            raise ModelError(f"{element.name}: coefficient of order {sum(exponent)}")
+        if not np.isfinite(value):
+            raise ModelError(f"{element.name}: coefficient {exponent} is not finite")
+
+
 def monomial_factors(exponent):
     """Control indices of a monomial with repetition, (2, 1) -> [0, 0, 1]."""
     return [index for index, power in enumerate(exponent) for _ in range(power)]
@@ -244,6 +258,8 @@ def closed_loop_harmonics(network, elements, frequency, source_amplitude, split=
     """
     if not elements:
         raise ModelError("no nonlinear elements")
+    for element in elements:
+        check_coefficients(element)
     out = network.output_row()
     common = 0.5 * np.abs(network.selector([network.output])[0])
     selectors = [network.selector(element.controls) for element in elements]

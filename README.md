@@ -69,7 +69,7 @@ The table below gives the worst figure of each row of the specification over the
 | Bias drift to -40 C and 85 C | reported | -20.3 % | ss corners | bias schematic |
 | Power at tt | 33 mW or less | 30.1 mW | tt | extracted core |
 | Start-up from a 10 us ramp | 20 us or less | 10.1 us | ss_cold | extracted core |
-| Model HD3 against transistors | 3 dB or less | not built | | |
+| Model HD3 against transistors at 10 MHz | 3 dB or less | 1.30 dB | tt | model against extracted core |
 
 The figures at each corner are given in the table below, from the same run.
 
@@ -81,7 +81,7 @@ The figures at each corner are given in the table below, from the same run.
 | ff_cold | -110.5 | 70.3 | 68.8 | 330 | 58.3 | 7.5 | 27.1 |
 | ff_hot | -101.4 | 68.2 | 70.9 | 347 | 70.7 | 7.0 | 39.4 |
 
-Power is a row at tt only. Its 39.4 mW at ff_hot is reported here and gates nothing. The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power and the crossings of the ranges) are recorded in vanlin runs outside CI.
+Power is a row at tt only. Its 39.4 mW at ff_hot is reported here and gates nothing. The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power, the crossings of the ranges, the noise by device group and the phasor model against the transistors) are recorded in vanlin runs outside CI.
 
 ## 4 Build and test
 
