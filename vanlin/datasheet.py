@@ -8,8 +8,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -18,6 +16,7 @@ from typing import NamedTuple
 import numpy as np
 
 from vanlin import hd3, spectrum, trim_bench
+from vanlin.crossings import list_table, simulate
 
 CONFIG     = "signoff/vanlin.toml"
 CORE_GDS   = Path("build/layout/core.gds")
@@ -88,16 +87,6 @@ def runs(model=True):
 def benches_of(config):
     with open(config, "rb") as stream:
         return [bench.get("name") for bench in tomllib.load(stream).get("bench", [])]
-
-
-def simulate(out, run):
-    shutil.rmtree(out / run.name, ignore_errors=True)
-    log = out / f"{run.name}.log"
-    with log.open("w") as stream:
-        status = subprocess.run(run.command(out), stdout=stream, stderr=subprocess.STDOUT).returncode
-        stream.write(f"exit status {status}\n")
-    print(f"{run.name}: exit status {status}", flush=True)
-    return status
 
 
 def simulate_all(out, every, jobs):
@@ -327,7 +316,7 @@ def point_table(points):
         if point.sweep == "amplitude" and level == DEFAULT_VPPD:
             continue
         body.append([point.corner, f"{frequency / 1e6:g}", f"{level:g}", f"{point.hd2_dbc:.1f}", f"{point.hd3_dbc:.1f}"])
-    return list_table(header, body)
+    return "\n".join(list_table(header, body))
 
 
 def describe_parting(point, harmonic, predicted, difference):
@@ -359,20 +348,13 @@ def read_trim(folder, corner):
     return conditions, result
 
 
-def list_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + body:
-        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
-    return "\n".join(lines)
-
-
 def trim_table(rows):
     header = ["Corner", "Code", "Range at 27 C, 3.3 V (uA)", "Step beside the code (%)",
               "Error at the corner (%)", "Drift to -40 C (%)", "Drift to 85 C (%)"]
     body = [[row["corner"], f"{row['code']}", f"{row['low_ua']:.1f} to {row['high_ua']:.1f}",
              f"{row['step_pct']:.2f}", f"{row['error_pct']:.2f}",
              f"{row['drift_cold_pct']:+.1f}", f"{row['drift_hot_pct']:+.1f}"] for row in rows]
-    return list_table(header, body)
+    return "\n".join(list_table(header, body))
 
 
 # ------------------------------------------------------------------------------
@@ -408,7 +390,7 @@ def margin_table(margins):
             row += ([f"{figures['pm_deg']:.1f}", f"{figures['ugf_mhz']:.0f}", f"{figures['gm_db']:.1f}"]
                     if figures else ["n/a"] * 3)
         body.append(row)
-    return list_table(header, body)
+    return "\n".join(list_table(header, body))
 
 
 # ------------------------------------------------------------------------------
