@@ -141,27 +141,14 @@ def read_figures(folder, names, files=("run.log", "post.log")):
 
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").strip().splitlines()
-    if len(lines) < 3:
-        raise DatasheetError(f"{path}: {max(len(lines) - 1, 0)} rows, at least 2 needed")
-    header = [name.lower() for name in lines[0].split()]
+    try:
+        header, table = spectrum.read_table(path)
+    except spectrum.MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    if len(table) < 2:
+        raise DatasheetError(f"{path}: {len(table)} rows, at least 2 needed")
     if missing := [name for name in names if name.lower() not in header]:
         raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(words)} fields, header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise DatasheetError(f"{path}: NaN or infinite value")
     return {name: table[:, header.index(name.lower())] for name in names}
 
 

@@ -33,11 +33,9 @@ class Tone:
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def read_record(path, names, frequency):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
-
-    linearize writes both ends of the window, so the closing sample must lie
-    a whole number of periods after the first one and is dropped here.
+def read_table(path):
+    """Header and rows of a wrdata file written with wr_singlescale and
+    wr_vecnames, every value finite.
     """
     path = Path(path)
     if not path.is_file():
@@ -47,13 +45,6 @@ def read_record(path, names, frequency):
         raise MeasurementError(f"{path}: empty")
 
     header = lines[0].split()
-    if header[0].lower() != "time":
-        raise MeasurementError(f"{path}: header starts with {header[0]!r}, not time")
-    wanted = [name.lower() for name in names]
-    have = [name.lower() for name in header]
-    if missing := [name for name in wanted if name not in have]:
-        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
-
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -66,6 +57,21 @@ def read_record(path, names, frequency):
     table = np.array(rows, dtype=float).reshape(-1, len(header))
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: NaN or infinite value")
+    return [name.lower() for name in header], table
+
+
+def read_record(path, names, frequency):
+    """Columns of a wrdata record, time first.
+
+    linearize writes both ends of the window, so the closing sample must lie
+    a whole number of periods after the first one and is dropped here.
+    """
+    have, table = read_table(path)
+    if have[0] != "time":
+        raise MeasurementError(f"{path}: header starts with {have[0]!r}, not time")
+    wanted = [name.lower() for name in names]
+    if missing := [name for name in wanted if name not in have]:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     if len(table) < MINIMUM_SAMPLES + 1:
         raise MeasurementError(f"{path}: {len(table)} samples, at least {MINIMUM_SAMPLES + 1} needed")
 
