@@ -37,23 +37,13 @@ def spice_number(text):
 
 def record_tone(path):
     """Tone frequency that the deck wrote in the first row of its record."""
-    path = Path(path)
-    if not path.is_file():
-        raise spectrum.MeasurementError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 2:
-        raise spectrum.MeasurementError(f"{path}: no data rows")
-    header = [name.lower() for name in lines[0].split()]
+    header, table = spectrum.read_table(path)
     if TONE not in header:
         raise spectrum.MeasurementError(f"{path}: no column {TONE}, so the tone of the run is unknown")
-    words = lines[1].split()
-    if len(words) != len(header):
-        raise spectrum.MeasurementError(f"{path}:2: {len(words)} fields, header has {len(header)}")
-    try:
-        frequency = float(words[header.index(TONE)])
-    except ValueError:
-        raise spectrum.MeasurementError(f"{path}:2: tone is not a number") from None
-    if not (np.isfinite(frequency) and frequency > 0):
+    if not len(table):
+        raise spectrum.MeasurementError(f"{path}: no data rows")
+    frequency = float(table[0, header.index(TONE)])
+    if not frequency > 0:
         raise spectrum.MeasurementError(f"{path}: tone of {frequency!r} Hz")
     return frequency
 
