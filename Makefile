@@ -32,7 +32,7 @@ $(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp 
 	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $@ \
 		netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 
-$(CORE_GDS): layout/core.tcl layout/extblock.py
+$(CORE_GDS): layout/core.tcl layout/lib.tcl layout/extblock.py
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
