@@ -126,6 +126,18 @@ spines
 
 ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
 
+write_rows {
+    "Cc, sense caps, M5 gate cap"
+    "sense, load and bias resistors"
+    "M4, common-mode load, fixed sinks"
+    "cascodes, CMFB sinks, NMOS bias, CMFB diodes"
+    "top cascodes, top sources"
+    "M5, PMOS bias"
+    "M5, CMFB diode and replica"
+    "CMFB tails, M3, CMFB pair"
+    "input pair"
+}
+
 select top cell
 puts "core: [box values]"
 gds write core

@@ -344,3 +344,37 @@ def test_plots_that_need_the_model_fail_while_it_is_missing(tmp_path):
     assert all("bench model" in failure for failure in needing)
     assert not (tmp_path / "plots" / "distortion_frequency.png").exists()
     assert any(failure.startswith("noise.png") for failure in failures)
+
+
+# ------------------------------------------------------------------------------
+# Layout rows
+# ------------------------------------------------------------------------------
+
+def write_rows(folder, text):
+    path = folder / "block_rows.txt"
+    path.write_text(text)
+    return path
+
+
+def test_rows_read_in_order(tmp_path):
+    path = write_rows(tmp_path, "# generated\ncaps\t0.0\t48.2\ninput pair\t335.8\t353.1\n")
+    assert datasheet.read_rows(path) == [("caps", 0.0, 48.2), ("input pair", 335.8, 353.1)]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# header only\n",
+    "caps\t0.0\n",
+    "caps\t0.0\tten\n",
+    "caps\t48.2\t0.0\n",
+    "\t0.0\t48.2\n",
+    "caps\t0.0\t48.2\textra\n",
+])
+def test_rows_garbled_fail(tmp_path, text):
+    with pytest.raises(DatasheetError):
+        datasheet.read_rows(write_rows(tmp_path, text))
+
+
+def test_rows_missing_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_rows(tmp_path / "none_rows.txt")
