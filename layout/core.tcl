@@ -57,14 +57,29 @@ row "" "" [list \
     [cap 32.7 foldp VOP] [cap 10 sense VOP] [cap 45 VDD biasp5] \
     [cap 10 sense VON] [cap 32.7 foldn VON]]
 
-# sense resistors and the common-mode load resistors mirrored, CMFB caps at
-# the ends
+# Every resistor is one device. Series pieces left nodes that only resistors
+# reach, which float while the devices around them are off and broke the
+# operating point in some mismatch samples.
+
+# CMFB caps, cascode-gate resistors between them
 row "" "" [list \
     [cap 26 VCMO gatea] \
-    [res 0.5 96 4 dummy gatea] [res 1 33.5 2 IREFN replica] [res 0.5 96 4 gatep gatecm] \
-    [res 1 77.6 4 VOP sense] [res 1 77.6 4 VON sense] \
-    [res 0.5 96 4 gaten gatecm] [res 1 28 2 cref crep] [res 1 155.4 6 srca srcb] \
+    [strips {
+        {1   33.5  IREFN  replica  -43    0}
+        {1   28    cref   crep      15    0}
+    }] \
     [cap 7.07 srca srcb 27.2]]
+
+# degeneration, load and sense resistors, the pairs on neighbouring lines in
+# the same sense. No Metal5 here, so the spines pass over.
+row "" "" [list [strips {
+    {1   155.4 srca   srcb    -77.7  0}
+    {0.5 96    gatep  gatecm  -76    1}
+    {0.5 96    gaten  gatecm  -20    2}
+    {0.5 96    dummy  gatea   -48    3}
+    {1   77.6  VOP    sense   -74.6  4}
+    {1   77.6  VON    sense    -3    5}
+}]]
 
 # M4 and its common-mode load mirrored, fixed sinks interleaved between
 row n VSS [concat \
@@ -128,7 +143,8 @@ ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
 
 write_rows {
     "Cc, sense caps, M5 gate cap"
-    "sense, load and bias resistors"
+    "CMFB caps, cascode-gate resistors"
+    "degeneration, load and sense resistors"
     "M4, common-mode load, fixed sinks"
     "cascodes, CMFB sinks, NMOS bias, CMFB diodes"
     "top cascodes, top sources"

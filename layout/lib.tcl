@@ -94,6 +94,11 @@ proc pmos {w l nf d g s} { list mos pmos $w $l $nf $d $g $s }
 proc res  {w l n a b}    { list res $w $l $n $a $b }
 proc cap  {w top bottom {slot 0}} { list cap $w $top $bottom $slot }
 
+# Horizontal resistors stacked 3 um apart, each one device, so that no node
+# lies between series pieces. An item is {w l a b x0 line}, x0 being the left
+# end of the body from the block's centre.
+proc strips {items} { list strips $items }
+
 proc pitch {l} { expr {$l + 0.38} }
 
 proc slot {spec} {
@@ -107,6 +112,10 @@ proc slot {spec} {
             lassign $spec - w top bottom slot
             return [expr {max($w + 1.2, $slot) + 4.0}]
         }
+        strips {
+            lassign [strip_span [lindex $spec 1]] lo hi
+            return [expr {2.0 * max(-$lo, $hi) + 3.0}]
+        }
     }
 }
 
@@ -115,7 +124,22 @@ proc height {spec} {
         mos { return [expr {[lindex $spec 2] + 1.3}] }
         res { return [expr {double([lindex $spec 2]) / [lindex $spec 3] + 1.5}] }
         cap { return [expr {[lindex $spec 1] + 1.2}] }
+        strips { return [expr {3.0 * ([lindex [strip_span [lindex $spec 1]] 2] + 1)}] }
     }
+}
+
+# left and right ends and the highest line of a strip stack
+proc strip_span {items} {
+    set lo 1e9
+    set hi -1e9
+    set top 0
+    foreach item $items {
+        lassign $item w l a b x0 line
+        set lo [expr {min($lo, $x0 - 0.5)}]
+        set hi [expr {max($hi, $x0 + $l + 0.5)}]
+        set top [expr {max($top, $line)}]
+    }
+    return [list $lo $hi $top]
 }
 
 # ------------------------------------------------------------------------------
@@ -194,6 +218,29 @@ proc draw_res {spec xl cy} {
     }
 }
 
+# Each strip is the kit's cell turned on its side. Both heads rise in Metal3
+# from a Metal2 pad over the cell's own via, so the stack must give every head
+# its own x.
+proc draw_strips {spec cx cy} {
+    set items [lindex $spec 1]
+    set lines [expr {[lindex [strip_span $items] 2] + 1}]
+    foreach item $items {
+        lassign $item w l a b x0 line
+        set y [expr {$cy + 3.0 * ($line - ($lines - 1) / 2.0)}]
+        set xc [expr {$cx + $x0 + $l / 2.0}]
+        set cell [res_cell $w $l]
+        load $::top
+        box values 0 0 0 0
+        getcell $cell 90 child 0 0 parent [on_grid $xc] [on_grid $y]
+        foreach {net x} [list $a [expr {$xc - $l / 2.0 - 0.24}] $b [expr {$xc + $l / 2.0 + 0.24}]] {
+            rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rise $net $x $y
+        }
+    }
+}
+
 # The bottom plate (Metal5) and the top plate (TopMetal1, down through
 # TopVia1) each leave the cap upward in a Metal5 tab.
 proc draw_cap {spec cx cy} {
@@ -262,6 +309,7 @@ proc row {well tie specs} {
             mos { draw_mos $spec [expr {$x + $sw / 2.0}] $cy $sw }
             res { draw_res $spec $x $cy }
             cap { draw_cap $spec [expr {$x + $sw / 2.0}] $cy }
+            strips { draw_strips $spec [expr {$x + $sw / 2.0}] $cy }
         }
         set x [expr {$x + $sw}]
     }
