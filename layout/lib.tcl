@@ -357,3 +357,59 @@ proc ports {nets} {
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Mirrored pairs
+# ------------------------------------------------------------------------------
+
+# draw_cap with its tabs exchanged, for the right-hand cap of a mirrored pair
+proc draw_cap_mirrored {spec cx cy} {
+    lassign $spec - w top bottom
+    place [cap_cell $w] $cx $cy
+    load $::top
+    set edge [expr {$cy + $w / 2.0}]
+    set xb [expr {$cx + $w / 2.0 - 1.0}]
+    rise $bottom $xb $edge m5 1.0
+    set xt [expr {$cx - $w / 2.0 + 1.5}]
+    rect m6 [expr {$xt - 0.9}] [expr {$edge - 1.0}] [expr {$xt + 0.9}] [expr {$edge + 3.4}]
+    rect m5 [expr {$xt - 0.6}] [expr {$edge + 1.8}] [expr {$xt + 0.6}] [expr {$edge + 3.4}]
+    rect via5 [expr {$xt - 0.5}] [expr {$edge + 2.1}] [expr {$xt + 0.5}] [expr {$edge + 3.1}]
+    rise $top $xt [expr {$edge + 2.6}] m5 1.0
+}
+
+# Tracks of nets that never overlap in x share one height: each group is
+# bundled on its own at y.
+proc bundle_side_by_side {y groups} {
+    set all $::risers
+    set ytop $y
+    foreach nets $groups {
+        set ::risers {}
+        foreach r $all {
+            if {[lindex $r 0] in $nets} { lappend ::risers $r }
+        }
+        bundle $y
+        set ytop [expr {max($ytop, $::ytop)}]
+    }
+    set ::ytop $ytop
+}
+
+# Metal5 from the track of net at x to height y, with a port label at y
+proc edge_pin {net x y} {
+    foreach t $::tracks {
+        lassign $t tnet yc tw
+        if {$tnet ne $net} continue
+        lassign $t - - - x0
+        if {$x > $x0} {
+            rect m4 $x0 [expr {$yc - $tw / 2.0}] [expr {$x + 1.0}] [expr {$yc + $tw / 2.0}]
+        } else {
+            rect m4 [expr {$x - 1.0}] [expr {$yc - $tw / 2.0}] $x0 [expr {$yc + $tw / 2.0}]
+        }
+        set lo [expr {min($y, $yc - $tw / 2.0)}]
+        set hi [expr {max($y, $yc + $tw / 2.0)}]
+        cut via4 [expr {$x - 1.0}] [expr {$yc - $tw / 2.0}] [expr {$x + 1.0}] [expr {$yc + $tw / 2.0}]
+        rect m5 [expr {$x - 1.0}] $lo [expr {$x + 1.0}] $hi
+        pin $net m5 $x [expr {$y > $yc ? $y - 0.5 : $y + 0.5}]
+        return
+    }
+    error "edge_pin: no track of $net"
+}
