@@ -25,7 +25,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/core.gds
 CORE_EXT := build/layout/core_merged.spice
 
-layout: $(CORE_EXT)
+FEEDBACK_GDS := build/layout/feedback.gds
+
+layout: $(CORE_EXT) $(FEEDBACK_GDS)
 
 $(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 	signoff extract -D core_netlist= signoff/core.toml core
@@ -37,6 +39,13 @@ $(CORE_GDS): layout/core.tcl layout/lib.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	grep -q "^core:" build/layout.log || { tail -20 build/layout.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+$(FEEDBACK_GDS): layout/feedback.tcl layout/lib.tcl layout/extblock.py
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/feedback.tcl > build/layout_feedback.log 2>&1 \
+		|| { tail -20 build/layout_feedback.log; exit 1; }
+	grep -q "^feedback:" build/layout_feedback.log || { tail -20 build/layout_feedback.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
 
 # ------------------------------------------------------------------------------
