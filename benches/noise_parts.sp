@@ -71,11 +71,11 @@ if abs(vcm_error_mv) < 50 & abs(tail_ma / 1.2 - 1) < 0.3
   end
   write noise_parts_density.raw
 
-  * R1P against 4kTR
+  * first unit of R1P against 4kTR
   * Its noise voltage sits in series with VSP, so its gain is that of VSP
   * alone, taken from an AC run after the noise plots are written.
-  let r1p_part_nv = 1e9 * onoise_n.xdut.xfeedback.xr1p.nr1[150]
-  let r1p_ohm = @n.xdut.xfeedback.xr1p.nr1[r_dc]
+  let r1p_part_nv = 1e9 * onoise_n.xdut.xfeedback.xr1pa.nr1[150]
+  let r1p_ohm = @n.xdut.xfeedback.xr1pa.nr1[r_dc]
   let temp_c = @rsp[temp]
   * the AC run opens a plot of its own, so the figures cross as variables
   set r1p_part = "$&r1p_part_nv"
@@ -97,7 +97,7 @@ if abs(vcm_error_mv) < 50 & abs(tail_ma / 1.2 - 1) < 0.3
   print r1p_expected_nv
   print rppd_ratio
   if abs(rppd_ratio - 1) > 0.01
-    echo Error: R1P does not give 4kTR at the output
+    echo Error: the first unit of R1P does not give 4kTR at the output
   end
 else
   echo operating state out of range, no figures

@@ -215,7 +215,7 @@ def test_operating_state_is_checked():
     ("xdut.xcore.xota.xmscp", "CMFB sinks"),
     ("xdut.xcore.xota.xm1", "M1, M2 (pair)"),
     ("xdut.xcore.xcmfb.xmpa", "CMFB amplifier"),
-    ("xdut.xfeedback.xr2p", "R1, R2 (rppd)"),
+    ("xdut.xfeedback.xr2pa", "R1, R2 (rppd)"),
     ("xdut.xbias.xm1", "bias block"),
 ])
 def test_device_groups(name, group):

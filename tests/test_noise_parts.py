@@ -152,6 +152,7 @@ def test_paths_and_groups():
     assert group_of("xcore.xcmfb.xmpa") == "cmfb"
     assert group_of("xbias.xmon") == "bias"
     assert group_of("xfeedback.xr2n") == "resistors"
+    assert group_of("xfeedback.xr1pe") == "resistors"
     assert group_of("xfeedback.xcfp.r1") == "other"
     assert group_of("rocm") == "other"
 

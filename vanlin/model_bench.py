@@ -450,10 +450,10 @@ def device_deck(header, plan, values):
             ]
             saved.append(f"i(vp{tag})")
 
-    # temperature law of the feedback resistor R2
-    r2 = next((e for e in plan.resistors if e.name == "xdut.xfeedback.xr2p"), None)
+    # temperature law of the feedback resistor R2, which is four equal units
+    r2 = next((e for e in plan.resistors if e.name == "xdut.xfeedback.xr2pa"), None)
     if r2 is None:
-        raise BenchError("the netlist has no xdut.xfeedback.xr2p")
+        raise BenchError("the netlist has no xdut.xfeedback.xr2pa")
     lines += ["VTC tcp 0 0.1", "XTC tcp 0 0 rppd " + instance_params(r2, values), ""]
 
     lines += [".control", "set num_threads=1", "set filetype=binary"]

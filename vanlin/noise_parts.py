@@ -51,8 +51,8 @@ GROUPS = [
     ("sense",      "CMFB sense resistors",       ["xcore.xcmfb.xrsp", "xcore.xcmfb.xrsn"]),
     ("cmfb",       "CMFB amplifier",             ["xcore.xcmfb.*"]),
     ("bias",       "bias block",                 ["xbias.*"]),
-    ("resistors",  "R1, R2 and source",          ["xfeedback.xr1p", "xfeedback.xr1n",
-                                                  "xfeedback.xr2p", "xfeedback.xr2n",
+    ("resistors",  "R1, R2 and source",          ["xfeedback.xr1p*", "xfeedback.xr1n*",
+                                                  "xfeedback.xr2p*", "xfeedback.xr2n*",
                                                   "rsp", "rsn"]),
     ("other",      "everything else",            ["*"]),
 ]
