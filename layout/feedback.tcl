@@ -83,7 +83,9 @@ set head [expr {$unit_l / 2.0 + 0.24}]
 set cy [expr {$ytop + 3.0 + 1.6}]
 set cell [res_cell $unit_w $unit_l]
 
-# a net seen on two neighbouring heads only is joined there in Metal2
+# A net seen on two neighbouring heads only is joined there in Metal2. Every
+# other head leaves through a pad of several Via2 cuts, because one cut (9 Ohm)
+# at each head added some 5% to R1 and R2.
 set count [dict create]
 foreach s $slots {
     foreach net [lrange $s 1 2] { dict incr count $net }
@@ -103,8 +105,20 @@ foreach s $slots {
         }
         if {[dict get $count $net] == 2 && $net ni $heavy} continue
         set xr [expr {$x + $side * $offset}]
-        rect via2 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
-        rect m3 [expr {$xr - 0.2}] [expr {$y - 0.2}] [expr {$xr + 0.2}] [expr {$y + 0.2}]
+        if {$index == 1} {
+            set x0 [expr {$x - 0.93}]
+            set x1 [expr {$x + 0.93}]
+            set y0 [expr {$y - 1.185}]
+            set y1 [expr {$y + 0.185}]
+        } else {
+            set x0 [expr {$side > 0 ? $x + 0.1 : $x - 0.93}]
+            set x1 [expr {$side > 0 ? $x + 0.93 : $x - 0.1}]
+            set y0 [expr {$y - 0.185}]
+            set y1 [expr {$y + 1.185}]
+        }
+        rect m2 $x0 $y0 $x1 $y1
+        rect m3 $x0 $y0 $x1 $y1
+        cut via2 $x0 $y0 $x1 $y1
         rise $net $xr $y
     }
     set previous $s
@@ -113,8 +127,10 @@ foreach s $slots {
 set half [expr {13 * $unit_pitch + 2.0}]
 ring n VSS -$half [expr {$cy - 3.6}] $half [expr {$cy + 4.6}]
 
-# twins on neighbouring tracks
-set order {VSS INP INN r1p1 r1n1 r1p3 r1n3 VIN VIP r2p3 r2n3 r2p1 r2n1 VOP VON}
+# Twins on neighbouring tracks. The order sets the riser lengths, and it
+# keeps the wiring of R2 equal to that of R1, so that their ratio holds with
+# the wiring that the capacitance-only extraction leaves out.
+set order {VSS r2p3 r2n3 r2p1 r2n1 VIN VIP r1p1 r1n1 r1p3 r1n3 VOP VON INP INN}
 set risers [lsort -command {apply {{a b} {
     expr {[lsearch $::order [lindex $a 0]] - [lsearch $::order [lindex $b 0]]}
 }}} $risers]
@@ -128,7 +144,7 @@ spines
 # VIN, VIP, VOP and VON leave at the bottom edge, which faces the core,
 # INP and INN at the top edge.
 
-set top_edge [expr {$ytop - 1.7}]
+set top_edge [expr {$ytop + 0.3}]
 foreach {net x} {VOP -44 VIN -3 VIP 3 VON 44} {
     edge_pin $net $x 0
 }
