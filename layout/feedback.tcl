@@ -19,7 +19,7 @@ cd $out
 # Position in unit pitches from the centre, bottom head net and top head net
 # of each P-side unit: R2 (r2p), R1 (r1p) and the dummy at the end. The N side
 # is the mirror image. R2 of each side has its centroid at the centre, and R1
-# within 0.02 pitch, weighting each unit by its share of R1 (the unit beside
+# within 0.01 pitch, weighting each unit by its share of R1 (the unit beside
 # the four in series counts 0.64, each of the four 0.04).
 
 set unit_w     2
