@@ -450,10 +450,12 @@ def device_deck(header, plan, values):
             ]
             saved.append(f"i(vp{tag})")
 
-    # temperature law of the feedback resistor R2, which is four equal units
-    r2 = next((e for e in plan.resistors if e.name == "xdut.xfeedback.xr2pa"), None)
+    # Temperature law of the feedback resistor R2. R1 and R2 are made of one
+    # unit, so any rppd of the feedback network gives it, as the schematic or
+    # as Magic names it.
+    r2 = next((e for e in plan.resistors if e.name.startswith("xdut.xfeedback.")), None)
     if r2 is None:
-        raise BenchError("the netlist has no xdut.xfeedback.xr2pa")
+        raise BenchError("the netlist has no feedback resistor")
     lines += ["VTC tcp 0 0.1", "XTC tcp 0 0 rppd " + instance_params(r2, values), ""]
 
     lines += [".control", "set num_threads=1", "set filetype=binary"]
