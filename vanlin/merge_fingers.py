@@ -89,13 +89,25 @@ def schematic_names(text, top="core"):
     """Device keys of the flattened schematic, mapped to hierarchical names.
 
     A net inside a called block is named as Magic names it (xota_tail); a
-    port takes the net of the level above.
+    port takes the net of the level above. A transistor of the top cell
+    itself keeps its own name and nets (xm1 of the bias block).
     """
     cells = subcircuits(text)
     if top not in cells:
         raise ValueError(f"no subcircuit {top} in the schematic")
     names = {}
+
+    def add(name, model, d, g, s, b, params):
+        length = dict(f.split("=", 1) for f in params if "=" in f)["l"]
+        key = device_key(model, d, g, s, b, length)
+        if key in names:
+            raise ValueError(f"two schematic transistors between the same nets: {key}")
+        names[key] = (name, d, s)
+
     for fields in cells[top]["lines"]:
+        if len(fields) >= 6 and fields[5] in MOS_MODELS:
+            add(fields[0].lower(), fields[5], *fields[1:5], fields[6:])
+            continue
         cell = fields[-1].lower()
         if not fields[0].upper().startswith("X") or cell not in cells:
             continue
@@ -105,12 +117,7 @@ def schematic_names(text, top="core"):
         for dev in cells[cell]["lines"]:
             if len(dev) < 6 or dev[5] not in MOS_MODELS:
                 continue
-            d, g, s, b = (net(n) for n in dev[1:5])
-            length = dict(f.split("=", 1) for f in dev[6:] if "=" in f)["l"]
-            key = device_key(dev[5], d, g, s, b, length)
-            if key in names:
-                raise ValueError(f"two schematic transistors between the same nets: {key}")
-            names[key] = (f"{inst}.{dev[0].lower()}", d, s)
+            add(f"{inst}.{dev[0].lower()}", dev[5], *(net(n) for n in dev[1:5]), dev[6:])
     return names
 
 
