@@ -91,7 +91,7 @@ proc place {cell x y} {
 
 proc nmos {w l nf d g s} { list mos nmos $w $l $nf $d $g $s }
 proc pmos {w l nf d g s} { list mos pmos $w $l $nf $d $g $s }
-proc res  {w l n a b}    { list res $w $l $n $a $b }
+proc res  {w l n a b {dummy ""}} { list res $w $l $n $a $b $dummy }
 proc cap  {w top bottom {slot 0}} { list cap $w $top $bottom $slot }
 
 proc pitch {l} { expr {$l + 0.38} }
@@ -102,7 +102,10 @@ proc slot {spec} {
             lassign $spec - kind w l nf
             return [expr {max($nf * [pitch $l] + 0.3, 2.6) + 0.9}]
         }
-        res { return [expr {3.0 * [lindex $spec 3]}] }
+        res {
+            lassign $spec - w l n a b dummy
+            return [expr {3.0 * ($dummy eq "" ? $n : $n + 2)}]
+        }
         cap {
             lassign $spec - w top bottom slot
             return [expr {max($w + 1.2, $slot) + 4.0}]
@@ -128,17 +131,26 @@ proc draw_mos {spec cx cy sw} {
     load $::top
     set p [pitch $l]
 
-    # drain strap above the centre, source strap below
+    # drain strap above the centre, source strap below. Under 2.5 um the
+    # straps stay within the contacts' Metal1, which ends 0.07 inside the
+    # diffusion, to keep clear of the gate bar (M1.b, M2.b, V1.c).
+    if {$w < 2.5} {
+        set lo 0.11
+        set hi [expr {$w / 2.0 - 0.07}]
+    } else {
+        set lo 0.25
+        set hi 1.05
+    }
     set x0 [expr {$cx - $sw / 2.0 + 0.45}]
     set x1 [expr {$cx + $sw / 2.0 - 0.45}]
-    rect m2 $x0 [expr {$cy + 0.25}] $x1 [expr {$cy + 1.05}]
-    rect m2 $x0 [expr {$cy - 1.05}] $x1 [expr {$cy - 0.25}]
+    rect m2 $x0 [expr {$cy + $lo}] $x1 [expr {$cy + $hi}]
+    rect m2 $x0 [expr {$cy - $hi}] $x1 [expr {$cy - $lo}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $p}]
         if {$i % 2 == 0} {
-            rect via1 [expr {$x - 0.1}] [expr {$cy + 0.31}] [expr {$x + 0.1}] [expr {$cy + 0.99}]
+            rect via1 [expr {$x - 0.1}] [expr {$cy + $lo + 0.06}] [expr {$x + 0.1}] [expr {$cy + $hi - 0.06}]
         } else {
-            rect via1 [expr {$x - 0.1}] [expr {$cy - 0.99}] [expr {$x + 0.1}] [expr {$cy - 0.31}]
+            rect via1 [expr {$x - 0.1}] [expr {$cy - $hi + 0.06}] [expr {$x + 0.1}] [expr {$cy - $lo - 0.06}]
         }
     }
 
@@ -160,9 +172,9 @@ proc draw_mos {spec cx cy sw} {
             set xd [expr {$base - 0.7}]
             set xs [expr {$base + 0.7}]
         }
-        foreach {net x y} [list $d $xd [expr {$cy + 0.25}] $s $xs [expr {$cy - 1.05}]] {
+        foreach {net x y} [list $d $xd [expr {$cy + $lo}] $s $xs [expr {$cy - $hi}]] {
             set hw [expr {[riserw $net] / 2.0}]
-            set y1 [expr {$y + 0.8}]
+            set y1 [expr {$y + $hi - $lo}]
             cut via2 [expr {$x - $hw}] $y [expr {$x + $hw}] $y1
             rise $net $x $y
         }
@@ -170,12 +182,25 @@ proc draw_mos {spec cx cy sw} {
 }
 
 # Long resistors are drawn as series segments of the kit's cell, joined
-# head to head in Metal2 with both ends at the bottom.
+# head to head in Metal2 with both ends at the bottom. With a dummy net, one
+# more segment at each end has both heads on that net.
 proc draw_res {spec xl cy} {
-    lassign $spec - w l n a b
+    lassign $spec - w l n a b dummy
     set seg [expr {double($l) / $n}]
     set cell [res_cell $w $seg]
     set head [expr {$seg / 2.0 + 0.24}]
+    if {$dummy ne ""} {
+        foreach x [list [expr {$xl + 1.5}] [expr {$xl + 1.5 + 3.0 * ($n + 1)}]] {
+            place $cell $x $cy
+            load $::top
+            foreach y [list [expr {$cy - $head}] [expr {$cy + $head}]] {
+                rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+                rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            }
+            rise $dummy $x [expr {$cy - $head - 0.2}]
+        }
+        set xl [expr {$xl + 3.0}]
+    }
     for {set k 0} {$k < $n} {incr k} {
         set x [expr {$xl + 1.5 + 3.0 * $k}]
         place $cell $x $cy
@@ -356,4 +381,37 @@ proc ports {nets} {
             }
         }
     }
+}
+
+# Pins at an edge of the block, on the net's first spine carried in Metal5
+# from its last track to the edge
+proc edge_pins {side y nets} {
+    foreach net $nets {
+        set x [lindex $::spine($net) 0]
+        set sw [lindex $::spine($net) 1]
+        set lo 1e9
+        set hi -1e9
+        foreach t $::tracks {
+            lassign $t tnet yc tw
+            if {$tnet ne $net} continue
+            set lo [expr {min($lo, $yc - $tw / 2.0)}]
+            set hi [expr {max($hi, $yc + $tw / 2.0)}]
+        }
+        if {$side eq "top"} {
+            rect m5 [expr {$x - $sw / 2.0}] $lo [expr {$x + $sw / 2.0}] $y
+            pin $net m5 $x [expr {$y - 0.5}]
+        } else {
+            rect m5 [expr {$x - $sw / 2.0}] $y [expr {$x + $sw / 2.0}] $hi
+            pin $net m5 $x [expr {$y + 0.5}]
+        }
+    }
+}
+
+# pattern of unit devices, one letter for each spec of the map
+proc arrange {pattern map} {
+    set specs {}
+    foreach c [split $pattern ""] {
+        lappend specs [dict get $map $c]
+    }
+    return $specs
 }
