@@ -166,19 +166,4 @@ XMOPC IREFP  ncasc  mopd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 XMOC  mocd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
 XMOCC IREFC  ncasc  mocd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Gate lines that run across the block, 0.1 fF/um over their estimated length
-
-XWPC  pcore  VSS  cparasitic c=15f
-XWNC  ncore  VSS  cparasitic c=15f
-XWNS  nstack VSS  cparasitic c=5f
-XWKK  kick   VSS  cparasitic c=5f
-XWCN  ncasc  VSS  cparasitic c=20f
-XWCP  pcasc  VSS  cparasitic c=20f
-XWND  ndac   VSS  cparasitic c=15f
-XWPS  psum   VSS  cparasitic c=20f
-XWNO  nout   VSS  cparasitic c=15f
-
 .ends bias
