@@ -16,27 +16,30 @@ hd3:
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-# Magic draws the core from its script, then EXTBlock is added over the rppd
-# bodies, which Magic leaves out of its GDS. signoff extracts it (capacitance
-# only), and the parallel fingers of that netlist are merged into multi-finger
-# devices, which the benches simulate about fifteen times faster.
+# Magic draws each block from its script, then EXTBlock is added over the rppd
+# bodies, which Magic leaves out of its GDS. signoff extracts the core
+# (capacitance only), and the parallel fingers of that netlist are merged into
+# multi-finger devices, which the benches simulate about fifteen times faster.
+# The bias generator is simulated as Magic extracts it, in its own sign-off.
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS   := core bias
+BLOCK_GDS := $(BLOCKS:%=build/layout/%.gds)
 CORE_GDS := build/layout/core.gds
 CORE_EXT := build/layout/core_merged.spice
 
-layout: $(CORE_EXT)
+layout: $(CORE_EXT) $(BLOCK_GDS)
 
 $(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $@ \
 		netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 
-$(CORE_GDS): layout/core.tcl layout/lib.tcl layout/extblock.py
-	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 \
-		|| { tail -20 build/layout.log; exit 1; }
-	grep -q "^core:" build/layout.log || { tail -20 build/layout.log; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	grep -q "^$*:" build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
 
 # ------------------------------------------------------------------------------
@@ -50,9 +53,13 @@ test: pytest rules signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# LU.b and the wide-metal spacing rules, measured on the drawn core
+# LU.b and the wide-metal spacing rules, measured on every drawn block
 rules: layout
-	$(PYTHON) -m vanlin.layout_rules $(CORE_GDS)
+	@status=0; \
+	for gds in $(BLOCK_GDS); do \
+		$(PYTHON) -m vanlin.layout_rules $$gds || status=1; \
+	done; \
+	exit $$status
 
 # Every configuration runs, so that one failure still shows the rest.
 signoff: layout
