@@ -4,7 +4,7 @@ Drain and source straps of narrow devices
 1 Failure
 ---------
 
-The first drawn bias generator failed the kit's DRC deck with 1,480 errors (V1.c, V1.c1, M1.b, M2.b and one V1.b), all in devices under 2.5 um of finger width: the trim DAC units and cascodes (2 um), the hold detector, the switches and the start-up pull-up (1 um and 2 um). The devices of 4 um and more passed.
+The first drawn bias generator failed the kit's DRC deck with 1,092 errors (V1.c, V1.c1, M1.b, M2.b and one V1.b), all in devices under 2.5 um of finger width: the trim DAC units and cascodes (2 um), the hold detector, the switches and the start-up pull-up (1 um and 2 um). The devices of 4 um and more passed.
 
 2 Cause
 -------
