@@ -19,7 +19,7 @@ from vanlin.command_bench import BenchError, environment_number, environment_pat
 ROOT       = Path(__file__).resolve().parents[1]
 DRIVE      = ROOT / "benches" / "lib" / "drive.inc"
 NGSPICE    = "ngspice"
-TIMEOUT_S  = 600
+TIMEOUT_S  = 1800
 SCANS_FILE = "trim_scans.json"
 
 # the core counts as started above this IBTEST current with kick below this level
