@@ -56,7 +56,9 @@ row n VSS [list \
 
 # Trim DAC: 51 units in three rows, point-symmetric about the bit 0 unit at
 # the centre (F fixed part, D reference). Each unit row has its cascodes in
-# the row above, in the same order.
+# the row above, in the same order. Bit 1 sits in the outer rows so that every
+# row has as many nets, and so as many tracks, which keeps the rows evenly
+# spaced.
 set units [dict create \
     F [nmos 2 6 1 u9 ndac VSS] D [nmos 2 6 1 mdd ndac VSS] \
     3 [nmos 2 6 1 u3 ndac VSS] 2 [nmos 2 6 1 u2 ndac VSS] \
@@ -66,7 +68,7 @@ set cascodes [dict create \
     F [nmos 2 1 1 psum ncasc u9] D [nmos 2 1 1 ndac ncasc mdd] \
     3 [nmos 2 1 1 c3 ncasc u3] 2 [nmos 2 1 1 c2 ncasc u2] \
     1 [nmos 2 1 1 c1 ncasc u1] 0 [nmos 2 1 1 c0 ncasc u0]]
-foreach pattern {F3FF2FF3FFDFF3FFF F3FDF2F101F2FDF3F FFF3FFDFF3FF2FF3F} {
+foreach pattern {F3FF2FF31FDFF3FFF F3FDF2FF0FF2FDF3F FFF3FFDF13FF2FF3F} {
     row n VSS [arrange d${pattern}d $units]
     row n VSS [arrange $pattern $cascodes]
 }
