@@ -22,11 +22,11 @@ hd3:
 # multi-finger devices, which the benches simulate about fifteen times faster.
 # The bias generator is simulated as Magic extracts it, in its own sign-off.
 
-MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS   := core bias
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS    := core bias
 BLOCK_GDS := $(BLOCKS:%=build/layout/%.gds)
-CORE_GDS := build/layout/core.gds
-CORE_EXT := build/layout/core_merged.spice
+CORE_GDS  := build/layout/core.gds
+CORE_EXT  := build/layout/core_merged.spice
 
 layout: $(CORE_EXT) $(BLOCK_GDS)
 
