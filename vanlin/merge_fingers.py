@@ -85,6 +85,15 @@ def subcircuits(text):
     return cells
 
 
+def extracted_cell(text):
+    """Name of the first subcircuit of an extracted netlist."""
+    for line in logical_lines(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            return fields[1].lower()
+    raise ValueError("no subcircuit in the extracted netlist")
+
+
 def schematic_names(text, top="core"):
     """Device keys of the flattened schematic, mapped to hierarchical names.
 
@@ -203,9 +212,11 @@ def main(argv):
         for path in argv[3:]:
             with open(path) as handle:
                 schematic += handle.read() + "\n"
-        names = schematic_names(schematic)
     with open(argv[1]) as handle:
-        text, fingers, devices = merge(handle.read(), names)
+        netlist = handle.read()
+    if len(argv) > 3:
+        names = schematic_names(schematic, extracted_cell(netlist))
+    text, fingers, devices = merge(netlist, names)
     if fingers == 0:
         print(f"no transistor in {argv[1]}", file=sys.stderr)
         return 1
