@@ -92,14 +92,20 @@ pending:
 POWER := benches/power.toml
 OUT   := build/signoff/power
 
-# slow supply ramps, about 2 to 4 CPU-minutes each
-ramps:
-	@status=0; \
-	for run in "ss_cold 1m" "ss_hot 1m" "ss_cold 300u"; do \
-	    set -- $$run; \
-	    signoff sim $(POWER) ramp --corner $$1 --at ramp=$$2 \
-	        --out $(OUT)/ramp_$$1_$$2 || status=1; \
-	done; \
+# Supply ramps, about 2 to 4 CPU-minutes each at 1 ms. The production code
+# at the slow corners, then codes 0 and 15 at tt and the fast corners. Three
+# runs go at a time, each into its own folder.
+RAMPS := "ss_cold 1m -1" "ss_hot 1m -1" "ss_cold 300u -1" \
+         $(foreach corner,tt ff_cold ff_hot,$(foreach ramp,10u 1m,$(foreach code,0 15,"$(corner) $(ramp) $(code)")))
+
+ramps: layout
+	@mkdir -p $(OUT)
+	@printf '%s\n' $(RAMPS) | xargs -P 3 -I RUN sh -c 'set -- RUN; \
+	    signoff sim $(POWER) ramp --corner $$1 --samples 0 --at ramp=$$2 --at trim_fixed=$$3 \
+	        -j 1 --out $(OUT)/ramp_$$1_$$2_code$$3 > $(OUT)/ramp_$$1_$$2_code$$3.log 2>&1; \
+	    status=$$?; echo "ramp $$1 $$2 code $$3: exit $$status"; exit $$status'; \
+	status=$$?; \
+	grep -h "^ramp " $(OUT)/ramp_*.log; \
 	exit $$status
 
 # open trim pins and trim pin current, bias block at 3.0 V and 3.6 V
