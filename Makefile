@@ -19,18 +19,22 @@ hd3:
 # Magic draws the core from its script, then EXTBlock is added over the rppd
 # bodies, which Magic leaves out of its GDS. signoff extracts it (capacitance
 # only), and the parallel fingers of that netlist are merged into multi-finger
-# devices, which the benches simulate about fifteen times faster.
+# devices, which the benches simulate about fifteen times faster. The split
+# netlist keeps every finger, named after its schematic transistor, for the
+# sampled runs, because only it has the layout's mismatch statistics.
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/core.gds
 CORE_EXT := build/layout/core_merged.spice
+CORE_SPLIT := build/layout/core_split.spice
+CORE_SCH := netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 
-layout: $(CORE_EXT)
+layout: $(CORE_EXT) $(CORE_SPLIT)
 
-$(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+$(CORE_EXT) $(CORE_SPLIT) &: $(CORE_GDS) vanlin/merge_fingers.py $(CORE_SCH)
 	signoff extract -D core_netlist= signoff/core.toml core
-	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $@ \
-		netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $(CORE_EXT) $(CORE_SCH)
+	$(PYTHON) -m vanlin.merge_fingers --split build/extracted/core.spice $(CORE_SPLIT) $(CORE_SCH)
 
 $(CORE_GDS): layout/core.tcl layout/lib.tcl layout/extblock.py
 	mkdir -p build
