@@ -23,8 +23,8 @@ RSN     srccm  inn    50
 * Circuit, wired as in vanlin
 * ------------------------------------------------------------------------------
 
-Xcore     vip vin outp outn vocm vcmo vcmi irefp irefn irefc vdd 0 core
 Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vocm vdd 0 bias
+Xcore     vip vin outp outn vocm vcmo vcmi irefp irefn irefc vdd 0 core
 Xfeedback inp inn vip vin outp outn 0 feedback
 
 Xwireinp   inp    0 cparasitic c=20f

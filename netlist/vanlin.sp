@@ -5,9 +5,11 @@
 .subckt vanlin inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd vss
 
 * blocks
+* The bias block comes first, so that its mismatch draws, and so the trim
+* code of a sample, do not depend on the view of the core that is simulated.
 * The cmfb output and the ota's sink input are joined here as vcmc.
-Xcore     vip vin outp outn vocm vcmc vcmc irefp irefn irefc vdd vss core
 Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vocm vdd vss bias
+Xcore     vip vin outp outn vocm vcmc vcmc irefp irefn irefc vdd vss core
 Xfeedback inp inn vip vin outp outn vss feedback
 
 * estimated wire loads

@@ -13,10 +13,17 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
+IBTEST = -49.8e-6
+
+
 def measures(**changes):
-    values, _ = offset_bench.parse_log((CASES / "offset_tt.log").read_text())
+    values = offset_bench.parse_log((CASES / "offset_tt.log").read_text())
     values.update(changes)
     return values
+
+
+def figures(**changes):
+    return offset_bench.figures(measures(**changes), IBTEST)
 
 
 # ------------------------------------------------------------------------------
@@ -24,40 +31,38 @@ def measures(**changes):
 # ------------------------------------------------------------------------------
 
 def test_known_log_gives_its_figures():
-    values, code = offset_bench.parse_log((CASES / "offset_tt.log").read_text())
-    assert code == 8
-    result = offset_bench.figures(values)
+    result = offset_bench.figures(offset_bench.parse_log((CASES / "offset_tt.log").read_text()),
+                                  IBTEST)
     assert result["vcm_error_mv"] == pytest.approx(2.12, abs=1e-6)
     assert result["offset_mv"] == pytest.approx(-3.10, abs=1e-6)
     assert result["tail_ma"] == pytest.approx(1.21)
 
 
 def test_signs_follow_the_outputs():
-    low = offset_bench.figures(measures(outcm_early=1.297, outcm_late=1.297,
-                                        diff_early=0.004, diff_late=0.004))
+    low = figures(outcm_early=1.297, outcm_late=1.297, diff_early=0.004, diff_late=0.004)
     assert low["vcm_error_mv"] == pytest.approx(-2.9, abs=1e-6)
     assert low["offset_mv"] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_common_mode_too_far_from_vocm_fails():
     with pytest.raises(BenchError, match="common mode"):
-        offset_bench.figures(measures(outcm_early=1.36, outcm_late=1.36))
+        figures(outcm_early=1.36, outcm_late=1.36)
     with pytest.raises(BenchError, match="common mode"):
-        offset_bench.figures(measures(outcm_early=1.24, outcm_late=1.24))
+        figures(outcm_early=1.24, outcm_late=1.24)
 
 
 def test_tail_current_out_of_range_fails():
     with pytest.raises(BenchError, match="tail"):
-        offset_bench.figures(measures(tail=0.8e-3))
+        figures(tail=0.8e-3)
     with pytest.raises(BenchError, match="tail"):
-        offset_bench.figures(measures(tail=1.6e-3))
+        figures(tail=1.6e-3)
 
 
 def test_output_still_moving_fails():
     with pytest.raises(BenchError, match="diff moved"):
-        offset_bench.figures(measures(diff_late=-0.0025))
+        figures(diff_late=-0.0025)
     with pytest.raises(BenchError, match="outcm moved"):
-        offset_bench.figures(measures(outcm_late=1.3017))
+        figures(outcm_late=1.3017)
 
 
 # ------------------------------------------------------------------------------
@@ -74,10 +79,29 @@ def test_short_log_fails():
         offset_bench.parse_log((CASES / "offset_short.log").read_text())
 
 
-def test_log_without_trim_code_fails():
-    text = (CASES / "offset_tt.log").read_text().replace("trim_code = 8\n", "")
+def test_other_bias_sample_fails():
+    with pytest.raises(BenchError, match="bias sample"):
+        offset_bench.figures(measures(), IBTEST * 1.01)
+    with pytest.raises(BenchError, match="bias sample"):
+        offset_bench.figures(measures(), IBTEST * 0.99)
+
+
+def test_trim_log_gives_code_and_current():
+    code, ibtest = offset_bench.parse_trim((CASES / "offset_trim.log").read_text())
+    assert code == 9
+    assert ibtest == pytest.approx(IBTEST)
+
+
+def test_trim_log_without_code_or_current_fails():
+    text = (CASES / "offset_trim.log").read_text()
     with pytest.raises(BenchError, match="trim code"):
-        offset_bench.parse_log(text)
+        offset_bench.parse_trim(text.replace("trim_code = 9\n", ""))
+    with pytest.raises(BenchError, match="IBTEST"):
+        offset_bench.parse_trim(text.replace("offset ibtest -4.98e-05\n", ""))
+    with pytest.raises(BenchError, match="garbled"):
+        offset_bench.parse_trim(text.replace("trim_code = 9", "trim_code = nine"))
+    with pytest.raises(BenchError, match="stopped"):
+        offset_bench.parse_trim(text.replace("offset done\n", ""))
 
 
 def test_log_without_last_line_fails():
@@ -127,3 +151,40 @@ def test_tail_of_the_schematic():
 def test_no_vanlin_fails():
     with pytest.raises(BenchError, match="vanlin"):
         offset_bench.tail_fingers((ROOT / "netlist" / "bias.sp").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Seed
+# ------------------------------------------------------------------------------
+
+def seed_text(count):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 3.3", ".ic v(trimsrc3) = 3.3",
+             ".ic v(trim0) = 0", ".ic v(ibtest) = 0"]
+    lines += [f".ic v(xdut.n{index}) = {index / 100:g}" for index in range(count)]
+    return "\n".join(lines) + "\n"
+
+
+def test_nodesets_leave_the_driven_nodes_out():
+    lines = offset_bench.nodesets(seed_text(60)).splitlines()
+    assert len(lines) == 60
+    assert lines[1] == ".nodeset v(xdut.n1) = 0.01"
+    assert not any("vdd" in line or "trim" in line or "ibtest" in line for line in lines)
+
+
+def test_seed_with_few_nodes_fails():
+    with pytest.raises(BenchError, match="node voltages"):
+        offset_bench.nodesets(seed_text(10))
+
+
+def test_core_is_taken_apart_from_the_other_blocks():
+    text = ".subckt bias A\nXM1 a b c d sg13_hv_nmos w=1u l=1u ng=2\n.ends bias\n" \
+           + (CASES / "split_core.spice").read_text()
+    core, rest = offset_bench.core_and_rest(text)
+    assert core.startswith(".subckt core") and core.rstrip().endswith(".ends")
+    assert "X7 VSS" in core and "XM1" not in core
+    assert "XM1 a b c d" in rest and ".subckt core" not in rest
+
+
+def test_netlist_without_core_fails():
+    with pytest.raises(BenchError, match="core"):
+        offset_bench.core_and_rest((ROOT / "netlist" / "bias.sp").read_text())

@@ -5,6 +5,14 @@
 VOCM and no tone. Both figures are averages over the settled end of a
 transient, and the two halves of that window must agree, so that a circuit
 still moving never gives a figure.
+
+Every operating point of the split netlist takes about 25 s of gmin stepping
+from zero, and the trim needs sixteen. The production trim (trim.inc)
+therefore runs on the same circuit with the core's parallel fingers merged.
+The bias block is the first block of the top level, so it draws the same
+mismatch sample in both runs, and the main run checks that IBTEST agrees.
+The trim run's node voltages at the corner seed the main run's operating
+point as nodesets. They only set where Newton starts.
 """
 
 import math
@@ -13,7 +21,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from vanlin import circuit
+from vanlin import circuit, merge_fingers
 from vanlin.command_bench import BenchError, environment_path
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -24,12 +32,14 @@ TOP_NODES = "inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0".split(
 TAIL      = "xdut.xcore.xota.xm3"
 TAIL_NETS = ("xdut.xcore.xota_tail", "xdut.irefp", "vdd")
 
+DRIVEN    = re.compile(r"v\((vdd|vocmsrc|srccm|fixed|ibtest|trimsrc\d|trim\d)\)")
+
 # transient, settled window in two halves
-STEP_NS    = 1.0
-MAX_STEP_NS = 2.0
-STOP_NS    = 600.0
-FROM_NS    = 300.0
-MIDDLE_NS  = 450.0
+STEP_NS     = 2.0
+MAX_STEP_NS = 4.0
+STOP_NS     = 400.0
+FROM_NS     = 200.0
+MIDDLE_NS   = 300.0
 
 # operating state, as every bench checks it
 CM_TOLERANCE_V = 0.050
@@ -37,7 +47,10 @@ TAIL_NOMINAL_A = 1.2e-3
 TAIL_TOLERANCE = 0.30
 SETTLED_V      = 0.2e-3
 
-MEASURES = ("outcm_early", "outcm_late", "diff_early", "diff_late", "vocm", "tail")
+# IBTEST of the two runs, relative; a redrawn bias sample moves it by about 1e-2
+SAME_SAMPLE    = 1e-4
+
+MEASURES = ("outcm_early", "outcm_late", "diff_early", "diff_late", "vocm", "tail", "ibtest")
 
 
 # ------------------------------------------------------------------------------
@@ -76,9 +89,8 @@ def probe(name):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, fingers):
-    lines = [
-        "* offset bench, whole circuit at the common mode",
+def circuit_lines(header, netlist):
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'netlist' / 'vanlin.sp'}",
@@ -95,14 +107,55 @@ def deck(header, netlist, fingers):
         "CLP  outp  0     {cload}",
         "CLN  outn  0     {cload}",
         "",
-        f".include {ROOT / 'benches' / 'lib' / 'trim.inc'}",
-        "",
         ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7",
+        "",
+    ]
+
+
+def trim_deck(header, merged):
+    """Production trim of the merged circuit, then its operating point at the
+    corner, written as .ic lines.
+    """
+    lines = ["* offset bench, production trim"] + circuit_lines(header, merged)
+    lines += [
+        f".include {ROOT / 'benches' / 'lib' / 'trim.inc'}",
         "",
         ".control",
         "set num_threads=1",
-        "rusage elapsed",
-        "save v(outp) v(outn) v(vocm) " + " ".join(probe(name) for name in fingers),
+        "op",
+        "wrnodev seed.ic",
+        "let ibtest = i(vtest)",
+        'echo "offset ibtest $&ibtest"',
+        'echo "offset done"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def nodesets(text):
+    """The seed's node voltages as .nodeset lines, or raise BenchError.
+
+    Nodes that the supply, trim and tester sources set are left out, because
+    the trim moves them away from the seed's code and supply.
+    """
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in text.splitlines()
+             if line.startswith(".ic v(") and not DRIVEN.fullmatch(line.split()[1])]
+    if len(lines) < 50:
+        raise BenchError(f"only {len(lines)} node voltages in the seed")
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, nodeset, fingers, code):
+    lines = ["* offset bench, whole circuit at the common mode"] + circuit_lines(header, netlist)
+    lines += [
+        f".include {nodeset}",
+        f".param code = {code}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(outp) v(outn) v(vocm) i(vtest) " + " ".join(probe(name) for name in fingers),
         f"tran {STEP_NS:g}n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n",
         "",
         "* every finger conducts the same way, whichever side was drawn as drain",
@@ -115,9 +168,10 @@ def deck(header, netlist, fingers):
         f"meas tran diff_late avg diff from = {MIDDLE_NS:g}n to = {STOP_NS:g}n",
         f"meas tran vocm avg v(vocm) from = {FROM_NS:g}n to = {STOP_NS:g}n",
         f"meas tran tail avg tail from = {FROM_NS:g}n to = {STOP_NS:g}n",
+        f"meas tran ibtest avg i(vtest) from = {FROM_NS:g}n to = {STOP_NS:g}n",
     ]
     lines += [f'echo "offset {name} $&{name}"' for name in MEASURES]
-    lines += ["rusage time", "rusage elapsed", 'echo "offset done"', ".endc", ".end", ""]
+    lines += ["rusage time", 'echo "offset done"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -125,45 +179,70 @@ def deck(header, netlist, fingers):
 # Log
 # ------------------------------------------------------------------------------
 
-def parse_log(text):
-    """Return the measures and the trim code from the log, or raise BenchError."""
-    found, codes, done = {}, [], False
+def parse_trim(text):
+    """Return the trim code and IBTEST at the corner from the trim log."""
+    codes, ibtest, done = [], [], False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if fields[:2] == ["trim_code", "="]:
             if len(fields) != 3 or not fields[2].isdigit():
                 raise BenchError(f"line {number}: garbled trim code: {line!r}")
             codes.append(int(fields[2]))
-            continue
+        elif fields[:2] == ["offset", "ibtest"]:
+            ibtest.append(number_of(fields, number, line))
+        elif fields == ["offset", "done"]:
+            done = True
+    if len(codes) != 1 or not 0 <= codes[0] <= 15:
+        raise BenchError(f"expected one trim code in the trim log, found {codes}")
+    if len(ibtest) != 1:
+        raise BenchError(f"expected one IBTEST current in the trim log, found {len(ibtest)}")
+    if not done:
+        raise BenchError("the trim run stopped before its last line")
+    return codes[0], ibtest[0]
+
+
+def number_of(fields, number, line):
+    if len(fields) != 3:
+        raise BenchError(f"line {number}: garbled measure line: {line!r}")
+    try:
+        value = float(fields[2])
+    except ValueError:
+        raise BenchError(f"line {number}: garbled measure line: {line!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"line {number}: {fields[1]} is not finite")
+    return value
+
+
+def parse_log(text):
+    """Return the measures of the main log, or raise BenchError."""
+    found, done = {}, False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
         if not fields or fields[0] != "offset":
             continue
         if fields[1:] == ["done"]:
             done = True
             continue
-        if len(fields) != 3 or fields[1] not in MEASURES:
+        if len(fields) < 2 or fields[1] not in MEASURES:
             raise BenchError(f"line {number}: garbled measure line: {line!r}")
         if fields[1] in found:
             raise BenchError(f"line {number}: {fields[1]} printed twice")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise BenchError(f"line {number}: garbled measure line: {line!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"line {number}: {fields[1]} is not finite")
-        found[fields[1]] = value
+        found[fields[1]] = number_of(fields, number, line)
     if missing := [name for name in MEASURES if name not in found]:
         raise BenchError(f"no measure {', '.join(missing)} in the log")
-    if len(codes) != 1 or not 0 <= codes[0] <= 15:
-        raise BenchError(f"expected one trim code in the log, found {codes}")
     if not done:
         raise BenchError("the run stopped before its last line")
-    return found, codes[0]
+    return found
 
 
-def figures(measures):
-    """Both figures in mV, or raise BenchError when the state is wrong or
-    the output still moves.
+def figures(measures, ibtest_trim):
+    """Both figures in mV, or raise BenchError when the state is wrong, the
+    output still moves or the bias block drew another sample than in the
+    trim run.
     """
+    if not abs(measures["ibtest"] - ibtest_trim) <= SAME_SAMPLE * abs(ibtest_trim):
+        raise BenchError(f"IBTEST {measures['ibtest'] * 1e6:.6f} uA against "
+                         f"{ibtest_trim * 1e6:.6f} uA in the trim run: the bias sample differs")
     faults = []
     outcm = (measures["outcm_early"] + measures["outcm_late"]) / 2
     diff = (measures["diff_early"] + measures["diff_late"]) / 2
@@ -188,6 +267,43 @@ def figures(measures):
 # Run
 # ------------------------------------------------------------------------------
 
+def core_and_rest(text):
+    """The core's subcircuit and every other line of a netlist."""
+    core, rest, inside = [], [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        (core if inside else rest).append(line)
+        if inside and words[:1] == [".ends"]:
+            inside = False
+    if not core or inside:
+        raise BenchError("the netlist holds no whole subcircuit core")
+    return "\n".join(core) + "\n", "\n".join(rest) + "\n"
+
+
+def simulate(folder, name, text, marker):
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    try:
+        process = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=folder, capture_output=True,
+                                 text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    log = process.stdout + process.stderr
+    log_path.write_text(log)
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {log_path}")
+    for line in log.splitlines():
+        lowered = line.lstrip().lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
+            raise BenchError(f"{name}: ngspice reported {line.strip()!r}; see {log_path}")
+    if marker not in log:
+        raise BenchError(f"{name}: the run stopped before '{marker}'; see {log_path}")
+    return log
+
+
 def run():
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
@@ -197,25 +313,26 @@ def run():
     if not fingers:
         raise BenchError(f"no transistor of {TAIL} in the netlist")
 
-    deck_path = folder / "offset.sp"
-    log_path = folder / "offset.log"
-    deck_path.write_text(deck(header, netlist, fingers))
+    # trim, on the netlist itself where its fingers are merged already
+    text = netlist.read_text()
+    merged_cells = netlist
+    core, rest = core_and_rest(text)
     try:
-        process = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=folder, capture_output=True,
-                                 text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT_S} s") from None
-    log = process.stdout + process.stderr
-    log_path.write_text(log)
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode}; see {log_path}")
-    for line in log.splitlines():
-        lowered = line.lstrip().lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
-            raise BenchError(f"ngspice reported: {line.strip()}; see {log_path}")
+        if not any((mos := merge_fingers.parse_mos(line)) and "m" in mos[3]
+                   for line in merge_fingers.logical_lines(core)):
+            merged, _, _ = merge_fingers.merge(core)
+            merged_cells = folder / "merged.spice"
+            merged_cells.write_text(merged + rest)
+    except ValueError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    code, ibtest = parse_trim(simulate(folder, "trim", trim_deck(header, merged_cells),
+                                       "offset done"))
+    (folder / "seed.nodeset").write_text(nodesets((folder / "seed.ic").read_text()))
 
-    measures, code = parse_log(log)
-    values = figures(measures)
+    log = simulate(folder, "offset", deck(header, netlist, folder / "seed.nodeset", fingers, code),
+                   "offset done")
+    measures = parse_log(log)
+    values = figures(measures, ibtest)
     values["tail_fingers"] = len(fingers)
     values["code"] = code
     return values
