@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress datasheet clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress offset-shares datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -130,6 +130,16 @@ stress: layout $(STRESS_INC)
 	        --out build/signoff/stress/$$1_$$2 || status=1; \
 	done; \
 	exit $$status
+
+# share of each device group in the two offsets under mismatch, 30 samples at
+# tt on copies of the circuit with every other group's mismatch turned off,
+# about 20 CPU-minutes a group
+SHARES := build/signoff/offset_shares
+
+offset-shares: layout
+	$(PYTHON) -m vanlin.offset_shares write $(SHARES)
+	$(PYTHON) -m vanlin.offset_shares run $(SHARES) --samples 30 --corner tt --jobs 3
+	$(PYTHON) -m vanlin.offset_shares table $(SHARES) --samples 30 --corner tt
 
 # ------------------------------------------------------------------------------
 # Datasheet
