@@ -63,8 +63,8 @@ row "" "" [list \
     [cap 26 VCMO gatea] \
     [res 0.5 96 4 dummy gatea] [res 1 33.5 2 IREFN replica] [res 0.5 96 4 gatep gatecm] \
     [res 1 77.6 4 VOP sense] [res 1 77.6 4 VON sense] \
-    [res 0.5 96 4 gaten gatecm] [res 1 28 2 cref crep] [res 1 155.4 6 srca srcb] \
-    [cap 7.07 srca srcb 27.2]]
+    [res 0.5 96 4 gaten gatecm] [res 1 28 2 cref crep] [res 1 77.7 4 srca srcb] \
+    [cap 10 srca srcb 27.2]]
 
 # M4 and its common-mode load mirrored, fixed sinks interleaved between
 row n VSS [concat \
@@ -72,20 +72,22 @@ row n VSS [concat \
     [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replica VSS] [nmos 4.7 0.45 4 foldn replica VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 4.7 0.45 64 VON gaten VSS]]]
 
-# cascodes, CMFB sinks interleaved, NMOS bias, CMFB output diodes
-set dummy_n [nmos 4.7 1.8 2 VSS VSS VSS]
+# cascodes, CMFB sinks interleaved, NMOS bias
 row n VSS [concat \
     [list [nmos 10 0.45 30 gatep IREFN foldp] \
         [nmos 4.7 0.45 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 4.7 0.45 2 rsrc replica VSS] \
         [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replica VSS]] \
     [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 4 foldp VCMI VSS] [nmos 4.7 0.45 4 foldn VCMI VSS]] \
-    [list $dummy_n] \
-    [interleave ABBA [nmos 4.7 1.8 2 dioa gatea VSS] [nmos 4.7 1.8 2 diob dummy VSS]] \
-    [list $dummy_n \
-        [nmos 15 0.45 1 VCMO cref dioa] [nmos 15 0.45 1 dummy cref diob] \
-        [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
-        [nmos 10 0.45 30 gaten IREFN foldn]]]
+    [list [nmos 10 0.45 30 gaten IREFN foldn]]]
+
+# CMFB output diodes in common centroid, their cascodes and replica
+set dummy_n [nmos 6.65 2.55 2 VSS VSS VSS]
+row n VSS [concat \
+    [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
+        [nmos 15 0.45 2 VCMO cref dioa] $dummy_n] \
+    [interleave ABBAABBA [nmos 6.65 2.55 2 dioa gatea VSS] [nmos 6.65 2.55 2 diob dummy VSS]] \
+    [list $dummy_n [nmos 15 0.45 2 dummy cref diob]]]
 
 # top cascodes, top sources interleaved
 row p VDD [concat \
@@ -108,9 +110,9 @@ row p VDD [list \
 # CMFB tails, M3, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 5.5 2 8 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
-    [interleave ABBA [pmos 10 0.4 2 VCMO sense srca] [pmos 10 0.4 2 dummy VOCM srcb]] \
-    [list $dummy_p [pmos 5.5 2 8 srcb IREFC VDD]]]
+    [list [pmos 5.5 2 16 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
+    [interleave ABBAABBA [pmos 10 0.4 2 VCMO sense srca] [pmos 10 0.4 2 dummy VOCM srcb]] \
+    [list $dummy_p [pmos 5.5 2 16 srcb IREFC VDD]]]
 
 # input pair in common centroid, in its own well on the tail
 set dummy_t [pmos 10 0.4 2 tail tail tail]

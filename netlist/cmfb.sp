@@ -19,22 +19,26 @@ XCFN   sense  VON                  cap_cmim     w=10u    l=10u
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-* diode for IREFC and split tails, 50 uA each, long for matching, because
-* a tail mismatch appears as offset through the degeneration
+* diode for IREFC at 50 uA, and split tails at 100 uA each, long for
+* matching, because a tail mismatch appears as offset through the degeneration
 XMBC   IREFC  IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
-XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
-XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
+XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=88u    l=2u    ng=16
+XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=88u    l=2u    ng=16
 
 * The degeneration carries no bias current. It sets the loop gain, because
-* the 1:36 mirror into the folding sinks would otherwise put the common-mode
+* the 1:18 mirror into the folding sinks would otherwise put the common-mode
 * crossover far above the differential one. The cap across it bypasses it
 * near the crossover, a lead that offsets the pole at VCMC.
-XRDEG  srca   srcb   VSS           rppd         w=1u     l=155.4u
-XCDEG  srca   srcb                 cap_cmim     w=7.07u  l=7.07u
+* A mismatch of the output diodes reaches the output common mode multiplied
+* by the pair current over its transconductance, about 1 V. Twice the current
+* into twice the diode at half the degeneration keeps the loop gain and doubles
+* the diode's gm, which moves the pole at VCMC up so that the diodes can grow.
+XRDEG  srca   srcb   VSS           rppd         w=1u     l=77.7u
+XCDEG  srca   srcb                 cap_cmim     w=10u    l=10u
 
 * pair, sense side drives the output diode, so a high common mode lowers VCMC
-XMPA   VCMC   sense  srca   VDD    sg13_hv_pmos w=40u    l=0.4u  ng=4
-XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=40u    l=0.4u  ng=4
+XMPA   VCMC   sense  srca   VDD    sg13_hv_pmos w=80u    l=0.4u  ng=8
+XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=80u    l=0.4u  ng=8
 
 * ------------------------------------------------------------------------------
 * Output diodes
@@ -48,11 +52,11 @@ XRCR   cref   crep   VSS           rppd         w=1u     l=28.0u
 XMRC   crep   cref   csrc   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    csrc   crep   VSS    VSS    sg13_hv_nmos w=4.7u   l=0.45u ng=1
 
-* 50 uA each, large area, because their mismatch sets most of the offset
-XMDAC  VCMC   cref   dioa   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
-XMDA   dioa   gatea  VSS    VSS    sg13_hv_nmos w=18.8u  l=1.8u  ng=4
-XMDBC  dummy  cref   diob   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
-XMDB   diob   dummy  VSS    VSS    sg13_hv_nmos w=18.8u  l=1.8u  ng=4
+* 100 uA each, large area, because their mismatch sets most of the offset
+XMDAC  VCMC   cref   dioa   VSS    sg13_hv_nmos w=30u    l=0.45u ng=2
+XMDA   dioa   gatea  VSS    VSS    sg13_hv_nmos w=53.2u  l=2.55u ng=8
+XMDBC  dummy  cref   diob   VSS    sg13_hv_nmos w=30u    l=0.45u ng=2
+XMDB   diob   dummy  VSS    VSS    sg13_hv_nmos w=53.2u  l=2.55u ng=8
 
 * XMDA acts as a diode above 3 MHz only. Below, its gate follows the VOCM
 * side, so VCMC becomes a high-impedance node and the loop gain at DC rises
