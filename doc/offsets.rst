@@ -1,0 +1,351 @@
+.. ------------------------------------------------------------------------------
+.. offsets.rst    output DC accuracy under mismatch
+.. ------------------------------------------------------------------------------
+
+=====================================
+vanlin output offsets under mismatch
+=====================================
+
+The output common mode against VOCM and the differential output offset are
+budgeted at a sigma of 5 mV or less over 30 mismatch samples at tt, ff_cold,
+ff_hot and ss_cold (architecture, section 5). Every figure here comes from the
+whole circuit with the extracted core (ota and cmfb, capacitance only) and the
+bias and feedback schematics, at the production trim code of each sample, and
+names the netlist of the core that was simulated.
+
+1 Netlists of the extracted core
+================================
+
+The kit's mismatch model scales the threshold and mobility offsets of a MOS
+instance with 1/sqrt(m w l), but draws its length and width offsets (3 nm each)
+once per instance without scaling. Magic extracts every finger of the core as
+its own instance, so the fingers' length offsets average. The three netlists
+of the core are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Written by
+     - Transistors
+     - Use
+   * - ``build/extracted/core.spice``
+     - Magic, through ``signoff extract``
+     - 1098, named by Magic
+     - reference for the mismatch statistics
+   * - ``build/layout/core_split.spice``
+     - ``vanlin.merge_fingers --split``
+     - 1098, each named after its schematic transistor with a finger index
+       (``xota.xm3.1`` to ``xota.xm3.72``), in Magic's order
+     - sampled runs of ``signoff/offsets.toml``
+   * - ``build/layout/core_merged.spice``
+     - ``vanlin.merge_fingers``
+     - 43, parallel fingers merged into one instance with m fingers
+     - nominal runs of ``signoff/vanlin.toml``
+
+The split netlist turns each finger so that its drain is the schematic's
+drain, keeps every capacitor and resistor as Magic wrote them, and keeps the
+dummies under Magic's names. Instance order is kept, so a seed draws the same
+numbers as on Magic's own netlist. ``make layout`` writes both generated
+netlists.
+
+2 Offset bench
+==============
+
+The offset bench (``vanlin/offset_bench.py``, a command bench) simulates the
+whole circuit with the source at VOCM and no tone. It prints the figures
+below from the average over 200 ns to 400 ns of a transient with a 2 ns step
+and a 4 ns largest step. The two halves of that window must agree within
+0.2 mV, the output common mode must lie within 50 mV of VOCM, and the tail
+current (the sum of every transistor of ``xota.xm3`` found in the netlist)
+within 30 % of 1.2 mA. Otherwise the bench exits non-zero and prints nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``vcm_error_mv``
+     - output common mode minus VOCM
+   * - ``offset_mv``
+     - OUTP minus OUTN
+   * - ``tail_ma``, ``tail_fingers``, ``code``
+     - tail current, number of tail transistors, production trim code
+
+Each operating point of the split netlist takes about 25 s of gmin stepping
+from zero, and the production trim (``benches/lib/trim.inc``) needs sixteen.
+The bench therefore runs the trim on the same circuit with the core's fingers
+merged, then applies the picked code to the netlist under test, seeded with
+the trim run's node voltages at the corner. The bias block is the first block
+of the top level, so its mismatch draws do not depend on the view of the core;
+the bench checks that IBTEST agrees between the two runs to 1e-4. A sample of
+the split netlist then takes about 35 s of CPU time in place of 6.5 minutes.
+
+The configuration ``signoff/offsets.toml`` holds the two rows (sigma of
+``vcm_error_mv`` and of ``offset_mv``, 5 mV or less, 30 samples) at the corner
+where each is worst, with the core's extracted netlist set to the split one.
+
+3 Agreement of the netlists
+===========================
+
+The table below compares the three netlists of the final design at tt, each
+through ``signoff/offsets.toml`` with ``-D core_netlist=...`` (the split
+netlist is the configuration's own). All are extracted; the nominal runs have
+no mismatch, the sampled ones use seeds 1 to 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Run
+     - Nominal vcm_error_mv
+     - Nominal offset_mv
+     - Nominal tail_ma
+     - vcm_error_mv sigma, 30 samples
+     - offset_mv sigma, 30 samples
+COMPARISON_ROWS
+
+The nominal figures agree to the bench's last digit on all three netlists
+(code 8 in each). The split netlist and Magic's own give the same sample
+figures, because the same seed draws the same numbers for the same
+instances. The merged netlist draws one length and width offset for each
+device of up to 150 fingers, and overstates the differential sigma by the
+factor in the table; its common-mode sigma, led by the CMFB diodes of a few
+fingers, moves less.
+
+4 Shares by device group
+========================
+
+The share of each device group was found at tt on the first cut of the
+CMFB (the design before section 5), with ``make offset-shares`` or
+``python3 -m vanlin.offset_shares``: for each group a copy of the split
+netlist and of the bias and feedback schematics sets ``mm_ok=0`` on every
+device outside the group, and the offset bench runs on it with the seeds of
+the whole circuit. Only 10 samples a group were run (folder
+``build/shares/runs/GROUP``), because of the CPU time, so each sigma carries
+a sampling error of about 25 %. The whole circuit on the same design gave
+20.8 mV and 4.48 mV over 30 samples (run ``build/off/base_tt_split30``,
+extracted, split netlist). The table below gives each group's sigma in mV,
+extracted, split netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Common mode
+     - Differential
+SHARE_ROWS
+
+A share of 0.00 means that all 10 samples gave the same figure to the
+bench's resolution (0.01 mV for the common mode). The output diodes of the
+CMFB carry almost all of the common-mode variance, and the fixed folding
+sinks most of the differential one.
+
+5 Redesign of the CMFB
+======================
+
+A relative current mismatch of the CMFB output diodes or split tails
+reaches the output common mode multiplied by the pair current over the
+degenerated transconductance of the error amplifier, about 1 V in the first
+cut (50 uA, 40 kOhm), so the output diodes dominate (section 4). The
+degeneration also sets the common-mode loop gain, and the diode area loads
+VCMC through the AC-coupling cap, so both levers cost phase. The schematic
+trials below were loop_cm runs at ff_cold (``signoff sim signoff/vanlin.toml
+loop_cm --corner ff_cold --schematic``, folders ``build/att/``); the first
+cut gave 69.9 deg at 56.8 MHz there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial, schematic
+     - pm_cm at ff_cold (deg)
+     - Crossover (MHz)
+   * - degeneration halved
+     - 49.3
+     - 71.0
+   * - degeneration halved, its cap doubled
+     - 58.6
+     - 88.4
+   * - degeneration halved, CM load of the M4 gates doubled
+     - 55.1
+     - 67.9
+   * - output diodes of nine times the area, same W/L
+     - 49.9
+     - 59.3
+   * - CMFB pair of twice the width
+     - 64.6
+     - 53.7
+   * - tails, pair, diodes and diode cascodes at twice the current and width,
+       degeneration halved, its cap doubled
+     - 75.1
+     - 74.1
+   * - as above, with diodes of twice that area (L 2.55 um)
+     - 67.7
+     - 79.3
+   * - as above, with diodes of four times that area (L 3.6 um)
+     - 57.9
+     - 82.4
+   * - twice the current with a quarter of the degeneration
+     - 45.8 to 59.5
+     - 83 to 127
+
+Twice the current into twice the devices at half the degeneration keeps the
+loop gain at the crossover and doubles the diode's gm, so the pole at VCMC
+rises and the diodes can grow. That design was drawn and is the final one
+(attempt 1, the only recorded attempt). Its device changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Final
+   * - XMTA, XMTB (split tails)
+     - 44u / 2u, 8 fingers, 50 uA
+     - 88u / 2u, 16 fingers, 100 uA
+   * - XMPA, XMPB (CMFB pair)
+     - 40u / 0.4u, 4 fingers
+     - 80u / 0.4u, 8 fingers
+   * - XMDA, XMDB (output diodes)
+     - 18.8u / 1.8u, 4 fingers
+     - 53.2u / 2.55u, 8 fingers, a row of their own
+   * - XMDAC, XMDBC (diode cascodes)
+     - 15u / 0.45u, 1 finger
+     - 30u / 0.45u, 2 fingers
+   * - XRDEG (degeneration)
+     - 155.4 um, 6 segments, about 40 kOhm
+     - 77.7 um, 4 segments, about 20 kOhm
+   * - XCDEG
+     - 7.07 um square
+     - 10 um square
+
+The common-mode sigma fell from 20.8 mV to 8.1 mV at tt and stays above the
+5 mV budget at every corner (failure note "Common-mode error of the CMFB
+output diodes"). The differential sigma lies between 3.9 mV and 4.3 mV.
+
+6 Figures of the final design
+=============================
+
+The offset bench was run with 30 samples at the four budgeted corners on the
+final design (``signoff sim signoff/offsets.toml offset --corner CORNER
+--samples 30 -j 3``, folders ``build/off/a1_CORNER_split30``, extracted,
+split netlist). The table below gives the mean, the sigma and the range of
+each figure in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - vcm_error_mv mean
+     - sigma
+     - range
+     - offset_mv mean
+     - sigma
+     - range
+   * - tt
+     - 7 to 9
+     - 4.82
+     - 8.12
+     - -10.41 to 17.32
+     - -0.06
+     - 4.09
+     - -11.40 to 7.22
+   * - ff_cold
+     - 3 to 5
+     - 5.04
+     - 7.07
+     - -8.72 to 15.93
+     - 0.05
+     - 4.29
+     - -11.98 to 7.50
+   * - ff_hot
+     - 3 to 5
+     - 5.40
+     - 7.69
+     - -9.44 to 17.10
+     - 0.05
+     - 3.93
+     - -11.07 to 6.46
+   * - ss_cold
+     - 12 to 13
+     - 4.41
+     - 8.21
+     - -10.67 to 17.27
+     - -0.20
+     - 4.32
+     - -11.88 to 8.11
+
+The first cut gave 6.08 mV mean, 20.77 mV sigma and -34.36 mV to 39.01 mV
+for the common mode and 0.42 mV, 4.48 mV and -7.88 mV to 9.53 mV for the
+differential offset at tt (run ``build/off/base_tt_split30``). The nominal
+common-mode error is 1.70 mV at tt on the final design. The rows of
+``signoff/offsets.toml`` stand at ss_cold, where both sigmas are largest,
+although tt and ff_cold lie within the sampling error of it.
+
+The rows of the specification were rerun on the final design, one bench at a
+time at the corners where they are tightest, with the extracted core (merged
+fingers) and the bias and feedback schematics (``signoff sim
+signoff/vanlin.toml BENCH --corner ...``, folders ``build/att/a1_BENCH``).
+The table below gives the figures against those of the first cut in the
+README's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure
+     - Corner
+     - First cut
+     - Final
+   * - HD3 (dBc)
+     - ss_cold, ff_hot, tt
+     - -97.0, -101.4, -111.9
+     - -96.9, -101.5, -111.4
+   * - Gain at 10 MHz (dB)
+     - ff_hot
+     - -0.067 (ff_cold)
+     - -0.059
+   * - Power at tt (mW)
+     - tt
+     - 30.1
+     - 30.45
+   * - pm_dm (deg), gm_dm (dB)
+     - every corner, ss_hot
+     - 68.2, 7.7
+     - 68.24 (``signoff run signoff/core.toml``), 7.70
+   * - pm_cm (deg)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 76.0, 79.3, 80.4, 68.8, 70.9
+     - 73.6, 77.3, 79.1, 65.0, 67.6
+   * - gm_cm (dB)
+     - every corner
+     - 20.1 or more
+     - 17.2 to 17.9
+   * - VOCM step of 20 mV, overshoot (%)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 5.0 to 5.5
+     - 2.69, 2.43, 1.38, 2.85, 2.78
+   * - Output noise (uVrms)
+     - ss_hot
+     - 76.8
+     - 76.78
+   * - Start-up from a 10 us ramp (us)
+     - ss_cold
+     - 10.1
+     - 10.16
+   * - Largest Vgs (V), at 3.6 V
+     - ff_hot, ff_cold
+     - 2.10
+     - 2.10
+   * - CMFB tail margin (mV), fixed sink to top source
+     - ss_cold, every corner
+     - 322, below 1
+     - 324, 0.657 or less
+
+``signoff run -j 3 signoff/core.toml`` passes on the final layout (DRC, LVS,
+extraction, pm_dm at the five corners, the planted layout fault caught), and
+the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. The core
+measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on the
+final design: hd3_mismatch, the model row, the trim rows (the bias block is
+unchanged) and the runs outside CI.
