@@ -103,15 +103,36 @@ no mismatch, the sampled ones use seeds 1 to 30.
      - Nominal tail_ma
      - vcm_error_mv sigma, 30 samples
      - offset_mv sigma, 30 samples
-COMPARISON_ROWS
+   * - split (``build/layout/core_split.spice``)
+     - ``build/off/a1_tt_split_nom``, ``build/off/a1_tt_split30``
+     - 1.70
+     - 0.00
+     - 1.2133
+     - 8.12
+     - 4.09
+   * - Magic's own (``build/extracted/core.spice``)
+     - ``build/off/a1_tt_magic_nom``, ``build/off/a1_tt_magic30``
+     - 1.70
+     - 0.00
+     - 1.2133
+     - 8.12
+     - 4.09
+   * - merged (``build/layout/core_merged.spice``)
+     - ``build/off/a1_tt_merged_nom``, ``build/off/a1_tt_merged30``
+     - 1.70
+     - 0.00
+     - 1.2133
+     - 9.51
+     - 12.58
 
 The nominal figures agree to the bench's last digit on all three netlists
-(code 8 in each). The split netlist and Magic's own give the same sample
-figures, because the same seed draws the same numbers for the same
+(code 8 in each), and so did the first cut at tt (1.92 mV, 0.00 mV, 1.2133 mA)
+and at ss_cold (1.27 mV, 0.00 mV, 0.9395 mA, code 12). The split netlist and
+Magic's own give the same figures in every one of the 30 samples, to the
+printed digit, because the same seed draws the same numbers for the same
 instances. The merged netlist draws one length and width offset for each
-device of up to 150 fingers, and overstates the differential sigma by the
-factor in the table; its common-mode sigma, led by the CMFB diodes of a few
-fingers, moves less.
+device of up to 150 fingers, and overstates the differential sigma by a
+factor of 3.1 and the common-mode sigma by 1.17.
 
 4 Shares by device group
 ========================

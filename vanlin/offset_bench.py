@@ -138,7 +138,7 @@ def nodesets(text):
     """The seed's node voltages as .nodeset lines, or raise BenchError.
 
     Nodes that the supply, trim and tester sources set are left out, because
-    the trim moves them away from the seed's code and supply.
+    the sources hold them anyway.
     """
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in text.splitlines()
              if line.startswith(".ic v(") and not DRIVEN.fullmatch(line.split()[1])]
