@@ -156,12 +156,91 @@ extracted, split netlist.
      - Devices
      - Common mode
      - Differential
-SHARE_ROWS
+   * - CMFB pair (XMPA, XMPB)
+     - 8 fingers
+     - 2.34
+     - 0.00
+   * - CMFB split tails (XMTA, XMTB)
+     - 16 fingers
+     - 2.13
+     - 0.00
+   * - CMFB output diodes (XMDA, XMDB)
+     - 8 fingers
+     - 18.09
+     - 0.00
+   * - their cascodes (XMDAC, XMDBC)
+     - 2 fingers
+     - 0.61
+     - 0.00
+   * - sense and degeneration rppd
+     - 14 segments
+     - 0.00
+     - 0.00
+   * - input pair (M1, M2)
+     - 120 fingers
+     - 0.00
+     - 1.13
+   * - tail (M3)
+     - 72 fingers
+     - 0.00
+     - 0.00
+   * - top sources (XMTP, XMTN)
+     - 128 fingers
+     - 0.01
+     - 1.47
+   * - top cascodes (XMCP, XMCN)
+     - 40 fingers
+     - 0.00
+     - 0.02
+   * - NMOS cascodes (XMCASP, XMCASN)
+     - 60 fingers
+     - 0.00
+     - 0.16
+   * - fixed folding sinks (XMSFP, XMSFN)
+     - 56 fingers
+     - 0.01
+     - 3.35
+   * - CMFB-driven sinks (XMSCP, XMSCN)
+     - 72 fingers
+     - 0.01
+     - 3.05
+   * - M4
+     - 128 fingers
+     - 0.00
+     - 0.02
+   * - M5
+     - 300 fingers
+     - 0.00
+     - 0.01
+   * - other core devices (bias and replicas of ota and cmfb, M4 gate CM load, dummies)
+     - 70
+     - 0.04
+     - 0.90
+   * - bias block outputs (IREFP, IREFN, IREFC and IBTEST mirrors)
+     - 10
+     - 0.01
+     - 0.00
+   * - rest of the bias block (core, start-up, trim DAC)
+     - 49
+     - 0.01
+     - 0.00
+   * - feedback resistors (R1, R2)
+     - 4
+     - 0.00
+     - 0.01
+   * - root sum of squares of the groups
+     - 
+     - 18.37
+     - 4.98
 
-A share of 0.00 means that all 10 samples gave the same figure to the
+A sigma of 0.00 means that the group moves the figure by less than the
 bench's resolution (0.01 mV for the common mode). The output diodes of the
-CMFB carry almost all of the common-mode variance, and the fixed folding
-sinks most of the differential one.
+CMFB carry 97 % of the common-mode variance, and the two kinds of folding
+sink 83 % of the differential one, the fixed sinks 45 % and the CMFB-driven
+sinks 38 %, ahead of the top sources (9 %) and the input pair (5 %). The
+resistors move neither figure, because the input and output common modes
+both sit at VOCM and the outputs carry no differential voltage, so no
+current flows in the feedback network and the sense divider is balanced.
 
 5 Redesign of the CMFB
 ======================
@@ -303,7 +382,8 @@ for the common mode and 0.42 mV, 4.48 mV and -7.88 mV to 9.53 mV for the
 differential offset at tt (run ``build/off/base_tt_split30``). The nominal
 common-mode error is 1.70 mV at tt on the final design. The rows of
 ``signoff/offsets.toml`` stand at ss_cold, where both sigmas are largest,
-although tt and ff_cold lie within the sampling error of it.
+although tt and ff_cold lie within the sampling error of a sigma from 30
+samples (about 13 %).
 
 The rows of the specification were rerun on the final design, one bench at a
 time at the corners where they are tightest, with the extracted core (merged

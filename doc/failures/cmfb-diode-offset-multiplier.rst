@@ -16,6 +16,6 @@ The multiplier cannot be cut by the degeneration alone, because the degeneration
 3 Fix
 -----
 
-The CMFB now runs the split tails, the pair and the output diodes at 100 uA each, twice the current, with half the degeneration (20 kOhm) and twice the degeneration cap. The loop gain stays, the diode's gm doubles, and the pole at VCMC rises, which leaves room for diodes of four times the former area (W 53.2 um, L 2.55 um). pm_cm reads 65.0 deg at ff_cold on the extracted core and the VOCM step overshoots 2.9 % or less. The common-mode sigma at the four corners is given in the offset records; it stays above 5 mV.
+The CMFB now runs the split tails, the pair and the output diodes at 100 uA each, twice the current, with half the degeneration (20 kOhm) and twice the degeneration cap. The loop gain stays, the diode's gm doubles, and the pole at VCMC rises, which leaves room for diodes of four times the former area (W 53.2 um, L 2.55 um). pm_cm reads 65.0 deg at ff_cold on the extracted core and the VOCM step overshoots 2.9 % or less. The common-mode sigma over 30 samples is now 7.1 mV to 8.2 mV at tt, ff_cold, ff_hot and ss_cold, and the differential sigma 3.9 mV to 4.3 mV (split netlist, extracted).
 
-Reaching the budget needs a lower multiplier at the same loop gain, for example a common-mode loop whose gain is divided after the error amplifier rather than by its degeneration, or a DC path that sets VCMC from a matched reference of its own. The differential offset is led by the fixed folding sinks (3.4 mV with every other group off), whose length is bounded by their headroom at the folding node, so it needs wider and longer sinks together with a rebalanced folding node.
+Reaching the budget needs a lower multiplier at the same loop gain, for example a common-mode loop whose gain is divided after the error amplifier rather than by its degeneration, or a DC path that sets VCMC from a matched reference of its own. The differential offset, within its budget by a small margin, is led by the fixed and the CMFB-driven folding sinks (3.4 mV and 3.0 mV with every other group off), whose length is bounded by their headroom at the folding node. More margin there needs wider and longer sinks together with a rebalanced folding node.
