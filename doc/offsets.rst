@@ -57,8 +57,11 @@ whole circuit with the source at VOCM and no tone. It prints the figures
 below from the average over 200 ns to 400 ns of a transient with a 2 ns step
 and a 4 ns largest step. The two halves of that window must agree within
 0.2 mV, the output common mode must lie within 50 mV of VOCM, and the tail
-current (the sum of every transistor of ``xota.xm3`` found in the netlist)
-within 30 % of 1.2 mA. Otherwise the bench exits non-zero and prints nothing.
+current (the sum of every transistor of ``xota.xm3`` found in the netlist,
+one on the merged netlist and 72 on the split one) within 30 % of 1.2 mA.
+Otherwise the bench exits non-zero and prints no figure. On Magic's own
+netlist, which names no device after the schematic, the tail is every
+transistor between the tail node and VDD with its gate on IREFP.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +447,10 @@ README's results.
      - 322, below 1
      - 324, 0.657 or less
 
-``signoff run -j 3 signoff/core.toml`` passes on the final layout (DRC, LVS,
+``signoff run -j 3 signoff/offsets.toml`` ends in SIGNOFF OPEN: offset_sigma
+reads 4.32 mV at ss_cold and passes, and vcm_error_sigma reads 8.21 mV and
+stands on the pending list. ``signoff run -j 3 signoff/core.toml`` passes on
+the final layout (DRC, LVS,
 extraction, pm_dm at the five corners, the planted layout fault caught), and
 the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. The core
 measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on the
