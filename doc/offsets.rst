@@ -406,6 +406,10 @@ README's results.
      - ss_cold, ff_hot, tt
      - -97.0, -101.4, -111.9
      - -96.9, -101.5, -111.4
+   * - HD3 under mismatch, 8 samples, worst (dBc)
+     - tt
+     - -110.3
+     - -109.5 (``build/att/a1_hd3_mismatch_tt``)
    * - Gain at 10 MHz (dB)
      - ff_hot
      - -0.067 (ff_cold)
@@ -454,5 +458,5 @@ the final layout (DRC, LVS,
 extraction, pm_dm at the five corners, the planted layout fault caught), and
 the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. The core
 measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on the
-final design: hd3_mismatch, the model row, the trim rows (the bias block is
+final design: hd3_mismatch at the corners other than tt, the model row, the trim rows (the bias block is
 unchanged) and the runs outside CI.
