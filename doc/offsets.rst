@@ -457,6 +457,6 @@ stands on the pending list. ``signoff run -j 3 signoff/core.toml`` passes on
 the final layout (DRC, LVS,
 extraction, pm_dm at the five corners, the planted layout fault caught), and
 the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. The core
-measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on the
-final design: hd3_mismatch at the corners other than tt, the model row, the trim rows (the bias block is
-unchanged) and the runs outside CI.
+measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on
+the final design: hd3_mismatch at the corners other than tt, the model row,
+the trim rows (the bias block is unchanged) and the runs outside CI.
