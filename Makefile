@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress datasheet clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress offset-shares datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -20,23 +20,28 @@ hd3:
 # bodies, which Magic leaves out of its GDS. signoff extracts the core
 # (capacitance only), and the parallel fingers of that netlist are merged into
 # multi-finger devices, which the benches simulate about fifteen times faster.
-# The bias generator's fingers are merged likewise, and the feedback network,
-# which has no transistor, is simulated as Magic extracts it.
+# The split netlist keeps every finger, named after its schematic transistor,
+# for the sampled runs of the offsets, because only it has the layout's
+# mismatch statistics. The bias generator's fingers are merged likewise, and
+# the feedback network, which has no transistor, is simulated as Magic
+# extracts it.
 
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS       := core bias feedback
 BLOCK_GDS    := $(BLOCKS:%=build/layout/%.gds)
 CORE_GDS     := build/layout/core.gds
 CORE_EXT     := build/layout/core_merged.spice
+CORE_SPLIT   := build/layout/core_split.spice
+CORE_SCH     := netlist/core.sp netlist/ota.sp netlist/cmfb.sp
 BIAS_EXT     := build/layout/bias_merged.spice
 FEEDBACK_EXT := build/extracted/feedback.spice
 
-layout: $(CORE_EXT) $(BIAS_EXT) $(FEEDBACK_EXT) $(BLOCK_GDS)
+layout: $(CORE_EXT) $(CORE_SPLIT) $(BIAS_EXT) $(FEEDBACK_EXT) $(BLOCK_GDS)
 
-$(CORE_EXT): $(CORE_GDS) vanlin/merge_fingers.py netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+$(CORE_EXT) $(CORE_SPLIT) &: $(CORE_GDS) vanlin/merge_fingers.py $(CORE_SCH)
 	signoff extract -D core_netlist= signoff/core.toml core
-	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $@ \
-		netlist/core.sp netlist/ota.sp netlist/cmfb.sp
+	$(PYTHON) -m vanlin.merge_fingers build/extracted/core.spice $(CORE_EXT) $(CORE_SCH)
+	$(PYTHON) -m vanlin.merge_fingers --split build/extracted/core.spice $(CORE_SPLIT) $(CORE_SCH)
 
 $(BIAS_EXT): build/layout/bias.gds vanlin/merge_fingers.py netlist/bias.sp
 	signoff extract -D bias_netlist= signoff/bias.toml bias
@@ -149,6 +154,16 @@ stress: layout $(STRESS_INC)
 	        --out build/signoff/stress/$$1_$$2 || status=1; \
 	done; \
 	exit $$status
+
+# share of each device group in the two offsets under mismatch, 30 samples at
+# tt on copies of the circuit with every other group's mismatch turned off,
+# about 20 CPU-minutes a group
+SHARES := build/signoff/offset_shares
+
+offset-shares: layout
+	$(PYTHON) -m vanlin.offset_shares write $(SHARES)
+	$(PYTHON) -m vanlin.offset_shares run $(SHARES) --samples 30 --corner tt --jobs 3
+	$(PYTHON) -m vanlin.offset_shares table $(SHARES) --samples 30 --corner tt
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -65,15 +65,15 @@ row "" "" [list \
 row "" "" [list \
     [cap 26 VCMO gatea] \
     [strips {
-        {1   33.5  IREFN  replica  -43    0}
-        {1   28    cref   crep      15    0}
+        {1   33.5  IREFN  replica  -40    0}
+        {1   28    cref   crep      12    0}
     }] \
-    [cap 7.07 srca srcb 27.2]]
+    [cap 10 srca srcb 27.2]]
 
 # degeneration, load and sense resistors, the pairs on neighbouring lines in
 # the same sense. No Metal5 here, so the spines pass over.
 row "" "" [list [strips {
-    {1   155.4 srca   srcb    -77.7  0}
+    {1   77.7  srca   srcb    -38.85 0}
     {0.5 96    gatep  gatecm  -76    1}
     {0.5 96    gaten  gatecm  -20    2}
     {0.5 96    dummy  gatea   -48    3}
@@ -87,20 +87,22 @@ row n VSS [concat \
     [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replica VSS] [nmos 4.7 0.45 4 foldn replica VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 4.7 0.45 64 VON gaten VSS]]]
 
-# cascodes, CMFB sinks interleaved, NMOS bias, CMFB output diodes
-set dummy_n [nmos 4.7 1.8 2 VSS VSS VSS]
+# cascodes, CMFB sinks interleaved, NMOS bias
 row n VSS [concat \
     [list [nmos 10 0.45 30 gatep IREFN foldp] \
         [nmos 4.7 0.45 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 4.7 0.45 2 rsrc replica VSS] \
         [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replica VSS]] \
     [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 4 foldp VCMI VSS] [nmos 4.7 0.45 4 foldn VCMI VSS]] \
-    [list $dummy_n] \
-    [interleave ABBA [nmos 4.7 1.8 2 dioa gatea VSS] [nmos 4.7 1.8 2 diob dummy VSS]] \
-    [list $dummy_n \
-        [nmos 15 0.45 1 VCMO cref dioa] [nmos 15 0.45 1 dummy cref diob] \
-        [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
-        [nmos 10 0.45 30 gaten IREFN foldn]]]
+    [list [nmos 10 0.45 30 gaten IREFN foldn]]]
+
+# CMFB output diodes in common centroid, their cascodes and replica
+set dummy_n [nmos 6.65 2.55 2 VSS VSS VSS]
+row n VSS [concat \
+    [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
+        [nmos 15 0.45 2 VCMO cref dioa] $dummy_n] \
+    [interleave ABBAABBA [nmos 6.65 2.55 2 dioa gatea VSS] [nmos 6.65 2.55 2 diob dummy VSS]] \
+    [list $dummy_n [nmos 15 0.45 2 dummy cref diob]]]
 
 # top cascodes, top sources interleaved
 row p VDD [concat \
@@ -123,9 +125,9 @@ row p VDD [list \
 # CMFB tails, M3, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 5.5 2 8 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
-    [interleave ABBA [pmos 10 0.4 2 VCMO sense srca] [pmos 10 0.4 2 dummy VOCM srcb]] \
-    [list $dummy_p [pmos 5.5 2 8 srcb IREFC VDD]]]
+    [list [pmos 5.5 2 16 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
+    [interleave ABBAABBA [pmos 10 0.4 2 VCMO sense srca] [pmos 10 0.4 2 dummy VOCM srcb]] \
+    [list $dummy_p [pmos 5.5 2 16 srcb IREFC VDD]]]
 
 # input pair in common centroid, in its own well on the tail
 set dummy_t [pmos 10 0.4 2 tail tail tail]
@@ -146,7 +148,8 @@ write_rows {
     "CMFB caps, cascode-gate resistors"
     "degeneration, load and sense resistors"
     "M4, common-mode load, fixed sinks"
-    "cascodes, CMFB sinks, NMOS bias, CMFB diodes"
+    "cascodes, CMFB sinks, NMOS bias"
+    "CMFB output diodes, cascodes, replica"
     "top cascodes, top sources"
     "M5, PMOS bias"
     "M5, CMFB diode and replica"
