@@ -29,7 +29,7 @@ def test_groups_by_name_and_block():
     assert offset_shares.group_of("core", "xota.xmbp") == "core_bias"
     assert offset_shares.group_of("bias", "xmop") == "bias_outputs"
     assert offset_shares.group_of("bias", "xm1") == "bias_core"
-    assert offset_shares.group_of("feedback", "xr2n") == "feedback"
+    assert offset_shares.group_of("feedback", "xr2nd") == "feedback"
     with pytest.raises(ValueError):
         offset_shares.group_of("top", "xm1")
 

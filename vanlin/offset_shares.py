@@ -54,7 +54,7 @@ GROUPS = (
     ("bias_outputs",  "bias", ("xmon", "xmonc", "xmom", "xmomc", "xmnm", "xmnmc",
                                "xmop", "xmopc", "xmoc", "xmocc")),
     ("bias_core",     "bias", ()),
-    ("feedback",      "feedback", ("xr1p", "xr1n", "xr2p", "xr2n")),
+    ("feedback",      "feedback", ()),
 )
 
 
