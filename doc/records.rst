@@ -1954,3 +1954,45 @@ for 2 um, four times their value. Run on a patched copy, the model's output
 noise moves from 68.18 to 93.39 uVrms at tt and its HD3 from -110.59 to
 -105.43 dBc (transistors -105.80 dBc), and the noise bench reads 92.48 uVrms
 at tt and 104.52 uVrms at ss_hot, so the noise row (90 uVrms) fails.
+
+12 Operating points without a transient fallback
+================================================
+
+The trim code search of the hd3 bench (16 operating points from zero, then
+the corner's own) was run alone on 30 mismatch samples at tt (seeds 1 to 30,
+scratch decks cut from the hd3 bench after its trim block, one run of ngspice
+each), on three views of the core with the bias and feedback schematics, before the
+CMFB redesign of section 13. The table below counts the samples in which ngspice fell back to a transient
+operating point, and the "singular matrix" warnings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View of the core
+     - Samples with a fallback
+     - Singular warnings a sample
+     - Nodes named in the warnings
+   * - schematic
+     - 0 of 30
+     - 0 to 3
+     - gatecm, gatea
+   * - extracted, resistors in series pieces (before)
+     - 5 of 30 (seeds 8, 9, 11, 18 and 19)
+     - 3 to 13
+     - the nodes between the pieces of XRLP, XRLN, XRDA, XRDEG, XRCAS, XRCR
+   * - extracted, every resistor one device (now)
+     - 0 of 30
+     - 0 to 8
+     - gatecm, gatea
+
+The cause and the fix are in the failure note on operating points that fall
+back to a transient. With 1 TOhm from only the nodes between the pieces to
+VSS (a scratch copy), the old extraction also ran without a fallback in
+seed 8, which had failed. Every remaining warning comes from the first Newton
+attempt of an operating point, which dynamic gmin stepping then completes.
+
+The bias generator's extraction, every finger its own device, failed dynamic
+gmin, true gmin and source stepping in every operating point of the trim
+bench and reached each through a transient. With its parallel fingers
+merged it converges within dynamic gmin stepping (failure note on the trim
+bench time-out), and the configurations simulate that netlist.

@@ -14,18 +14,15 @@ its operating point, with the mismatch values that the circuit drew for it.
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from vanlin import circuit, hd3, phasor, rawfile, spectrum, taylor
-from vanlin.command_bench import BenchError, environment_number, environment_path
+from vanlin.command_bench import BenchError, environment_number, environment_path, simulate
 
 ROOT       = Path(__file__).resolve().parents[1]
-NGSPICE    = "ngspice"
-TIMEOUT_S  = 1800
 
 # main figure
 TONE_HZ     = 10e6
@@ -692,27 +689,6 @@ def noise_network(folder, plan):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-
-def simulate(folder, name, text, marker):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        process = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True,
-                                 text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(log)
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {process.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
-            raise BenchError(f"{name}: {line.strip()}")
-    if marker not in log:
-        raise BenchError(f"{name}: the run stopped before '{marker}'")
-    return log
-
 
 def transient_figures(folder):
     path = folder / hd3.RECORD

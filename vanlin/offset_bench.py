@@ -22,11 +22,9 @@ import sys
 from pathlib import Path
 
 from vanlin import circuit, merge_fingers
-from vanlin.command_bench import BenchError, environment_path
+from vanlin.command_bench import BenchError, environment_path, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
-NGSPICE   = "ngspice"
-TIMEOUT_S = 1800
 
 TOP_NODES = "inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0".split()
 TAIL      = "xdut.xcore.xota.xm3"
@@ -280,28 +278,6 @@ def core_and_rest(text):
     if not core or inside:
         raise BenchError("the netlist holds no whole subcircuit core")
     return "\n".join(core) + "\n", "\n".join(rest) + "\n"
-
-
-def simulate(folder, name, text, marker):
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(text)
-    try:
-        process = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=folder, capture_output=True,
-                                 text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = process.stdout + process.stderr
-    log_path.write_text(log)
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {log_path}")
-    for line in log.splitlines():
-        lowered = line.lstrip().lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
-            raise BenchError(f"{name}: ngspice reported {line.strip()!r}; see {log_path}")
-    if marker not in log:
-        raise BenchError(f"{name}: the run stopped before '{marker}'; see {log_path}")
-    return log
 
 
 def run():
