@@ -61,19 +61,20 @@ row "" "" [list \
 # reach, which float while the devices around them are off and broke the
 # operating point in some mismatch samples.
 
-# CMFB caps, cascode-gate resistors between them
+# cascode-gate resistors, then the CMFB caps in the gap between the spines
+# of biasp5 and sense, which rise from the row below
 row "" "" [list \
-    [cap 26 VCMO gatea] \
     [strips {
-        {1   33.5  IREFN  replica  -40    0}
-        {1   28    cref   crep      12    0}
+        {1   33.5  IREFN  replica  -16.75 0}
+        {1   28    cref   crep     -14    1}
     }] \
-    [cap 10 srca srcb 27.2]]
+    [cap 45 VCMO gatea] \
+    [cap 14.14 srca srcb]]
 
 # degeneration, load and sense resistors, the pairs on neighbouring lines in
 # the same sense. No Metal5 here, so the spines pass over.
 row "" "" [list [strips {
-    {1   77.7  srca   srcb    -38.85 0}
+    {1   38.85 srca   srcb    -12    0}
     {0.5 96    gatep  gatecm  -76    1}
     {0.5 96    gaten  gatecm  -20    2}
     {0.5 96    dummy  gatea   -48    3}
@@ -97,12 +98,12 @@ row n VSS [concat \
     [list [nmos 10 0.45 30 gaten IREFN foldn]]]
 
 # CMFB output diodes in common centroid, their cascodes and replica
-set dummy_n [nmos 6.65 2.55 2 VSS VSS VSS]
+set dummy_n [nmos 13.3 3.6 2 VSS VSS VSS]
 row n VSS [concat \
     [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
-        [nmos 15 0.45 2 VCMO cref dioa] $dummy_n] \
-    [interleave ABBAABBA [nmos 6.65 2.55 2 dioa gatea VSS] [nmos 6.65 2.55 2 diob dummy VSS]] \
-    [list $dummy_n [nmos 15 0.45 2 dummy cref diob]]]
+        [nmos 15 0.45 4 VCMO cref dioa] $dummy_n] \
+    [interleave ABBAABBA [nmos 13.3 3.6 2 dioa gatea VSS] [nmos 13.3 3.6 2 diob dummy VSS]] \
+    [list $dummy_n [nmos 15 0.45 4 dummy cref diob]]]
 
 # top cascodes, top sources interleaved
 row p VDD [concat \
@@ -125,9 +126,9 @@ row p VDD [list \
 # CMFB tails, M3, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 5.5 2 16 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
-    [interleave ABBAABBA [pmos 10 0.4 2 VCMO sense srca] [pmos 10 0.4 2 dummy VOCM srcb]] \
-    [list $dummy_p [pmos 5.5 2 16 srcb IREFC VDD]]]
+    [list [pmos 11 2 16 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
+    [interleave ABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
+    [list $dummy_p [pmos 11 2 16 srcb IREFC VDD]]]
 
 # input pair in common centroid, in its own well on the tail
 set dummy_t [pmos 10 0.4 2 tail tail tail]
@@ -145,7 +146,7 @@ ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
 
 write_rows {
     "Cc, sense caps, M5 gate cap"
-    "CMFB caps, cascode-gate resistors"
+    "cascode-gate resistors, CMFB caps"
     "degeneration, load and sense resistors"
     "M4, common-mode load, fixed sinks"
     "cascodes, CMFB sinks, NMOS bias"

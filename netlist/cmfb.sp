@@ -19,26 +19,27 @@ XCFN   sense  VON                  cap_cmim     w=10u    l=10u
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-* diode for IREFC at 50 uA, and split tails at 100 uA each, long for
+* diode for IREFC at 50 uA, and split tails at 200 uA each, long for
 * matching, because a tail mismatch appears as offset through the degeneration
 XMBC   IREFC  IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
-XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=88u    l=2u    ng=16
-XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=88u    l=2u    ng=16
+XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
+XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
 
 * The degeneration carries no bias current. It sets the loop gain, because
-* the 1:18 mirror into the folding sinks would otherwise put the common-mode
+* the 1:9 mirror into the folding sinks would otherwise put the common-mode
 * crossover far above the differential one. The cap across it bypasses it
 * near the crossover, a lead that offsets the pole at VCMC.
 * A mismatch of the output diodes reaches the output common mode multiplied
-* by the pair current over its transconductance, about 1 V. Twice the current
-* into twice the diode at half the degeneration keeps the loop gain and doubles
-* the diode's gm, which moves the pole at VCMC up so that the diodes can grow.
-XRDEG  srca   srcb   VSS           rppd         w=1u     l=77.7u
-XCDEG  srca   srcb                 cap_cmim     w=10u    l=10u
+* by the pair current over its transconductance, about 1 V. Each doubling of
+* the current into twice the diode at half the degeneration keeps the loop gain
+* and doubles the diode's gm, which moves the pole at VCMC up so that the
+* diodes can grow. Two such steps from 50 uA and 40 kOhm give 200 uA here.
+XRDEG  srca   srcb   VSS           rppd         w=1u     l=38.85u
+XCDEG  srca   srcb                 cap_cmim     w=14.14u l=14.14u
 
 * pair, sense side drives the output diode, so a high common mode lowers VCMC
-XMPA   VCMC   sense  srca   VDD    sg13_hv_pmos w=80u    l=0.4u  ng=8
-XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=80u    l=0.4u  ng=8
+XMPA   VCMC   sense  srca   VDD    sg13_hv_pmos w=160u   l=0.4u  ng=16
+XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=160u   l=0.4u  ng=16
 
 * ------------------------------------------------------------------------------
 * Output diodes
@@ -52,17 +53,19 @@ XRCR   cref   crep   VSS           rppd         w=1u     l=28.0u
 XMRC   crep   cref   csrc   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    csrc   crep   VSS    VSS    sg13_hv_nmos w=4.7u   l=0.45u ng=1
 
-* 100 uA each, large area, because their mismatch sets most of the offset
-XMDAC  VCMC   cref   dioa   VSS    sg13_hv_nmos w=30u    l=0.45u ng=2
-XMDA   dioa   gatea  VSS    VSS    sg13_hv_nmos w=53.2u  l=2.55u ng=8
-XMDBC  dummy  cref   diob   VSS    sg13_hv_nmos w=30u    l=0.45u ng=2
-XMDB   diob   dummy  VSS    VSS    sg13_hv_nmos w=53.2u  l=2.55u ng=8
+* 200 uA each, long, because their mismatch sets most of the offset and the
+* current mismatch at a given current falls with the length alone
+XMDAC  VCMC   cref   dioa   VSS    sg13_hv_nmos w=60u    l=0.45u ng=4
+XMDA   dioa   gatea  VSS    VSS    sg13_hv_nmos w=106.4u l=3.6u  ng=8
+XMDBC  dummy  cref   diob   VSS    sg13_hv_nmos w=60u    l=0.45u ng=4
+XMDB   diob   dummy  VSS    VSS    sg13_hv_nmos w=106.4u l=3.6u  ng=8
 
-* XMDA acts as a diode above 3 MHz only. Below, its gate follows the VOCM
+* XMDA acts as a diode above 1 MHz only. Below, its gate follows the VOCM
 * side, so VCMC becomes a high-impedance node and the loop gain at DC rises
 * well above the 20 dB of a plain diode, which left the output common mode
-* up to 126 mV off under mismatch.
-XCDA   VCMC   gatea                cap_cmim     w=26u    l=26u
+* up to 126 mV off under mismatch. The cap is large against the gate of XMDA,
+* so that the diode's gm is not divided down at the crossover.
+XCDA   VCMC   gatea                cap_cmim     w=45u    l=45u
 XRDA   dummy  gatea  VSS           rppd         w=0.5u   l=96u
 
 .ends cmfb
