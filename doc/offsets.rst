@@ -31,11 +31,11 @@ of the core are listed in the table below.
      - Use
    * - ``build/extracted/core.spice``
      - Magic, through ``signoff extract``
-     - 1098, named by Magic
+     - 1118, named by Magic
      - reference for the mismatch statistics
    * - ``build/layout/core_split.spice``
      - ``vanlin.merge_fingers --split``
-     - 1098, each named after its schematic transistor with a finger index
+     - 1118, each named after its schematic transistor with a finger index
        (``xota.xm3.1`` to ``xota.xm3.72``), in Magic's order
      - sampled runs of ``signoff/offsets.toml``
    * - ``build/layout/core_merged.spice``
@@ -91,7 +91,7 @@ where each is worst, with the core's extracted netlist set to the split one.
 3 Agreement of the netlists
 ===========================
 
-The table below compares the three netlists of the final design at tt, each
+The table below compares the three netlists of attempt 1 (section 5) at tt, each
 through ``signoff/offsets.toml`` with ``-D core_netlist=...`` (the split
 netlist is the configuration's own). All are extracted; the nominal runs have
 no mismatch, the sampled ones use seeds 1 to 30.
@@ -295,46 +295,176 @@ cut gave 69.9 deg at 56.8 MHz there.
 
 Twice the current into twice the devices at half the degeneration keeps the
 loop gain at the crossover and doubles the diode's gm, so the pole at VCMC
-rises and the diodes can grow. That design was drawn and is the final one
-(attempt 1, the only recorded attempt). Its device changes are listed below.
+rises and the diodes can grow. That design was drawn as attempt 1. The
+common-mode sigma fell from 20.8 mV to 8.1 mV at tt and stayed above the 5 mV
+budget at every corner (failure note "Common-mode error of the CMFB output
+diodes"), with the differential sigma between 3.9 mV and 4.3 mV.
+
+Attempt 2 took the same step once more from attempt 1 (200 uA in each split
+tail from a 1:4 mirror of XMBC, twice the pair, diodes and diode cascodes,
+half the degeneration, twice its cap). At a given current the diodes' current
+mismatch from their threshold offset falls with their length alone, whatever
+their width, while their gate loads VCMC through XCDA. Longer diodes therefore
+need a larger XCDA, so that the diode's gm is not divided down at the
+crossover. The schematic trials of attempt 2 are listed below (loop_cm at
+ff_cold on the schematic, folders ``build/att2/``; diode W and L are the
+totals of 8 fingers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial from attempt 1, schematic
+     - pm_cm at ff_cold (deg)
+     - Crossover (MHz)
+   * - twice the current and widths, half the degeneration, twice its cap,
+       diodes 106.4u / 2.55u, XCDA 26 um square
+     - 65.6
+     - 108.8
+   * - as above, degeneration cap kept at 10 um square
+     - 55.9
+     - 82.3
+   * - as above, diodes 150.4u / 3.6u
+     - 52.8
+     - 114.8
+   * - as above, diodes 212.8u / 5.1u
+     - 42.3
+     - 115.2
+   * - diodes 106.4u / 2.55u, XCDA 36.8 um square
+     - 74.5
+     - 88.9
+   * - diodes 150.4u / 3.6u, XCDA 36.8 um square
+     - 62.0
+     - 94.7
+   * - diodes 150.4u / 3.6u, XCDA 45 um square
+     - 66.2
+     - 84.7
+   * - diodes 106.4u / 3.6u, XCDA 45 um square (drawn)
+     - 67.5
+     - 89.8
+   * - diodes 53.2u / 3.6u, XCDA 45 um square
+     - 65.1
+     - 106.1
+   * - diodes 106.4u / 5.1u, 150.4u / 5.1u, 75.2u / 5.1u, 53.2u / 5.1u,
+       XCDA 45 um square
+     - 56.5, 55.1, 56.3, 54.7
+     - 89 to 109
+   * - diodes 212.8u / 5.1u, XCDA 45 um square
+     - 52.6
+     - 84.5
+
+A quick look at the common mode on the schematic (offset bench at tt, 10
+samples, folders ``build/att2/off_NAME_tt10``) gave a sigma of 12.44 mV for
+attempt 1, 9.30 mV for the first trial of the table, 7.07 mV with diodes of
+150.4u / 3.6u and 7.22 mV with the drawn diodes of 106.4u / 3.6u, both with
+XCDA at 45 um square. The two last agree, as the length alone predicts.
+
+XCDA at 45 um square does not fit between the Metal5 spines that cross the
+CMFB caps' row (biasp5 and sense rise from the row of Cc). The cascode-gate
+resistors now sit at the left of that row, under the spines, and both CMFB
+caps in the gap. The core grew from 195.0 um by 386.2 um to 195.0 um by
+435.8 um (84981 um2). The device changes are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - First cut
-     - Final
+     - Attempt 1
+     - Attempt 2, final
    * - XMTA, XMTB (split tails)
      - 44u / 2u, 8 fingers, 50 uA
      - 88u / 2u, 16 fingers, 100 uA
+     - 176u / 2u, 16 fingers, 200 uA
    * - XMPA, XMPB (CMFB pair)
      - 40u / 0.4u, 4 fingers
      - 80u / 0.4u, 8 fingers
+     - 160u / 0.4u, 16 fingers
    * - XMDA, XMDB (output diodes)
      - 18.8u / 1.8u, 4 fingers
      - 53.2u / 2.55u, 8 fingers, a row of their own
+     - 106.4u / 3.6u, 8 fingers
    * - XMDAC, XMDBC (diode cascodes)
      - 15u / 0.45u, 1 finger
      - 30u / 0.45u, 2 fingers
+     - 60u / 0.45u, 4 fingers
    * - XRDEG (degeneration)
      - 155.4 um, 6 segments, about 40 kOhm
      - 77.7 um, 4 segments, about 20 kOhm
+     - 38.85 um, one device, about 10 kOhm
    * - XCDEG
      - 7.07 um square
      - 10 um square
+     - 14.14 um square
+   * - XCDA
+     - 26 um square
+     - 26 um square
+     - 45 um square
 
-The common-mode sigma fell from 20.8 mV to 8.1 mV at tt and stays above the
-5 mV budget at every corner (failure note "Common-mode error of the CMFB
-output diodes"). The differential sigma lies between 3.9 mV and 4.3 mV.
+The common-mode sigma of attempt 2 is 4.5 mV at tt and 4.7 mV at ss_cold,
+within the 5 mV budget (section 6).
 
 6 Figures of the final design
 =============================
 
-The offset bench was run with 30 samples at the four budgeted corners on the
-final design (``signoff sim signoff/offsets.toml offset --corner CORNER
---samples 30 -j 3``, folders ``build/off/a1_CORNER_split30``, extracted,
-split netlist). The table below gives the mean, the sigma and the range of
-each figure in mV.
+The offset bench was run with 30 samples on the final design, attempt 2
+(``signoff sim signoff/offsets.toml offset --corner CORNER --samples 30 -j 4``,
+folders ``build/off/a2_CORNER_split30``, extracted, split netlist). The table
+below gives the mean, the sigma and the range of each figure in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - vcm_error_mv mean
+     - sigma
+     - range
+     - offset_mv mean
+     - sigma
+     - range
+   * - tt
+     - 7 to 9
+     - 1.79
+     - 4.46
+     - -7.16 to 8.81
+     - -0.68
+     - 4.25
+     - -9.36 to 7.78
+   * - ff_cold
+     - 3 to 5
+     - 2.24
+     - 3.90
+     - -5.34 to 8.49
+     - -0.68
+     - 4.55
+     - -9.74 to 8.11
+   * - ff_hot
+     - 3 to 5
+     - 2.99
+     - 4.02
+     - -5.01 to 9.67
+     - -0.62
+     - 4.23
+     - -9.03 to 7.41
+   * - ss_cold
+     - 12 to 13
+     - 1.03
+     - 4.73
+     - -8.28 to 8.46
+     - -0.77
+     - 4.34
+     - -9.79 to 8.22
+
+The split netlist of attempt 2 has 1118 transistors against 1098, so the
+same seeds draw other numbers than on attempt 1, and the differential sigma
+(4.09 mV against 4.25 mV at tt) differs within the sampling error of a sigma
+from 30 samples (about 13 %). The common-mode sigma is largest at ss_cold and
+the differential one at ff_cold, where the two rows of ``signoff/offsets.toml``
+now stand.
+
+The same runs on attempt 1 (folders ``build/off/a1_CORNER_split30``,
+``-j 3``, extracted, split netlist) gave the figures in the table below, in
+mV.
 
 .. list-table::
    :header-rows: 1
@@ -383,16 +513,14 @@ each figure in mV.
 The first cut gave 6.08 mV mean, 20.77 mV sigma and -34.36 mV to 39.01 mV
 for the common mode and 0.42 mV, 4.48 mV and -7.88 mV to 9.53 mV for the
 differential offset at tt (run ``build/off/base_tt_split30``). The nominal
-common-mode error is 1.70 mV at tt on the final design. The rows of
-``signoff/offsets.toml`` stand at ss_cold, where both sigmas are largest,
-although tt and ff_cold lie within the sampling error of a sigma from 30
-samples (about 13 %).
+common-mode error was 1.70 mV at tt on attempt 1.
 
-The rows of the specification were rerun on the final design, one bench at a
-time at the corners where they are tightest, with the extracted core (merged
+The rows of the specification were rerun on attempt 2, one bench at a time
+at the corners where they are tightest, with the extracted core (merged
 fingers) and the bias and feedback schematics (``signoff sim
-signoff/vanlin.toml BENCH --corner ...``, folders ``build/att/a1_BENCH``).
-The table below gives the figures against those of the first cut in the
+signoff/vanlin.toml BENCH --corner ... --samples 0 -j 4``, folders
+``build/att/a2_BENCH``). The table below gives the figures against those of
+attempt 1 (folders ``build/att/a1_BENCH``) and of the first cut in the
 README's results.
 
 .. list-table::
@@ -401,62 +529,73 @@ README's results.
    * - Row or figure
      - Corner
      - First cut
-     - Final
+     - Attempt 1
+     - Attempt 2, final
    * - HD3 (dBc)
      - ss_cold, ff_hot, tt
      - -97.0, -101.4, -111.9
      - -96.9, -101.5, -111.4
+     - -97.3, not run, -110.7
    * - HD3 under mismatch, 8 samples, worst (dBc)
      - tt
      - -110.3
      - -109.5 (``build/att/a1_hd3_mismatch_tt``)
+     - not run
    * - Gain at 10 MHz (dB)
      - ff_hot
      - -0.067 (ff_cold)
      - -0.059
+     - not run (-0.021 at tt)
    * - Power at tt (mW)
      - tt
      - 30.1
      - 30.45
+     - 30.94
    * - pm_dm (deg), gm_dm (dB)
      - every corner, ss_hot
      - 68.2, 7.7
      - 68.24 (``signoff run signoff/core.toml``), 7.70
+     - 66.97 at ff_hot (``signoff run signoff/core.toml``), 8.22 at ss_hot
    * - pm_cm (deg)
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
      - 76.0, 79.3, 80.4, 68.8, 70.9
      - 73.6, 77.3, 79.1, 65.0, 67.6
+     - 76.2, 80.3, 82.1, 66.9, 69.6
    * - gm_cm (dB)
      - every corner
      - 20.1 or more
      - 17.2 to 17.9
+     - 15.8 to 16.5
    * - VOCM step of 20 mV, overshoot (%)
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
      - 5.0 to 5.5
      - 2.69, 2.43, 1.38, 2.85, 2.78
+     - 0.36, 0.43, 0.36, 0.44, 0.29
    * - Output noise (uVrms)
      - ss_hot
      - 76.8
      - 76.78
+     - 76.40
    * - Start-up from a 10 us ramp (us)
      - ss_cold
      - 10.1
      - 10.16
+     - 10.56
    * - Largest Vgs (V), at 3.6 V
      - ff_hot, ff_cold
+     - 2.10
      - 2.10
      - 2.10
    * - CMFB tail margin (mV), fixed sink to top source
      - ss_cold, every corner
      - 322, below 1
      - 324, 0.657 or less
+     - 322, 0.657 or less (ff_hot, ff_cold, ss_cold only)
 
-``signoff run -j 3 signoff/offsets.toml`` ends in SIGNOFF OPEN: offset_sigma
-reads 4.32 mV at ss_cold and passes, and vcm_error_sigma reads 8.21 mV and
-stands on the pending list. ``signoff run -j 3 signoff/core.toml`` passes on
-the final layout (DRC, LVS,
-extraction, pm_dm at the five corners, the planted layout fault caught), and
-the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. The core
-measures 195.0 um by 386.2 um (202.4 um by 358.4 um before). Not rerun on
-the final design: hd3_mismatch at the corners other than tt, the model row,
-the trim rows (the bias block is unchanged) and the runs outside CI.
+``signoff run -j 4 signoff/core.toml`` passes on the layout of attempt 2 (DRC,
+LVS, extraction, pm_dm at the five corners, the planted layout fault caught),
+and the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. Not run on
+attempt 2: hd3 at ff_hot, hd3_mismatch, the gain at 10 MHz at ff_hot,
+the model row, the trim rows (the bias block is unchanged) and the other runs
+outside CI. A 20 mV VOCM step settles in 36 ns to 270 ns (vocm_step,
+``settle_ns``), which no row bounds.

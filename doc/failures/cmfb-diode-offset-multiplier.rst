@@ -4,7 +4,7 @@ Common-mode error of the CMFB output diodes
 1 Failure
 ---------
 
-The offset bench with 30 mismatch samples at tt on the split netlist of the extracted core gave an output common-mode sigma of 20.8 mV, against the 5 mV of the DC accuracy budget. The first redesign of the CMFB brought it to 8.1 mV at tt, still short of the budget, and the differential output offset stayed at 4.1 mV.
+The offset bench with 30 mismatch samples at tt on the split netlist of the extracted core gave an output common-mode sigma of 20.8 mV, against the 5 mV of the DC accuracy budget. A first redesign of the CMFB brought it to 8.1 mV at tt, and a second to 4.5 mV (4.7 mV at ss_cold), within the budget.
 
 2 Cause
 -------
@@ -16,6 +16,8 @@ The multiplier cannot be cut by the degeneration alone, because the degeneration
 3 Fix
 -----
 
-The CMFB now runs the split tails, the pair and the output diodes at 100 uA each, twice the current, with half the degeneration (20 kOhm) and twice the degeneration cap. The loop gain stays, the diode's gm doubles, and the pole at VCMC rises, which leaves room for diodes of four times the former area (W 53.2 um, L 2.55 um). pm_cm reads 65.0 deg at ff_cold on the extracted core and the VOCM step overshoots 2.9 % or less. The common-mode sigma over 30 samples is now 7.1 mV to 8.2 mV at tt, ff_cold, ff_hot and ss_cold, and the differential sigma 3.9 mV to 4.3 mV (split netlist, extracted).
+A first redesign ran the split tails, the pair and the output diodes at 100 uA each, twice the current, with half the degeneration (20 kOhm) and twice the degeneration cap. The loop gain stayed, the diode's gm doubled and the pole at VCMC rose, which left room for diodes of four times the former area (W 53.2 um, L 2.55 um). The common-mode sigma over 30 samples came to 7.1 mV to 8.2 mV at tt, ff_cold, ff_hot and ss_cold, still short of the budget.
 
-Reaching the budget needs a lower multiplier at the same loop gain, for example a common-mode loop whose gain is divided after the error amplifier rather than by its degeneration, or a DC path that sets VCMC from a matched reference of its own. The differential offset, within its budget by a small margin, is led by the fixed and the CMFB-driven folding sinks (3.4 mV and 3.0 mV with every other group off), whose length is bounded by their headroom at the folding node. More margin there needs wider and longer sinks together with a rebalanced folding node.
+The second redesign took the same step again, to 200 uA in each tail, with 10 kOhm of degeneration and a 14.14 um square cap across it. At a given current a diode's current mismatch from its threshold offset falls with its length alone, so the diodes grew to 3.6 um long at 106.4 um wide, and the AC-coupling cap XCDA to 45 um square, so that the longer diodes' gate does not divide their gm down at the crossover. pm_cm now reads 66.9 deg at ff_cold and gm_cm 15.8 dB or more on the extracted core, and the VOCM step overshoots 0.44 % or less. Over 30 samples the common-mode sigma is 4.5 mV at tt, 3.9 mV at ff_cold, 4.0 mV at ff_hot and 4.7 mV at ss_cold, and the differential sigma 4.2 mV to 4.6 mV (split netlist, extracted). The CMFB draws 0.5 mW more at tt.
+
+The differential offset, within its budget by a small margin, is led by the fixed and the CMFB-driven folding sinks (3.4 mV and 3.0 mV with every other group off on the first cut), whose length is bounded by their headroom at the folding node. More margin there needs wider and longer sinks together with a rebalanced folding node.
