@@ -307,7 +307,7 @@ mismatch from their threshold offset falls with their length alone, whatever
 their width, while their gate loads VCMC through XCDA. Longer diodes therefore
 need a larger XCDA, so that the diode's gm is not divided down at the
 crossover. The schematic trials of attempt 2 are listed below (loop_cm at
-ff_cold on the schematic, folders ``build/att2/``; diode W and L are the
+ff_cold on the schematic, folders ``build/att2/``; diode widths are the
 totals of 8 fingers).
 
 .. list-table::
