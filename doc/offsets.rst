@@ -592,6 +592,8 @@ README's results.
      - 324, 0.657 or less
      - 322, 0.657 or less (ff_hot, ff_cold, ss_cold only)
 
+``signoff run -j 4 signoff/offsets.toml`` ends in SIGNOFF PASS on attempt 2:
+vcm_error_sigma reads 4.73 mV at ss_cold and offset_sigma 4.55 mV at ff_cold.
 ``signoff run -j 4 signoff/core.toml`` passes on the layout of attempt 2 (DRC,
 LVS, extraction, pm_dm at the five corners, the planted layout fault caught),
 and the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. Not run on
