@@ -535,7 +535,7 @@ README's results.
      - ss_cold, ff_hot, tt
      - -97.0, -101.4, -111.9
      - -96.9, -101.5, -111.4
-     - -97.3, not run, -110.7
+     - -97.3, -101.7, -110.7
    * - HD3 under mismatch, 8 samples, worst (dBc)
      - tt
      - -110.3
@@ -545,12 +545,12 @@ README's results.
      - ff_hot
      - -0.067 (ff_cold)
      - -0.059
-     - not run (-0.021 at tt)
+     - -0.060
    * - Power at tt (mW)
      - tt
      - 30.1
      - 30.45
-     - 30.94
+     - 30.94 (40.4 at ff_hot, ``build/att/a2_hd3_ff_hot``)
    * - pm_dm (deg), gm_dm (dB)
      - every corner, ss_hot
      - 68.2, 7.7
@@ -597,7 +597,7 @@ vcm_error_sigma reads 4.73 mV at ss_cold and offset_sigma 4.55 mV at ff_cold.
 ``signoff run -j 4 signoff/core.toml`` passes on the layout of attempt 2 (DRC,
 LVS, extraction, pm_dm at the five corners, the planted layout fault caught),
 and the LU.b and wide-metal rules of ``vanlin.layout_rules`` pass. Not run on
-attempt 2: hd3 at ff_hot, hd3_mismatch, the gain at 10 MHz at ff_hot,
-the model row, the trim rows (the bias block is unchanged) and the other runs
-outside CI. A 20 mV VOCM step settles in 36 ns to 270 ns (vocm_step,
-``settle_ns``), which no row bounds.
+attempt 2: hd3_mismatch, the model row, the trim rows (the bias block is
+unchanged) and the other runs outside CI. The figures at ff_hot of hd3 and of
+the gain come from ``build/att/a2_hd3_ff_hot``. A 20 mV VOCM step settles in
+36 ns to 270 ns (vocm_step, ``settle_ns``), which no row bounds.
