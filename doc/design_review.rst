@@ -12,7 +12,8 @@ vanlin design review findings
 The plan was reviewed before design work by reading it against the
 specification and working concrete cases by hand. A second reading added
 DR11 to DR13. DR14 to DR20 were found by simulating and reading the first
-transistor cut. The table below keeps each failing case, its severity, the fix
+transistor cut, and DR21 to DR26 by reading and simulating the drawn core and
+the model. The table below keeps each failing case, its severity, the fix
 that the design carries, and the test or run that covers it.
 
 .. list-table::
@@ -219,3 +220,67 @@ that the design carries, and the test or run that covers it.
        and VOCM push into an unpowered part.
      - Bench backpower at tt, ff_hot and ss_cold (make backpower, vanlin
        runs outside CI, section 6).
+   * - DR21
+     - With 30 mismatch samples of the whole circuit the output common mode
+       lies 16 mV to 17 mV (sigma) from VOCM, with a worst sample of -35.7
+       mV, and the datasheet gives no figure for it. The CMFB's split tails
+       and output diodes pass their mismatch through the 40 kOhm
+       degeneration.
+     - medium
+     - The offset bench measures both offsets, and the share of each device
+       group was found with the other groups' mismatch turned off. The CMFB
+       now runs twice the current through twice the tails, pair and output
+       diodes at half the degeneration, which keeps the common-mode loop's
+       phase. CM_FIX_TEXT
+     - Rows vcm_error_sigma and offset_sigma of the offsets configuration
+       (30 samples), loop_cm and vocm_step at the five corners (vanlin runs
+       outside CI, section 13).
+   * - DR22
+     - Every operating point of the whole circuit converges only by gmin
+       stepping, and in some samples gmin and source stepping both fail and
+       ngspice falls back to a transient operating point, which can leave
+       the bias core in a wrong state.
+     - low
+     - The long resistors of the drawn core were series pieces whose inner
+       nodes reach only resistors and float at the start of the iteration.
+       Every resistor of the core is now one device, and the bias
+       generator's extraction is simulated with its fingers merged. No
+       sample of the trim search falls back (30 samples at tt).
+     - vanlin runs outside CI, section 12, and the configurations' runs.
+   * - DR23
+     - The vanlin configuration says that an empty core_netlist simulates
+       Magic's own extraction, but the benches probe merged device names,
+       so such a run stops.
+     - low
+     - The claim is dropped: the configuration says that the deck benches
+       run on the merged netlist and the schematic. The split netlist,
+       every finger its own instance and named after its schematic
+       transistor, serves the sampled offsets, and the offset bench sums the
+       tail's fingers by name, so it runs on every view.
+     - The offsets configuration, and the offset bench's tests.
+   * - DR24
+     - The layout figure puts the 203 um x 358 um core into a landscape
+       frame, where neither rows nor matched arrays can be read.
+     - low
+     - One portrait figure for each drawn block, drawn from its GDS with
+       the rows that its script names.
+     - make datasheet (vanlin datasheet, section 9).
+   * - DR25
+     - Start-up is on record at the slow corners only, and not with the
+       bias generator drawn or at codes 0 and 15.
+     - low
+     - 10 us and 1 ms ramps at tt, ff_cold and ff_hot at codes 0 and 15 on
+       the extracted blocks.
+     - make ramps (vanlin runs outside CI, section 14).
+   * - DR26
+     - The merged netlist gives a device of many fingers one length and
+       width draw, where Magic's own extraction averages one a finger, so
+       it overstates the differential offset (15 mV against 3.4 mV sigma).
+     - medium
+     - The sampled offsets run on the split netlist, which keeps Magic's
+       instances and so its statistics. The merged netlists stay in the
+       rows hd3_mismatch and bias_trim_mismatch, where they were run
+       against the faithful netlists and found at least as pessimistic.
+     - The offsets configuration, and vanlin runs outside CI, sections 13
+       and 15.
+

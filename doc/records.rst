@@ -1996,3 +1996,90 @@ gmin, true gmin and source stepping in every operating point of the trim
 bench and reached each through a transient. With its parallel fingers
 merged it converges within dynamic gmin stepping (failure note on the trim
 bench time-out), and the configurations simulate that netlist.
+
+15 Merged netlists against Magic's own under mismatch
+=====================================================
+
+The kit draws each MOS instance's length and width offsets once, without
+scaling them by its size, so a netlist whose parallel fingers are merged into
+one instance carries one such draw where Magic's own netlist carries one a
+finger. The offsets run on the split netlist, which keeps Magic's instances
+(section 13). The rows hd3_mismatch and bias_trim_mismatch stay on the merged
+netlists, because Magic's own netlist takes about ten times as long, and each
+was run once on both with the same 8 seeds. The two netlists order their
+instances differently, so a seed draws other numbers on each, and the samples
+compare as two sets, not one by one.
+
+15.1 Trim under mismatch
+------------------------
+
+The trim bench was run at tt on the bias generator as extracted
+(``signoff sim signoff/vanlin.toml trim --corner tt``, with
+``-D bias_netlist=`` for Magic's own netlist), in a scratch copy in which the
+bench's time-out was raised to 3000 s, since each of Magic's runs takes about
+10 minutes. The table below gives the figures of the 8 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias netlist
+     - Worst error after trim (row)
+     - Error range
+     - Code 0 current, sigma
+     - Code 15 current, sigma
+     - Codes
+   * - Magic's own, every finger
+     - 0.872 %
+     - 0.107 % to 0.872 %
+     - 0.589 uA
+     - 0.829 uA
+     - 7 to 9
+   * - merged (the row's netlist)
+     - 0.899 %
+     - 0.057 % to 0.899 %
+     - 0.322 uA
+     - 0.424 uA
+     - 8 to 9
+
+The merged netlist reads the row 0.03 % higher, so the row is judged on the
+more pessimistic figure. The spread of the untrimmed current is smaller on
+the merged netlist in this run, a ratio of 0.55 in sigma, which 8 samples on
+each side do not separate from their sampling error (a ratio of 0.45 to 2.2
+holds 95 % of such pairs). The trim takes up the spread in both, and the
+nominal figures agree to 0.001 % (0.7082 % and 0.707 %).
+
+15.2 HD3 and HD2 under mismatch
+-------------------------------
+
+The hd3 bench was run at tt with its 8 samples on the whole circuit with
+every block extracted, once on the merged core (``signoff sim
+signoff/vanlin.toml hd3 --corner tt``) and once on the split core, through a
+scratch copy of the configuration and of the bench in which the tail current
+is the sum of the 72 fingers of XM3. Both runs were made on the first
+redesign of the CMFB (section 13.3, attempt 1), before the second. The table
+below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - HD3 nominal
+     - HD3 over 8 samples
+     - HD2 over 8 samples
+     - Power nominal
+   * - split, every finger
+     - -110.85 dBc
+     - -112.13 dBc to -110.80 dBc
+     - -105.85 dBc to -91.13 dBc
+     - 30.298 mW
+   * - merged (the rows' netlist)
+     - -110.85 dBc
+     - -111.49 dBc to -108.40 dBc
+     - -105.59 dBc to -88.40 dBc
+     - 30.298 mW
+
+The nominal figures agree to the printed digit. Under mismatch the merged
+netlist gives the worse HD3 (2.4 dB) and the worse HD2 (2.7 dB), so the row
+hd3_mismatch and the HD2 under mismatch of section 11.4 are read
+pessimistically. One split run took about 11 CPU-minutes against about 1.2
+for the merged one.

@@ -4,7 +4,7 @@ vanlin is a fully differential ADC driver with a gain of -1 for the IF chain of 
 
 ## 1 Block diagram
 
-The signal path and the blocks are shown below. Each block is one hand-written SPICE subcircuit in `netlist/`.
+The signal path and the blocks are shown below. Each block is one hand-written SPICE subcircuit in `netlist/`, and the core (ota and cmfb), the bias generator and the feedback network are each drawn by one Magic script in `layout/` from the kit's device generators.
 
 ```
 INP --R1--+------------------ R2 || Cf ------------------+
@@ -22,14 +22,16 @@ INN --R1--+------------------ R2 || Cf ------------------+
 
 The blocks are listed in the table below.
 
-| Block | File | Contents |
-|---|---|---|
-| ota | `netlist/ota.sp` | PMOS pair M1, M2 and tail M3, NMOS folded cascode, PMOS cascoded top sources, output M4 with source M5, Cc to the cascode source |
-| cmfb | `netlist/cmfb.sp` | 2 x 20 kOhm rppd sense with feed-forward caps, degenerated PMOS pair, cascoded output diodes |
-| core | `netlist/core.sp` | ota and cmfb, with the CMFB output (VCMO) and the sink input (VCMI) on separate pins |
-| bias | `netlist/bias.sp` | beta multiplier (K = 8) in weak inversion, start-up, binary trim DAC, cascoded output mirrors |
-| feedback | `netlist/feedback.sp` | R1 = 950 Ohm, R2 = 1000 Ohm in rppd, Cf across R2 |
-| vanlin | `netlist/vanlin.sp` | the top level |
+| Block | File | Layout | Contents |
+|---|---|---|---|
+| ota | `netlist/ota.sp` | in the core | PMOS pair M1, M2 and tail M3, NMOS folded cascode, PMOS cascoded top sources, output M4 with source M5, Cc to the cascode source |
+| cmfb | `netlist/cmfb.sp` | in the core | 2 x 20 kOhm rppd sense with feed-forward caps, degenerated PMOS pair, cascoded output diodes |
+| core | `netlist/core.sp` | `layout/core.tcl` | ota and cmfb, with the CMFB output (VCMO) and the sink input (VCMI) on separate pins |
+| bias | `netlist/bias.sp` | `layout/bias.tcl` | beta multiplier (K = 8) in weak inversion, start-up, binary trim DAC, cascoded output mirrors |
+| feedback | `netlist/feedback.sp` | `layout/feedback.tcl` | R1 = 950 Ohm and R2 = 1000 Ohm from equal 250 Ohm rppd units, Cf across R2 |
+| vanlin | `netlist/vanlin.sp` | not drawn | the top level |
+
+The three scripts share their device, row, track and pin procedures (`layout/lib.tcl`).
 
 ## 2 Ports
 
@@ -90,16 +92,24 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 | Command | What it does |
 |---|---|
 | `make` | runs the hd3 bench at tt and prints HD3, gain and power |
-| `make layout` | draws the core in Magic (`layout/core.tcl`), extracts it and merges its parallel fingers |
-| `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on the core, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core, the bias generator and the feedback network in Magic, extracts them, and writes the merged and split netlists of the core and the merged netlist of the bias generator |
+| `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on every drawn block, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
-| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings` | runs outside CI, recorded in vanlin runs outside CI |
+| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares` | runs outside CI, recorded in vanlin runs outside CI |
 | `make datasheet` | reruns the model, hd3, trim, noise and loop benches and draws the plots of the vanlin datasheet into `doc/plots/` |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
-There are two sign-off configurations. `signoff/core.toml` checks the drawn core (DRC in the kit's deck, LVS in Netgen, extraction) and its differential loop margin at the five corners, with the bias and feedback schematics around it. `signoff/vanlin.toml` holds every row of the specification, on the whole circuit with the extracted core and the bias and feedback schematics.
+There are five sign-off configurations, listed in the table below. Each block that is drawn is simulated from its extraction (capacitance only) in every configuration.
 
-The extracted core is simulated with its parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in both views.
+| Configuration | Kind | What it holds |
+|---|---|---|
+| `signoff/core.toml` | analog | the drawn core (DRC in the kit's deck, LVS in Netgen, extraction), its layout fault, and pm_dm at the five corners |
+| `signoff/bias.toml` | analog | the drawn bias generator and bias_trim at the five corners |
+| `signoff/feedback.toml` | analog | the drawn feedback network and the gain at the five corners |
+| `signoff/vanlin.toml` | models | every row of the specification on the whole circuit, the model, and the two circuit faults |
+| `signoff/offsets.toml` | models | the project's own rows on the DC offsets of the outputs, 30 mismatch samples of the whole circuit |
+
+The extracted core and bias generator are simulated with their parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in the merged netlist and in the schematic, and the feedback network, which has no transistor, is simulated as Magic extracts it. The kit draws the length and width offsets of a MOS instance once, without scaling them by its size, so a merged device carries one such draw where Magic's netlist carries one a finger. The offset rows therefore run on the split netlist of the core, which keeps every finger of Magic's extraction in its order and names it after its schematic transistor, so that its samples equal Magic's own to the printed digit. The rows hd3_mismatch and bias_trim_mismatch stay on the merged netlists, which read them more pessimistically than Magic's own netlists (MISMATCH_FIGURES, vanlin runs outside CI, section 15). The bias and feedback blocks enter the offset rows as schematics, whose share of either offset is 0.01 mV or less.
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit bench first applies the production trim code (`benches/lib/trim.inc`) and checks the operating state (output common mode within 50 mV of VOCM, tail current within 30 % of 1.2 mA) before it prints a row figure. The FFT, the harmonic measurement and the production trim procedure are Python in `vanlin/`, with tests in `tests/`.
 
