@@ -38,6 +38,7 @@ NOISE_BAND_HZ  = (1e3, 20e6)
 
 SIZE_IN  = (6.4, 4.0)
 DPI      = 100
+LAYOUT_DPI = 160
 COLOURS  = {"tt": "tab:blue", "ss_cold": "tab:red", "ss_hot": "tab:orange",
             "ff_cold": "tab:green", "ff_hot": "tab:purple"}
 
@@ -562,13 +563,13 @@ def plot_layout(plt, path, block, title):
     left, bottom, right, top = block_box(gds)
     width, height = right - left, top - bottom
 
-    # image at up to 4 pixels a micron
+    # about as many pixels as the figure gives the block
     view = klayout.lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(Path(root) / LAYERS))
     view.max_hier()
     view.zoom_box(klayout.db.DBox(left, bottom, right, top))
-    scale = min(4.0, 1800 / height)
+    scale = min(3.0, 1400 / height)
     image = LAYOUT_DIR / f"{block}_view.png"
     view.save_image(str(image), int(width * scale), int(height * scale))
 
@@ -576,7 +577,7 @@ def plot_layout(plt, path, block, title):
     scale_in = min(4.0 / width, 7.5 / height)
     block_w, block_h = width * scale_in, height * scale_in
     wide, tall = block_w + 3.4, block_h + 1.2
-    figure = plt.figure(figsize=(wide, tall), dpi=DPI)
+    figure = plt.figure(figsize=(wide, tall), dpi=LAYOUT_DPI)
     axes = figure.add_axes([0.7 / wide, 0.75 / tall, block_w / wide, block_h / tall])
     axes.imshow(plt.imread(str(image)), extent=(left, right, bottom, top), aspect="equal")
     axes.set_xlabel("x (um)")
@@ -591,9 +592,23 @@ def plot_layout(plt, path, block, title):
                "KLayout with the PDK's layer properties (sg13g2.lyp). Rows from the block's script.")
     figure.text(0.01, 0.01, caption, fontsize=6, va="bottom", ha="left", wrap=True)
     figure.text(0.99, 0.99, NOTE, fontsize=5.5, va="top", ha="right", color="0.4")
-    figure.savefig(path, dpi=DPI, metadata={"Software": NOTE, "Description": caption})
+    figure.savefig(path, dpi=LAYOUT_DPI, metadata={"Software": NOTE, "Description": caption})
     plt.close(figure)
+
+    # a palette of 64 colours keeps the file small, and the layers' colours are few
+    from PIL import Image
+    with Image.open(path) as picture:
+        small = picture.convert("RGB").quantize(colors=64)
+    small.save(path, optimize=True, pnginfo=png_text({"Software": NOTE, "Description": caption}))
     return width, height
+
+
+def png_text(fields):
+    from PIL import PngImagePlugin
+    info = PngImagePlugin.PngInfo()
+    for key, value in fields.items():
+        info.add_text(key, value)
+    return info
 
 
 # ------------------------------------------------------------------------------
