@@ -41,9 +41,17 @@ foreach net {
 
 load bias
 
-# XRTEST, XR1 and XRHT in segments, dummy segments at the ends
+# XRTEST and XR1 in segments, dummy segments at the ends
 row n VSS [list \
-    [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS] [res 0.5 288 10 hsrc hmid VSS]]
+    [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS]]
+
+# XRHT one device between dummy strips, because pieces in series left nodes
+# that only resistors reach, which float at the start of an operating point
+row n VSS [list [strips {
+    {0.5 144 VSS  VSS  -74 0}
+    {0.5 144 hsrc hmid -72 1}
+    {0.5 144 VSS  VSS  -70 2}
+}]]
 
 # open-pin pull-downs beside their switches, hold detector
 row n VSS [list \
@@ -51,8 +59,8 @@ row n VSS [list \
     [nmos 12.5 2 2 TRIM2 ncore VSS] [nmos 2 0.6 1 psum TRIM2 c2] \
     [nmos 12.5 2 2 TRIM1 ncore VSS] [nmos 2 0.6 1 psum TRIM1 c1] \
     [nmos 12.5 2 2 TRIM0 ncore VSS] [nmos 2 0.6 1 psum TRIM0 c0] \
-    [nmos 1 18 1 ncasc ncasc VSS] [nmos 2 2 1 hdet hdet VSS] \
-    [nmos 2 2 1 hold hdet VSS] [nmos 2 1 1 ndac hold VSS]]
+    [nmos 1 18 1 ncasc ncasc VSS] [nmos 4 2 1 hdet hdet VSS] \
+    [nmos 4 2 1 hold hdet VSS] [nmos 2 1 1 ndac hold VSS]]
 
 # Trim DAC: 51 units in three rows, point-symmetric about the bit 0 unit at
 # the centre (F fixed part, D reference). Each unit row has its cascodes in
@@ -103,7 +111,7 @@ row p VDD [concat [list $dummy_p [pmos 10 6 1 ncasc pcore VDD]] \
     [arrange 5ABBA5 [dict create \
         A [pmos 10 6 1 nstack pcore VDD] B [pmos 10 6 1 pcore pcore VDD] \
         5 [pmos 10 6 1 m5d pcore VDD]]] \
-    [list [pmos 10 6 1 hsrc pcore VDD] [pmos 8 6 1 hold pcore VDD] $dummy_p]]
+    [list [pmos 10 6 2 hsrc pcore VDD] [pmos 8 6 2 hold pcore VDD] $dummy_p]]
 
 # DAC feed cascode, start-up pull-up, pcasc diode
 row p VDD [list \
@@ -111,7 +119,7 @@ row p VDD [list \
     [pmos 1 40 1 kick VSS kickm] [pmos 1 12 1 pcasc pcasc VDD]]
 
 # supply-release replica of the ota's input pair, in its own well
-row p hmid [list [pmos 1 0.4 1 hdet VOCM hmid]]
+row p hmid [list [pmos 2 0.4 1 hdet VOCM hmid]]
 
 # summing diode (T) and the IBTEST (B), IREFN (N) and master feed (M) outputs
 # interdigitated, cascodes above in the same order
@@ -135,7 +143,8 @@ edge_pins top $ytop {IREFP IREFN IREFC VOCM}
 ports {VDD VSS}
 
 write_rows {
-    "XRTEST, XR1, XRHT, dummy segments"
+    "XRTEST, XR1, dummy segments"
+    "XRHT between dummy strips"
     "trim pull-downs and switches, hold detector"
     "trim DAC units 1"
     "trim DAC cascodes 1"

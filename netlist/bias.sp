@@ -63,18 +63,18 @@ XMB4  pcasc  pcasc  VDD    VDD  sg13_hv_pmos w=1u   l=12u
 * the PMOS threshold as the need does. Hold rises only while the supply is
 * below the threshold, so no gate here sees more than 3.0 V.
 
-* M3 replica, 2 uA, half of M4
-XMHT  hsrc   pcore  VDD    VDD  sg13_hv_pmos w=10u  l=6u
+* M3 replica, 4 uA, a copy of M4
+XMHT  hsrc   pcore  VDD    VDD  sg13_hv_pmos w=20u  l=6u  ng=2
 * 0.3 V drop, which puts the threshold about 0.3 V above the supply at
 * which the common mode first settles
-XRHT  hsrc   hmid   VSS         rppd w=0.5u l=288u
+XRHT  hsrc   hmid   VSS         rppd w=0.5u l=144u
 * M1 replica at twice its current density, for margin; bulk on its source
-XMHP  hdet   VOCM   hmid   hmid sg13_hv_pmos w=1u   l=0.4u
-* mirror of the replica current, compared with 1.6 uA from XMHU at hold, so
+XMHP  hdet   VOCM   hmid   hmid sg13_hv_pmos w=2u   l=0.4u
+* mirror of the replica current, compared with 3.2 uA from XMHU at hold, so
 * hold falls once XMHT is within reach of saturation
-XMHN  hdet   hdet   VSS    VSS  sg13_hv_nmos w=2u   l=2u
-XMHM  hold   hdet   VSS    VSS  sg13_hv_nmos w=2u   l=2u
-XMHU  hold   pcore  VDD    VDD  sg13_hv_pmos w=8u   l=6u
+XMHN  hdet   hdet   VSS    VSS  sg13_hv_nmos w=4u   l=2u
+XMHM  hold   hdet   VSS    VSS  sg13_hv_nmos w=4u   l=2u
+XMHU  hold   pcore  VDD    VDD  sg13_hv_pmos w=16u  l=6u  ng=2
 * clamps ndac while hold is high, which stops the DAC and every output mirror
 XMHD  ndac   hold   VSS    VSS  sg13_hv_nmos w=2u   l=1u
 
