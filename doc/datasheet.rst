@@ -20,14 +20,21 @@ R2). A resistive-sense CMFB sets the output common mode. A weak-inversion
 bias generator with start-up sets every current, and its 4-bit binary trim is
 taken from pins and chosen in production at 27 C.
 
-Unless a figure says otherwise, the curves and tables below come from the
-whole circuit with the extracted core (ota and cmfb, capacitance only,
-parallel fingers merged) and the bias and feedback schematics. The trim
-figures come from the bias block schematic alone. Each whole-circuit run
-first applies the production trim code of its corner (code 8 at tt, 12 at
-ss, 4 at ff). The runs of sections 5 to 8 were made by ``make datasheet``,
-which runs each ``signoff sim signoff/vanlin.toml BENCH --corner CORNER``
-named below with ``--samples 0``, and draws the plots.
+The core (ota and cmfb), the bias generator and the feedback network are
+each drawn in Magic from the PDK's device generators. The results of sections
+4 and 5 come from the whole circuit with all three blocks extracted
+(capacitance only), the core and the bias generator with their parallel
+fingers merged and the feedback network as Magic extracts it, and each row
+names the blocks that it simulates. Each whole-circuit run first applies the
+production trim code of its corner (code 8 at tt, 13 at ss, 4 at ff).
+
+The curves and tables of sections 6 to 9 were made by ``make datasheet``
+(each ``signoff sim signoff/vanlin.toml BENCH --corner CORNER`` named below
+with ``--samples 0``) on the design before the second redesign of the CMFB
+and before the bias generator and the feedback network were drawn, with the
+extracted core and the bias and feedback schematics. They have not been
+rerun on the present design, whose figures of the same benches at the rows'
+corners are those of section 4.
 
 2 Ports
 =======
@@ -139,12 +146,11 @@ the top of the VOCM range and the fast corners its bottom.
 =========
 
 The table below gives every row of the specification with its limit and the
-worst figure over the five corners. The figures are those of the sign-off run
-of a clean clone (``signoff run signoff/vanlin.toml`` in ``make test``), the
-run whose figures section 3 of the README gives. Every row simulates the
-extracted core with the bias and feedback schematics, except the trim rows,
-which run on the bias block schematic alone. The mismatch rows take 8 samples
-at tt.
+worst figure over the five corners, from the sign-off run of a clean clone
+(``signoff run`` on each configuration in ``make test``), the run whose
+figures section 3 of the README gives. The source column names the blocks
+that each row simulates from their extraction. The mismatch rows take 8
+samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -155,87 +161,164 @@ at tt.
      - Corner
      - Source
    * - Gain at 10 MHz, tt
-     - -0.1 dB to 0.1 dB
-     - -0.018 dB
+     - -0.1 to 0.1 dB
+     - -0.021 dB
      - tt
-     - extracted core
+     - core, bias and feedback extracted
    * - Gain at 10 MHz
-     - -0.2 dB to 0.2 dB
-     - -0.067 dB
-     - ff_cold
-     - extracted core
-   * - Start-up from a 10 us supply ramp
-     - 20 us or less
-     - 10.1 us
-     - ss_cold
-     - extracted core
+     - -0.2 to 0.2 dB
+     - -0.060 dB
+     - ff_hot
+     - core, bias and feedback extracted
+   * - Gain at 10 MHz, drawn feedback network (feedback configuration)
+     - -0.2 to 0.2 dB
+     - -0.060 dB
+     - ff_hot
+     - core, bias and feedback extracted
    * - HD3 at 10 MHz, 1.6 Vppd
      - -66 dBc or less
-     - -97.0 dBc
+     - -97.3 dBc
      - ss_cold
-     - extracted core
-   * - HD3 under mismatch
+     - core, bias and feedback extracted
+   * - HD3 under mismatch, 8 samples
      - -66 dBc or less
-     - -110.3 dBc
-     - tt
-     - extracted core
+     - -109.6 dBc
+     - tt, sample 1
+     - core, bias and feedback extracted, merged netlists
    * - HD3, stretch
      - -74 dBc or less
-     - -111.9 dBc
+     - -110.7 dBc
      - tt
-     - extracted core
+     - core, bias and feedback extracted
    * - Differential phase margin
      - 55 deg or more
-     - 68.2 deg
+     - 67.0 deg
      - ff_hot
-     - extracted core
+     - core, bias and feedback extracted
+   * - Differential phase margin, drawn core (core configuration)
+     - 55 deg or more
+     - 67.0 deg
+     - ff_hot
+     - core, bias and feedback extracted
    * - Differential gain margin
      - 6 dB or more
-     - 7.7 dB
+     - 8.2 dB
      - ss_hot
-     - extracted core
+     - core, bias and feedback extracted
    * - Common-mode phase margin
      - 45 deg or more
-     - 68.8 deg
+     - 66.9 deg
      - ff_cold
-     - extracted core
+     - core, bias and feedback extracted
    * - Common-mode gain margin
      - 6 dB or more
-     - 20.1 dB
+     - 15.9 dB
      - ff_cold
-     - extracted core
+     - core, bias and feedback extracted
    * - Output noise, 1 kHz to 20 MHz
      - 90 uVrms or less
-     - 76.8 uVrms
+     - 76.4 uVrms
      - ss_hot
-     - extracted core, ``.noise``
+     - core, bias and feedback extracted, ``.noise``
    * - Bias error after trim, 27 C
      - 5 % or less
-     - 0.95 %
-     - ss corners
-     - bias schematic
-   * - Bias error after trim, under mismatch
+     - 0.84 %
+     - ss_cold
+     - bias extracted, alone
+   * - Bias error after trim, drawn bias generator (bias configuration)
      - 5 % or less
-     - 1.00 %
-     - tt
-     - bias schematic
+     - 0.84 %
+     - ss_cold
+     - bias extracted, alone
+   * - Bias error after trim, 8 samples
+     - 5 % or less
+     - 1.18 %
+     - tt, sample 8
+     - bias extracted, alone, merged netlist
    * - Bias drift to -40 C and 85 C
      - reported
      - -20.3 %
-     - ss corners
-     - bias schematic
+     - ss_cold
+     - bias extracted, alone
    * - Power at tt
      - 33 mW or less
-     - 30.1 mW
+     - 31.0 mW
      - tt
-     - extracted core
+     - core, bias and feedback extracted
+   * - Start-up from a 10 us ramp
+     - 20 us or less
+     - 10.6 us
+     - ss_cold
+     - core, bias and feedback extracted
    * - Model HD3 against transistors at 10 MHz
      - 3 dB or less
-     - 1.30 dB
+     - 1.27 dB
      - tt
-     - model against extracted core
+     - model against core, bias and feedback extracted
 
-5 Distortion against frequency and amplitude
+5 DC characteristics
+====================
+
+The DC accuracy of the outputs is given below, from 30 mismatch samples of the
+whole circuit with no signal, the source at VOCM and the production trim code
+of each sample, at the four corners where it is budgeted (offset bench,
+``signoff sim signoff/offsets.toml offset --corner CORNER --samples 30``). The
+core is simulated from its split extraction, which keeps every finger of
+Magic's netlist and so its mismatch statistics, with the bias and feedback
+schematics. The output common-mode error is the output common mode less
+VOCM, and the differential offset is OUTP less OUTN, both in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Common-mode error, mean
+     - Sigma
+     - Range
+     - Differential offset, mean
+     - Sigma
+     - Range
+   * - tt
+     - 7 to 9
+     - 1.79
+     - 4.46
+     - -7.16 to 8.81
+     - -0.68
+     - 4.25
+     - -9.36 to 7.78
+   * - ss_cold
+     - 12 to 13
+     - 1.03
+     - 4.73
+     - -8.28 to 8.46
+     - -0.77
+     - 4.34
+     - -9.79 to 8.22
+   * - ff_cold
+     - 3 to 5
+     - 2.24
+     - 3.90
+     - -5.34 to 8.49
+     - -0.68
+     - 4.55
+     - -9.74 to 8.11
+   * - ff_hot
+     - 3 to 5
+     - 2.99
+     - 4.02
+     - -5.01 to 9.67
+     - -0.62
+     - 4.23
+     - -9.03 to 7.41
+
+Both sigmas are 5 mV or less at every corner, which the offsets
+configuration holds at the corner where each is worst (30 samples at ss_cold
+for the common mode, ff_cold for the differential offset). Three sigma about
+the mean comes to about 14 mV for either figure, which for the differential
+offset is 0.9 % of the 1.6 Vppd full scale.
+
+6 Distortion against frequency and amplitude
 ============================================
 
 HD2 and HD3 are plotted against frequency from 1 MHz to 50 MHz at 1.6 Vppd,
@@ -369,7 +452,7 @@ at 20 MHz, and at tt it hardly changes between 5 MHz and 10 MHz. At 10 MHz it
 grows by about 12 dB for each doubling of level at both corners, as a
 third-order term does.
 
-6 Trim
+7 Trim
 ======
 
 The trim bench runs on the bias block schematic, with IBTEST held at 1.0 V
@@ -437,7 +520,7 @@ error after trim stays below half a step. The bias current is not held over
 temperature. It falls by about 20 % at -40 C and rises by about 17.5 % at
 85 C, which the rows of the specification report and do not limit.
 
-7 Output noise
+8 Output noise
 ==============
 
 The differential output noise density comes from ``.noise`` at the operating
@@ -471,7 +554,7 @@ source give 36 uVrms of the 68 uVrms at tt, and the folding sinks most of the
 rest. The sinks' flicker sets the output's 1/f corner near 1 MHz, and the
 cost of lowering it is given in the records (section 10).
 
-8 Loop gains and margins
+9 Loop gains and margins
 ========================
 
 Both loops are broken by double injection, the differential loop at the OTA
@@ -534,11 +617,54 @@ The margins and crossovers are given in the table below.
      - 60
      - 20.8
 
-9 Layout
-========
+10 Layout
+=========
 
-The core (ota and cmfb) is drawn in Magic from the PDK's device generators
-(``make layout``). Its bounding box is 203.0 um by 358.4 um. The bias
-generator and the feedback network are not drawn.
+Each block is drawn by one Magic script from the PDK's device generators
+(``make layout``), and the figures below are drawn from its GDS with the rows
+that the script names. The table below gives the bounding boxes, and the
+areas and wiring capacitance that ``signoff run`` reports for each block's
+own configuration in ``make test`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (um)
+     - Area (um2)
+     - Extracted wiring (fF)
+   * - core (ota and cmfb)
+     - ``layout/core.tcl``
+     - 195.0 x 435.8
+     - 84981
+     - 3545
+   * - bias generator
+     - ``layout/bias.tcl``
+     - 171.0 x 574.6
+     - 98257
+     - 3502
+   * - feedback network
+     - ``layout/feedback.tcl``
+     - 90.0 x 99.9
+     - 8991
+     - 268
+
+The input pair, the CMFB pair, its split tails and its output diodes are
+interdigitated in common centroid with dummies, the fixed and CMFB-driven
+folding sinks and the top sources interleaved between the two sides, and M4
+and M5 of the two sides mirrored about the centre line. Every resistor of the
+core is one device. In the bias generator the pair XM1 : XM2 is cross-coupled
+over two rows in units of 5 fingers, XRHT lies as one strip between two
+dummy strips, the 51 trim DAC units stand in three
+rows point-symmetric about the bit 0 unit, and the output mirror units are
+interdigitated with their summing diode. The feedback network is one row of
+26 equal 250 Ohm units with a dummy at each end, the N side the mirror image
+of the P side, and its VIP, VIN, VOP and VON pins lie on the edge that faces
+the core, mirrored about its centre line.
 
 .. image:: plots/core.png
+
+.. image:: plots/bias.png
+
+.. image:: plots/feedback.png

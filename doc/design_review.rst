@@ -228,10 +228,15 @@ that the design carries, and the test or run that covers it.
        degeneration.
      - medium
      - The offset bench measures both offsets, and the share of each device
-       group was found with the other groups' mismatch turned off. The CMFB
-       now runs twice the current through twice the tails, pair and output
-       diodes at half the degeneration, which keeps the common-mode loop's
-       phase. CM_FIX_TEXT
+       group was found with the other groups' mismatch turned off (the
+       output diodes alone gave 18.1 mV of the 20.8 mV sigma at tt). In two redesigns the CMFB
+       came to four times the current through four times the tails, pair
+       and diode cascodes at a quarter of the degeneration, with output
+       diodes of about eleven times the area and a larger AC-coupling cap,
+       which keeps the loop gain at the crossover. The sigmas are now 3.9
+       mV to 4.7 mV (common mode) and 4.2 mV to 4.6 mV (differential) at
+       the four corners, pm_cm at least 66.9 deg and the VOCM step overshoot
+       0.44 % at most (vanlin runs outside CI, section 13).
      - Rows vcm_error_sigma and offset_sigma of the offsets configuration
        (30 samples), loop_cm and vocm_step at the five corners (vanlin runs
        outside CI, section 13).
@@ -264,7 +269,7 @@ that the design carries, and the test or run that covers it.
      - low
      - One portrait figure for each drawn block, drawn from its GDS with
        the rows that its script names.
-     - make datasheet (vanlin datasheet, section 9).
+     - vanlin datasheet, section 10, drawn by vanlin/datasheet.py.
    * - DR25
      - Start-up is on record at the slow corners only, and not with the
        bias generator drawn or at codes 0 and 15.
@@ -278,9 +283,10 @@ that the design carries, and the test or run that covers it.
        it overstates the differential offset (15 mV against 3.4 mV sigma).
      - medium
      - The sampled offsets run on the split netlist, which keeps Magic's
-       instances and so its statistics. The merged netlists stay in the
-       rows hd3_mismatch and bias_trim_mismatch, where they were run
-       against the faithful netlists and found at least as pessimistic.
+       instances and so its statistics, and gives Magic's figures sample for
+       sample. The merged netlists stay in the rows hd3_mismatch and
+       bias_trim_mismatch. Run against the faithful netlists with 8 samples,
+       they read HD3 2.4 dB, HD2 2.7 dB and the trim error 0.03 % worse.
      - The offsets configuration, and vanlin runs outside CI, sections 13
        and 15.
 

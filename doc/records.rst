@@ -10,11 +10,15 @@ Sections 1 to 8, 10 and 11 come from the whole circuit with the extracted core
 (ota and cmfb, capacitance only, parallel fingers merged) and the bias and
 feedback schematics, run with ``signoff sim signoff/vanlin.toml BENCH --corner
 CORNER`` unless a section names another configuration, make target or run.
-Section 9 keeps the records of the first cut, which are schematic with
-estimated wire loads and predate the changes of DR14 to DR20. Section 11
-compares the phasor model with the transistors, and its model figures are
-marked as such. Each whole-circuit run applies the production trim code of
-its corner first.
+They were made before the core's resistors became single devices, before the
+two redesigns of the CMFB (section 13) and before the bias generator and the
+feedback network were drawn, and have not been rerun since, except where
+section 14 gives a run of the present design. Section 9 keeps the records of
+the first cut, which are schematic with estimated wire loads and predate the
+changes of DR14 to DR20. Section 11 compares the phasor model with the
+transistors, and its model figures are marked as such. Sections 12 to 15 name
+their design and views. Each whole-circuit run applies the production trim
+code of its corner first.
 
 1 Operating point over the corners
 ==================================
@@ -1997,6 +2001,14 @@ VSS (a scratch copy), the old extraction also ran without a fallback in
 seed 8, which had failed. Every remaining warning comes from the first Newton
 attempt of an operating point, which dynamic gmin stepping then completes.
 
+In the first sign-off run with every block extracted, loop_cm reached one
+operating point through a transient at ss_cold and ss_hot, because XRHT of
+the drawn bias generator was drawn in 10 series pieces. It is now one device
+(failure note on operating points that fall back to a transient). The last
+row of the table above was run before that change. In the sign-off run of
+every configuration after it (``.ci/run`` of commit 184d13b) no operating
+point of any bench fell back to a transient.
+
 The bias generator's extraction, every finger its own device, failed dynamic
 gmin, true gmin and source stepping in every operating point of the trim
 bench and reached each through a transient. With its parallel fingers
@@ -2603,6 +2615,182 @@ the gain come from ``build/att/a2_hd3_ff_hot``. A 20 mV VOCM step settles in
 36 ns to 270 ns (vocm_step, ``settle_ns``), which no row bounds.
 
 
+14 Start-up, overload, pins and back-power of the present design
+================================================================
+
+The runs below were made with every block drawn and extracted (the vanlin
+configuration through ``benches/power.toml`` and ``benches/stress.toml``), on
+the second CMFB redesign, before XRHT of the bias generator became one device
+(section 12). The ramps at ss_cold and ss_hot of 1 ms were run again after
+that change.
+
+14.1 Supply ramps
+-----------------
+
+``make ramps`` ramps the supply from 0 V to the corner's value with the
+source at VOCM and no signal, three runs at a time. The slow corners take the
+production code, and tt and the fast corners codes 0 and 15 (``--at
+trim_fixed``). Start-up is the last time the output common mode is more than
+20 mV from VOCM, and the supply at that time is given beside it. The table
+below gives every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - Code
+     - Start-up (us)
+     - Supply then (V)
+     - Tail current at the end (mA)
+   * - tt
+     - 10 us
+     - 0
+     - 9.01
+     - 2.97
+     - 0.968
+   * - tt
+     - 10 us
+     - 15
+     - 9.03
+     - 2.98
+     - 1.416
+   * - tt
+     - 1 ms
+     - 0
+     - 736
+     - 2.43
+     - 0.968
+   * - tt
+     - 1 ms
+     - 15
+     - 742
+     - 2.45
+     - 1.416
+   * - ff_cold
+     - 10 us
+     - 0
+     - 7.93
+     - 2.85
+     - 0.883
+   * - ff_cold
+     - 10 us
+     - 15
+     - 7.88
+     - 2.84
+     - 1.289
+   * - ff_cold
+     - 1 ms
+     - 0
+     - 676
+     - 2.43
+     - 0.883
+   * - ff_cold
+     - 1 ms
+     - 15
+     - 672
+     - 2.42
+     - 1.289
+   * - ff_hot
+     - 10 us
+     - 0
+     - 7.82
+     - 2.82
+     - 1.295
+   * - ff_hot
+     - 10 us
+     - 15
+     - none printed (7.85)
+     - none printed
+     - 1.892
+   * - ff_hot
+     - 1 ms
+     - 0
+     - 650
+     - 2.34
+     - 1.295
+   * - ff_hot
+     - 1 ms
+     - 15
+     - none printed (665)
+     - none printed
+     - 1.892
+   * - ss_cold
+     - 1 ms
+     - 13
+     - 847
+     - 2.54
+     - 0.956
+   * - ss_cold
+     - 300 us
+     - 13
+     - 256
+     - 2.56
+     - 0.956
+   * - ss_hot
+     - 1 ms
+     - 13
+     - 874
+     - 2.62
+     - 1.415
+
+Every ramp starts the bias core and settles. At ff_hot with code 15 the tail
+current ends at 1.89 mA, outside the window of 30 % about 1.2 mA that the
+bench requires of its operating state, so the bench printed no start-up
+figure for those two runs. The times in brackets are the later of its own
+settling measures of the common mode and the tail, read from the run logs,
+and are not figures of the bench. At tt and ff_cold, codes 0 and 15 settle
+within 0.1 us of each other at 10 us and within 6 us at 1 ms. After XRHT became one device, the 1 ms ramp at ss_hot settled at
+873.6 us (2.62 V) and at ss_cold at 846.7 us (2.54 V), as before.
+
+14.2 Overload and gate voltages
+-------------------------------
+
+``make stress`` ran +14 dB over full scale at 10 MHz and VOCM at 0 V at
+ff_cold and ff_hot, printing the largest gate-source and gate-drain voltage
+of all 96 transistors. The largest is 3.27 V, from gate to drain of M4N under
+overload at ff_hot, below the 3.3 V rating. The largest elsewhere are 3.11 V
+(XPD2, gate to drain, VOCM at 0 V at ff_hot, its pin high at 3.6 V) and 3.01
+V (the same device at ff_cold). After overload the output common mode
+recovers in 225 ns (ff_cold) and 306 ns (ff_hot), and with VOCM at 0 V the
+outputs rest at 27 mV to 42 mV with the M4 gates at 1.21 V to 1.53 V.
+
+14.3 Trim pins and back-power
+-----------------------------
+
+``make pins`` opened each trim pin in turn at tt, ss_cold and ff_hot, at
+3.0 V and 3.6 V, on the extracted bias generator. An open pin sat at 0.0001
+mV at most and gave the IBTEST current of the pin driven low (0 % apart), and
+a pin driven to VDD draws 1.59 uA at most (ff_hot, 3.6 V). ``make backpower`` held VDD at 0 V with the source at a common mode of
+1.4 V, then left VDD open into 10 kOhm. The table below gives the currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source, VDD at 0 V (uA)
+     - IBTEST at 1.0 V, VDD at 0 V (uA)
+     - VDD open (mV)
+     - Source, VDD open (uA)
+   * - tt
+     - 933
+     - 127
+     - 939
+     - 94
+   * - ff_hot
+     - 1096
+     - 180
+     - 1035
+     - 112
+   * - ss_cold
+     - 792
+     - 101
+     - 842
+     - 84
+
+VOCM draws less than 1 nA in every case.
+
+
 15 Merged netlists against Magic's own under mismatch
 =====================================================
 
@@ -2619,11 +2807,13 @@ compare as two sets, not one by one.
 15.1 Trim under mismatch
 ------------------------
 
-The trim bench was run at tt on the bias generator as extracted
-(``signoff sim signoff/vanlin.toml trim --corner tt``, with
-``-D bias_netlist=`` for Magic's own netlist), in a scratch copy in which the
-bench's time-out was raised to 3000 s, since each of Magic's runs takes about
-10 minutes. The table below gives the figures of the 8 samples.
+The trim bench was run at tt on the extracted bias generator (``signoff sim
+signoff/vanlin.toml trim --corner tt``, with ``-D bias_netlist=`` for Magic's
+own netlist), in a scratch copy in which the bench's time-out was raised to
+3000 s, since each of Magic's runs takes about 10 minutes. The runs were made
+before XRHT became one device (section 12), which reorders the instances, so
+the row's sample figures on the present layout differ from these. The table
+below gives the figures of the 8 samples.
 
 .. list-table::
    :header-rows: 1

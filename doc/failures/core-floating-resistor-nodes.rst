@@ -15,3 +15,5 @@ The long resistors sit between high-impedance nodes (XRLP and XRLN between the M
 -----
 
 Every resistor of the core is now one device, drawn as the kit's rppd cell turned on its side (the strips of the core script), in two rows free of Metal5 so that the spines pass over them. The extraction then has the schematic's nodes. Over the same 30 samples the trim search on the new extraction fell back in no sample, with 0 to 8 singular warnings a sample, all at gatecm and gatea. These two nodes reach only gates, a cap and resistors in the design itself, and their warnings come from the first Newton attempt before gmin stepping, which then converges. The core grew from 71564 um2 to 78708 um2.
+
+The drawn bias generator brought the fault back. Its XRHT (288 um, between the drain of XMHT and the source of XMHP, both high-impedance nodes) was drawn in 10 pieces, and in the first sign-off run with every block extracted the loop_cm bench reached one operating point of its trim search only through ngspice's transient fallback at ss_cold and ss_hot. With 1 TOhm from the 9 nodes between XRHT's pieces to VSS (a scratch copy of that run) the fallback was gone. XRHT is now one device of 144 um between two dummy strips, and the supply-release replica (XMHT, XMHP, XMHN, XMHM, XMHU) runs at twice its current, so that the threshold voltages stay as they were. loop_cm at ss_cold and ss_hot then ran without a fallback, with the same margins.

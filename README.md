@@ -48,42 +48,54 @@ The top cell `vanlin` has the ports below.
 
 TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the trim levels and the tester come up with the supply or after it. An open trim pin reads as 0.
 
-INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source at a common mode of 1.4 V pushes up to 1.10 mA into the inputs, which reaches the VDD rail through the output stage, and VOCM draws less than 1 nA. With VDD left open into 10 kOhm, the rail rises to 1.04 V and the source supplies up to 112 uA. A tester that holds IBTEST at 1.0 V against an unpowered part drives up to 168 uA through the 2 kOhm series resistor. These are the worst figures of tt, ff_hot and ss_cold from `make backpower`, with the extracted core.
+INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source at a common mode of 1.4 V pushes up to 1.10 mA into the inputs, which reaches the VDD rail through the output stage, and VOCM draws less than 1 nA. With VDD left open into 10 kOhm, the rail rises to 1.04 V and the source supplies up to 112 uA. A tester that holds IBTEST at 1.0 V against an unpowered part drives up to 180 uA through the 2 kOhm series resistor. These are the worst figures of tt, ff_hot and ss_cold from `make backpower`, with every block extracted (vanlin runs outside CI, section 14.3).
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run signoff/vanlin.toml` in `make test` on a clean clone. Every bench simulates the drawn core (ota and cmfb) from its extracted netlist, capacitance only, with the bias and feedback blocks as schematics, so the source column names the view of the block that sets each row. The trim rows run on the bias block alone. signoff prints every row of this configuration as met "on the schematic", although the core that they simulate is the extracted netlist. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 12 at ss, 4 at ff).
+The table below gives the worst figure of each row of the specification over the five corners, as printed by `signoff run` in `make test`, run by `.ci/run` on a clean clone of commit 184d13b with an empty HOME (12 min 17 s on 8 cores). Every block is drawn, and the source column names the blocks that each row simulates from their extraction (capacitance only). The whole-circuit rows run in `signoff/vanlin.toml` with the core, the bias generator and the feedback network extracted, and the core and the bias generator with their parallel fingers merged. The trim rows run on the extracted bias generator alone. Three rows are held again in the drawn blocks' own configurations, on the same netlists. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 13 at ss, 4 at ff).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at 10 MHz, tt | -0.1 to 0.1 dB | -0.018 dB | tt | extracted core |
-| Gain at 10 MHz | -0.2 to 0.2 dB | -0.067 dB | ff_cold | extracted core |
-| HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -97.0 dBc | ss_cold | extracted core |
-| HD3 under mismatch, 8 samples | -66 dBc or less | -110.3 dBc | tt | extracted core |
-| HD3, stretch | -74 dBc or less | -111.9 dBc | tt | extracted core |
-| Differential phase margin | 55 deg or more | 68.2 deg | ff_hot | extracted core |
-| Differential gain margin | 6 dB or more | 7.7 dB | ss_hot | extracted core |
-| Common-mode phase margin | 45 deg or more | 68.8 deg | ff_cold | extracted core |
-| Common-mode gain margin | 6 dB or more | 20.1 dB | ff_cold | extracted core |
-| Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 76.8 uVrms | ss_hot | extracted core, `.noise` |
-| Bias error after trim, 27 C | 5 % or less | 0.95 % | ss corners | bias schematic |
-| Bias error after trim, 8 samples | 5 % or less | 1.00 % | tt | bias schematic |
-| Bias drift to -40 C and 85 C | reported | -20.3 % | ss corners | bias schematic |
-| Power at tt | 33 mW or less | 30.1 mW | tt | extracted core |
-| Start-up from a 10 us ramp | 20 us or less | 10.1 us | ss_cold | extracted core |
-| Model HD3 against transistors at 10 MHz | 3 dB or less | 1.30 dB | tt | model against extracted core |
+| Gain at 10 MHz, tt | -0.1 to 0.1 dB | -0.021 dB | tt | core, bias and feedback extracted |
+| Gain at 10 MHz | -0.2 to 0.2 dB | -0.060 dB | ff_hot | core, bias and feedback extracted |
+| Gain at 10 MHz, drawn feedback network (feedback configuration) | -0.2 to 0.2 dB | -0.060 dB | ff_hot | core, bias and feedback extracted |
+| HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -97.3 dBc | ss_cold | core, bias and feedback extracted |
+| HD3 under mismatch, 8 samples | -66 dBc or less | -109.6 dBc | tt, sample 1 | core, bias and feedback extracted, merged netlists |
+| HD3, stretch | -74 dBc or less | -110.7 dBc | tt | core, bias and feedback extracted |
+| Differential phase margin | 55 deg or more | 67.0 deg | ff_hot | core, bias and feedback extracted |
+| Differential phase margin, drawn core (core configuration) | 55 deg or more | 67.0 deg | ff_hot | core, bias and feedback extracted |
+| Differential gain margin | 6 dB or more | 8.2 dB | ss_hot | core, bias and feedback extracted |
+| Common-mode phase margin | 45 deg or more | 66.9 deg | ff_cold | core, bias and feedback extracted |
+| Common-mode gain margin | 6 dB or more | 15.9 dB | ff_cold | core, bias and feedback extracted |
+| Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 76.4 uVrms | ss_hot | core, bias and feedback extracted, `.noise` |
+| Bias error after trim, 27 C | 5 % or less | 0.84 % | ss_cold | bias extracted, alone |
+| Bias error after trim, drawn bias generator (bias configuration) | 5 % or less | 0.84 % | ss_cold | bias extracted, alone |
+| Bias error after trim, 8 samples | 5 % or less | 1.18 % | tt, sample 8 | bias extracted, alone, merged netlist |
+| Bias drift to -40 C and 85 C | reported | -20.3 % | ss_cold | bias extracted, alone |
+| Power at tt | 33 mW or less | 31.0 mW | tt | core, bias and feedback extracted |
+| Start-up from a 10 us ramp | 20 us or less | 10.6 us | ss_cold | core, bias and feedback extracted |
+| Model HD3 against transistors at 10 MHz | 3 dB or less | 1.27 dB | tt | model against core, bias and feedback extracted |
 
 The figures at each corner are given in the table below, from the same run.
 
-| Corner | HD3 (dBc) | pm_dm (deg) | pm_cm (deg) | f_u dm (MHz) | Noise (uVrms) | Start-up (us) | Power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt | -111.9 | 73.5 | 76.0 | 312 | 68.1 | 8.0 | 30.1 |
-| ss_cold | -97.0 | 77.7 | 79.3 | 272 | 63.5 | 10.1 | 21.4 |
-| ss_hot | -114.9 | 76.0 | 80.4 | 290 | 76.8 | 9.5 | 31.5 |
-| ff_cold | -110.5 | 70.3 | 68.8 | 330 | 58.3 | 7.5 | 27.1 |
-| ff_hot | -101.4 | 68.2 | 70.9 | 347 | 70.7 | 7.0 | 39.4 |
+| Corner | Code | HD3 (dBc) | pm_dm (deg) | pm_cm (deg) | f_u dm (MHz) | Noise (uVrms) | Start-up (us) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | -110.7 | 72.3 | 76.2 | 296 | 68.1 | 8.9 | 31.0 |
+| ss_cold | 13 | -97.3 | 76.3 | 80.3 | 262 | 63.4 | 10.6 | 22.5 |
+| ss_hot | 13 | -115.4 | 74.7 | 82.1 | 279 | 76.4 | 10.4 | 33.1 |
+| ff_cold | 4 | -109.0 | 69.0 | 66.9 | 314 | 58.5 | 7.9 | 27.8 |
+| ff_hot | 4 | -101.7 | 67.0 | 69.6 | 329 | 70.7 | 7.7 | 40.4 |
 
-Power is a row at tt only. Its 39.4 mW at ff_hot is reported here and gates nothing. The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power, the crossings of the ranges, the noise by device group and the phasor model against the transistors) are recorded in vanlin runs outside CI.
+Power is a row at tt only. Its 40.4 mW at ff_hot is reported here and gates nothing.
+
+The DC accuracy of the outputs is held by two rows of the project's own, in `signoff/offsets.toml`, at 30 mismatch samples of the whole circuit with the split netlist of the core and the bias and feedback schematics, each at the corner where it is worst. The table below gives them from the same run, and the vanlin datasheet (section 5) gives the mean, sigma and range at tt, ss_cold, ff_cold and ff_hot.
+
+| Row | Limit | Sigma | Where |
+|---|---|---|---|
+| Output common mode against VOCM | 5 mV or less | 4.73 mV | ss_cold, 30 samples |
+| Differential output offset | 5 mV or less | 4.55 mV | ff_cold, 30 samples |
+
+The drawn blocks measure 195.0 um x 435.8 um (core), 171.0 um x 574.6 um (bias generator) and 90.0 um x 99.9 um (feedback network), and their layouts are shown in the vanlin datasheet (section 10). The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power, the crossings of the ranges, the noise by device group, the phasor model against the transistors, the operating-point convergence, the offsets by device group and the merged netlists against Magic's own) are recorded in vanlin runs outside CI, each with its design and views.
 
 ## 4 Build and test
 
@@ -109,7 +121,7 @@ There are five sign-off configurations, listed in the table below. Each block th
 | `signoff/vanlin.toml` | models | every row of the specification on the whole circuit, the model, and the two circuit faults |
 | `signoff/offsets.toml` | models | the project's own rows on the DC offsets of the outputs, 30 mismatch samples of the whole circuit |
 
-The extracted core and bias generator are simulated with their parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in the merged netlist and in the schematic, and the feedback network, which has no transistor, is simulated as Magic extracts it. The kit draws the length and width offsets of a MOS instance once, without scaling them by its size, so a merged device carries one such draw where Magic's netlist carries one a finger. The offset rows therefore run on the split netlist of the core, which keeps every finger of Magic's extraction in its order and names it after its schematic transistor, so that its samples equal Magic's own to the printed digit. The rows hd3_mismatch and bias_trim_mismatch stay on the merged netlists, which read them more pessimistically than Magic's own netlists (MISMATCH_FIGURES, vanlin runs outside CI, section 15). The bias and feedback blocks enter the offset rows as schematics, whose share of either offset is 0.01 mV or less.
+The extracted core and bias generator are simulated with their parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in the merged netlist and in the schematic, and the feedback network, which has no transistor, is simulated as Magic extracts it. The kit draws the length and width offsets of a MOS instance once, without scaling them by its size, so a merged device carries one such draw where Magic's netlist carries one a finger. The offset rows therefore run on the split netlist of the core, which keeps every finger of Magic's extraction in its order and names it after its schematic transistor, so that its samples equal Magic's own to the printed digit. The rows hd3_mismatch and bias_trim_mismatch stay on the merged netlists, which read their worst samples more pessimistically than Magic's own netlists with the same 8 seeds (HD3 2.4 dB and HD2 2.7 dB worse at tt, the trim error 0.03 % higher, vanlin runs outside CI, section 15). The bias and feedback blocks enter the offset rows as schematics, so signoff prints those rows as met "on the schematic". Their devices carried 0.01 mV or less of the common-mode sigma and 0.16 mV or less of the differential one in the share runs of vanlin runs outside CI, section 13.4.
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit bench first applies the production trim code (`benches/lib/trim.inc`) and checks the operating state (output common mode within 50 mV of VOCM, tail current within 30 % of 1.2 mA) before it prints a row figure. The FFT, the harmonic measurement and the production trim procedure are Python in `vanlin/`, with tests in `tests/`.
 
@@ -117,4 +129,4 @@ The phasor model of HD2, HD3 and output noise is the command bench `model` (`van
 
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`, which holds none at present. Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. Every row of the specification and both offset rows are met. The power-down mode and the whole macro, the next steps of the plan, are listed there as not built. Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
