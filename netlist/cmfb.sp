@@ -26,7 +26,7 @@ XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
 XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
 
 * The degeneration carries no bias current. It sets the loop gain, because
-* the 1:9 mirror into the folding sinks would otherwise put the common-mode
+* the mirror into the folding sinks would otherwise put the common-mode
 * crossover far above the differential one. The cap across it bypasses it
 * near the crossover, a lead that offsets the pole at VCMC.
 * A mismatch of the output diodes reaches the output common mode multiplied

@@ -73,7 +73,7 @@ XMCASN gaten  IREFN  foldn  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 * fixed sinks 0.7 mA, 14 x the replica, below the 1.0 mA top source
 XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
 XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
-* CMFB sinks 0.9 mA, 18 x the cascoded CMFB diode in W/L
+* CMFB sinks 0.9 mA, about 13 x the cascoded CMFB diode in W/L
 XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
 XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
 
