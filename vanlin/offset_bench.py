@@ -285,12 +285,12 @@ def run():
     netlist = environment_path("SIGNOFF_NETLIST")
     folder = environment_path("SIGNOFF_DIR")
 
-    fingers = tail_fingers(netlist.read_text() + (ROOT / "netlist" / "vanlin.sp").read_text())
+    text = netlist.read_text()
+    fingers = tail_fingers(text + (ROOT / "netlist" / "vanlin.sp").read_text())
     if not fingers:
         raise BenchError(f"no transistor of {TAIL} in the netlist")
 
     # trim, on the netlist itself where its fingers are merged already
-    text = netlist.read_text()
     merged_cells = netlist
     core, rest = core_and_rest(text)
     try:
