@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress offset-shares datasheet clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress disturb offset-shares datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -152,6 +152,43 @@ stress: layout $(STRESS_INC)
 	    set -- $$run; \
 	    signoff sim benches/stress.toml $$1 --corner $$2 --samples 0 \
 	        --out build/signoff/stress/$$1_$$2 || status=1; \
+	done; \
+	exit $$status
+
+# Supply step under the tone, trim code changed while running and VOCM left
+# open, two runs at a time, each into its own folder. A run line holds the
+# bench, the corner, the folder and any parameters. Every supply_step and
+# trim_change run must report its operating state as met. vocm_open fails
+# that check by design and only has to print its figures.
+DISTURB     := benches/disturb.toml
+DISTURB_OUT := build/signoff/disturb
+DISTURB_RUNS := \
+	"supply_step tt      supply_step_tt" \
+	"supply_step ss_cold supply_step_ss_cold" \
+	"supply_step ff_hot  supply_step_ff_hot" \
+	"trim_change tt      trim_change_tt_code8 trim_fixed=8" \
+	"trim_change ss_cold trim_change_ss_cold_code8 trim_fixed=8" \
+	"trim_change ff_hot  trim_change_ff_hot_code8 trim_fixed=8" \
+	"trim_change tt      trim_change_tt_production" \
+	"trim_change ss_cold trim_change_ss_cold_production" \
+	"trim_change ff_hot  trim_change_ff_hot_production" \
+	"vocm_open   tt      vocm_open_tt_open" \
+	"vocm_open   tt      vocm_open_tt_100n vocm_cap=100n"
+
+disturb: layout
+	@mkdir -p $(DISTURB_OUT)
+	@printf '%s\n' $(DISTURB_RUNS) | xargs -P 2 -I RUN sh -c 'set -- RUN; \
+	    bench=$$1; corner=$$2; run=$$3; shift 3; \
+	    at=""; for value in "$$@"; do at="$$at --at $$value"; done; \
+	    signoff sim $(DISTURB) $$bench --corner $$corner --samples 0 $$at \
+	        -j 1 --out $(DISTURB_OUT)/$$run > $(DISTURB_OUT)/$$run.log 2>&1; \
+	    status=$$?; \
+	    case $$bench in vocm_open) pattern="state_ok=" ;; *) pattern="state_ok=1" ;; esac; \
+	    if [ $$status -eq 0 ] && ! grep -q "$$pattern" $(DISTURB_OUT)/$$run.log; then status=1; fi; \
+	    echo "$$run: exit $$status"; exit $$status'; \
+	status=$$?; \
+	for run in $(DISTURB_RUNS); do \
+	    set -- $$run; echo "--- $$3"; head -n 1 $(DISTURB_OUT)/$$3.log; \
 	done; \
 	exit $$status
 
