@@ -26,16 +26,17 @@ array set spine {
     VON     {81 3}
     foldp   {-76 1}
     foldn   {76 1}
-    IREFP   {-66 0.6}
+    IREFP   {-6 0.6}
     sense   {66 0.6}
     dummy   {-30 0.6}
     gatep   {-25 0.6}
     biaspc  {-20 0.6}
-    IREFN   {-15 0.6}
+    IREFN   {-2 0.6}
+    replicaf {2 0.6}
     replica {-10 0.6}
-    cref    {-5 0.6}
-    crep    {0 0.6}
-    IREFC   {5 0.6}
+    cref    {-35 0.6}
+    crep    {45 0.6}
+    IREFC   {6 0.6}
     tail    {10 0.6}
     VCMO    {15 0.6}
     gatea   {20 0.6}
@@ -80,20 +81,21 @@ row "" "" [list [strips {
     {0.5 96    dummy  gatea   -48    3}
     {1   77.6  VOP    sense   -74.6  4}
     {1   77.6  VON    sense    -3    5}
+    {0.5 144   replica replicaf -72  6}
 }]]
 
 # M4 and its common-mode load mirrored, fixed sinks interleaved between
 row n VSS [concat \
     [list [nmos 4.7 0.45 64 VOP gatep VSS] [nmos 4.7 0.45 2 gatep gatecm VSS]] \
-    [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replica VSS] [nmos 4.7 0.45 4 foldn replica VSS]] \
+    [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replicaf VSS] [nmos 4.7 0.45 4 foldn replicaf VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 4.7 0.45 64 VON gaten VSS]]]
 
 # cascodes, CMFB sinks interleaved, NMOS bias
 row n VSS [concat \
     [list [nmos 10 0.45 30 gatep IREFN foldp] \
-        [nmos 4.7 0.45 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
+        [nmos 4.7 0.45 2 biaspc replicaf VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 4.7 0.45 2 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replica VSS]] \
+        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replicaf VSS]] \
     [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 4 foldp VCMI VSS] [nmos 4.7 0.45 4 foldn VCMI VSS]] \
     [list [nmos 10 0.45 30 gaten IREFN foldn]]]
 
@@ -136,6 +138,10 @@ row p tail [concat [list $dummy_t] \
     [interleave ABBAABBAABBAABBAABBA [pmos 10 0.4 6 foldp VIP tail] [pmos 10 0.4 6 foldn VIN tail]] \
     [list $dummy_t]]
 
+# bias line caps, the lines' spines rising through the gaps at the centre
+row "" "" [list [cap 74 IREFP VDD 0 46] [gap 10] [cap 74 IREFC VDD 0 46]]
+row "" "" [list [cap 74 IREFN VSS 0 75] [gap 10] [cap 74 replicaf VSS 0 63]]
+
 spines
 
 # ------------------------------------------------------------------------------
@@ -147,7 +153,7 @@ ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
 write_rows {
     "Cc, sense caps, M5 gate cap"
     "cascode-gate resistors, CMFB caps"
-    "degeneration, load and sense resistors"
+    "degeneration, load, sense and sink filter resistors"
     "M4, common-mode load, fixed sinks"
     "cascodes, CMFB sinks, NMOS bias"
     "CMFB output diodes, cascodes, replica"
@@ -156,6 +162,8 @@ write_rows {
     "M5, CMFB diode and replica"
     "CMFB tails, M3, CMFB pair"
     "input pair"
+    "IREFP and IREFC caps"
+    "IREFN and sink gate filter caps"
 }
 
 select top cell

@@ -68,11 +68,16 @@ proc res_cell {w l} {
     return $name
 }
 
-proc cap_cell {w} {
-    set name [devname cmim $w]
+proc cap_cell {w {l ""}} {
+    if {$l eq "" || $l == $w} {
+        set l $w
+        set name [devname cmim $w]
+    } else {
+        set name [devname cmim $w $l]
+    }
     if {$name ni [cellname list allcells]} {
         load $name
-        set params [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $w doports 0]]
+        set params [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
         sg13g2::cap_cmim_draw $params
     }
     return $name
@@ -92,7 +97,10 @@ proc place {cell x y} {
 proc nmos {w l nf d g s} { list mos nmos $w $l $nf $d $g $s }
 proc pmos {w l nf d g s} { list mos pmos $w $l $nf $d $g $s }
 proc res  {w l n a b {dummy ""}} { list res $w $l $n $a $b $dummy }
-proc cap  {w top bottom {slot 0}} { list cap $w $top $bottom $slot }
+proc cap  {w top bottom {slot 0} {l ""}} { list cap $w $top $bottom $slot [expr {$l eq "" ? $w : $l}] }
+
+# empty slot of a row, where spines pass
+proc gap  {w} { list gap $w }
 
 # Horizontal resistors stacked 3 um apart, each one device, so that no node
 # lies between series pieces. An item is {w l a b x0 line}, x0 being the left
@@ -119,6 +127,7 @@ proc slot {spec} {
             lassign [strip_span [lindex $spec 1]] lo hi
             return [expr {2.0 * max(-$lo, $hi) + 3.0}]
         }
+        gap { return [lindex $spec 1] }
     }
 }
 
@@ -126,8 +135,9 @@ proc height {spec} {
     switch [lindex $spec 0] {
         mos { return [expr {[lindex $spec 2] + 1.3}] }
         res { return [expr {double([lindex $spec 2]) / [lindex $spec 3] + 1.5}] }
-        cap { return [expr {[lindex $spec 1] + 1.2}] }
+        cap { return [expr {[lindex $spec 5] + 1.2}] }
         strips { return [expr {3.0 * ([lindex [strip_span [lindex $spec 1]] 2] + 1)}] }
+        gap { return 0 }
     }
 }
 
@@ -269,10 +279,10 @@ proc draw_strips {spec cx cy} {
 # The bottom plate (Metal5) and the top plate (TopMetal1, down through
 # TopVia1) each leave the cap upward in a Metal5 tab.
 proc draw_cap {spec cx cy} {
-    lassign $spec - w top bottom
-    place [cap_cell $w] $cx $cy
+    lassign $spec - w top bottom - l
+    place [cap_cell $w $l] $cx $cy
     load $::top
-    set edge [expr {$cy + $w / 2.0}]
+    set edge [expr {$cy + $l / 2.0}]
     set xb [expr {$cx - $w / 2.0 + 1.0}]
     rise $bottom $xb $edge m5 1.0
     set xt [expr {$cx + $w / 2.0 - 1.5}]
@@ -452,10 +462,10 @@ proc write_rows {names} {
 
 # draw_cap with its tabs exchanged, for the right-hand cap of a mirrored pair
 proc draw_cap_mirrored {spec cx cy} {
-    lassign $spec - w top bottom
-    place [cap_cell $w] $cx $cy
+    lassign $spec - w top bottom - l
+    place [cap_cell $w $l] $cx $cy
     load $::top
-    set edge [expr {$cy + $w / 2.0}]
+    set edge [expr {$cy + $l / 2.0}]
     set xb [expr {$cx + $w / 2.0 - 1.0}]
     rise $bottom $xb $edge m5 1.0
     set xt [expr {$cx - $w / 2.0 + 1.5}]

@@ -22,6 +22,7 @@ XCFN   sense  VON                  cap_cmim     w=10u    l=10u
 * diode for IREFC at 50 uA, and split tails at 200 uA each, long for
 * matching, because a tail mismatch appears as offset through the degeneration
 XMBC   IREFC  IREFC  VDD    VDD    sg13_hv_pmos w=44u    l=2u    ng=8
+XCBC   IREFC  VDD                  cap_cmim     w=74u    l=46u
 XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
 XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=176u   l=2u    ng=16
 

@@ -12,6 +12,9 @@
 
 * diode for IREFP, 3 fingers at 50 uA
 XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
+* Holds the line to VDD above a few MHz, where the diode's 2 kOhm no longer
+* does against the drain junctions of the bias block's NMOS output
+XCBP   IREFP  VDD                  cap_cmim     w=74u    l=46u
 
 * M5 gate line
 * M5 has a diode of its own, fed by a cascoded copy of the replica sink. Its
@@ -19,13 +22,13 @@ XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 * swing reached the top sources and the tail. The 3 pF cap holds the line.
 XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMN5C  biasp5 IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
-XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMN5   n5src  replicaf VSS   VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 
 * top cascode gate, two diodes below VDD, 50 uA from the replica gate
 XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMSB   biaspc biaspc stack  VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMSN   biaspc replicaf VSS   VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 
 * ------------------------------------------------------------------------------
 * NMOS bias
@@ -40,9 +43,18 @@ XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 * fixed sinks mirror it at equal Vds over the corners.
 
 XRCAS  IREFN   replica VSS         rppd         w=1u     l=33.5u
+* holds the cascode line to VSS against the PMOS output's drain junction
+XCBN   IREFN   VSS                 cap_cmim     w=74u    l=75u
 * cascode replica at the current density of XMCASP
 XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=9.4u   l=0.45u ng=2
+
+* Sink gate filter, about 300 kHz
+* Every copy of the replica takes its gate through an RC held to VSS. What
+* supply ripple the reference current still carries at 1 MHz reached the
+* output common mode mostly through the sinks.
+XRFR   replica replicaf VSS        rppd         w=0.5u   l=144u
+XCFR   replicaf VSS                cap_cmim     w=74u    l=63u
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -71,8 +83,8 @@ XMCASP gatep  IREFN  foldp  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 XMCASN gaten  IREFN  foldn  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 
 * fixed sinks 0.7 mA, 14 x the replica, below the 1.0 mA top source
-XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
-XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
+XMSFP  foldp  replicaf VSS   VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
+XMSFN  foldn  replicaf VSS   VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
 * CMFB sinks 0.9 mA, about 13 x the cascoded CMFB diode in W/L
 XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
 XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
