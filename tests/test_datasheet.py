@@ -280,6 +280,22 @@ def test_noise_sweep_must_cover_the_band(tmp_path):
         datasheet.read_noise(tmp_path)
 
 
+def test_psrr_curve_and_figures(tmp_path):
+    (tmp_path / "run.log").write_text("cm_rejection_1m_db = 38.1\ncm_rejection_10m_db = 27.0\n")
+    write_columns(tmp_path / "psrr.dat", ["frequency", "cm_rejection_db", "dm_rejection_db"],
+                  [(1e4, 60.0, 120.0), (1e6, 38.1, 95.0), (1e7, 27.0, 79.0)])
+    frequency, rejection, figures = datasheet.read_psrr(tmp_path)
+    assert list(rejection) == [60.0, 38.1, 27.0] and figures["cm_rejection_10m_db"] == 27.0
+    (tmp_path / "run.log").write_text("cm_rejection_1m_db = 38.1\n")
+    with pytest.raises(DatasheetError, match="cm_rejection_10m_db"):
+        datasheet.read_psrr(tmp_path)
+
+
+def test_only_draws_the_named_plots(tmp_path):
+    failures = datasheet.draw(tmp_path / "out", tmp_path / "plots", model_bench=False, only=["psrr"])
+    assert len(failures) == 1 and failures[0].startswith("psrr.png")
+
+
 # ------------------------------------------------------------------------------
 # Distortion points
 # ------------------------------------------------------------------------------

@@ -83,6 +83,7 @@ def runs(model=True):
     every += [Run(bench, corner) for bench in ("loop_dm", "loop_cm") for corner in CORNERS]
     every += [Run("noise", corner) for corner in NOISE_CORNERS]
     every += [Run("trim", corner) for corner in CORNERS]
+    every += [Run("psrr", corner) for corner in CORNERS]
     every += [Run("model", corner) for corner in MODEL_CORNERS] * model
     return every
 
@@ -362,6 +363,13 @@ def read_noise(folder):
     return frequency, columns["density_spectrum_nv"], figures
 
 
+def read_psrr(folder):
+    columns = read_columns(folder / "psrr.dat", ["frequency", "cm_rejection_db"])
+    frequency = rising(columns["frequency"], f"{folder}: frequency")
+    figures = read_figures(folder, ["cm_rejection_1m_db", "cm_rejection_10m_db"])
+    return frequency, columns["cm_rejection_db"], figures
+
+
 def read_loop(folder):
     columns = read_columns(folder / "loop_gain.dat", ["frequency", "loop_db", "loop_phase_deg"])
     frequency = rising(columns["frequency"], f"{folder}: frequency")
@@ -520,6 +528,23 @@ def plot_loop(plt, path, bench, loops):
     finish(plt, figure, path, caption, bottom=0.14)
 
 
+def plot_psrr(plt, path, curves):
+    figure, (axes,) = start(plt)
+    for corner, (frequency, rejection, figures) in curves.items():
+        axes.plot(frequency, rejection, color=COLOURS[corner],
+                  label=f"{corner}: {figures['cm_rejection_1m_db']:.1f} dB at 1 MHz, "
+                        f"{figures['cm_rejection_10m_db']:.1f} dB at 10 MHz")
+    axes.set_xscale("log")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Rejection (dB)")
+    axes.legend(loc="upper right")
+    axes.set_title("Supply rejection of the output common mode, per volt of VDD")
+    caption = (f"Core, bias generator and feedback network extracted, VDD through 0.1 Ohm, "
+               f"signoff sim {CONFIG} psrr --corner {corners_text(curves)} --samples 0.")
+    finish(plt, figure, path, caption)
+
+
 def block_box(gds):
     import klayout.db
     layout = klayout.db.Layout()
@@ -615,14 +640,17 @@ def png_text(fields):
 # Datasheet
 # ------------------------------------------------------------------------------
 
-def draw(out, plots, model_bench):
-    """Draw every plot that its runs allow. Return the list of failures."""
+def draw(out, plots, model_bench, only=()):
+    """Draw every plot that its runs allow, or those named in only. Return the
+    list of failures."""
     plt = pyplot()
     out.mkdir(parents=True, exist_ok=True)
     plots.mkdir(parents=True, exist_ok=True)
     failures = []
 
     def attempt(name, action):
+        if only and name.removesuffix(".png") not in only:
+            return
         target = plots / name
         target.unlink(missing_ok=True)
         try:
@@ -647,15 +675,16 @@ def draw(out, plots, model_bench):
 
     # distortion
     points = []
-    try:
-        for corner in HD3_CORNERS:
-            points.extend(hd3_points(out, corner))
-        print("\nTransistor points, extracted core:\n")
-        print(point_table(points) + "\n")
-    except (DatasheetError, spectrum.MeasurementError) as error:
-        points = []
-        failures.append(f"hd3 points: {error}")
-        print(f"hd3 points: {error}", file=sys.stderr)
+    if not only or any(name.startswith("distortion") for name in only):
+        try:
+            for corner in HD3_CORNERS:
+                points.extend(hd3_points(out, corner))
+            print("\nTransistor points, extracted core:\n")
+            print(point_table(points) + "\n")
+        except (DatasheetError, spectrum.MeasurementError) as error:
+            points = []
+            failures.append(f"hd3 points: {error}")
+            print(f"hd3 points: {error}", file=sys.stderr)
 
     def distortion(sweep):
         def action(target):
@@ -706,6 +735,13 @@ def draw(out, plots, model_bench):
 
     attempt("noise.png", noise_plot)
 
+    # supply rejection
+    def psrr_plot(target):
+        curves = {corner: read_psrr(run_folder(out, Run("psrr", corner))) for corner in CORNERS}
+        plot_psrr(plt, target, curves)
+
+    attempt("psrr.png", psrr_plot)
+
     # loops
     margins = {}
     for bench in ("loop_dm", "loop_cm"):
@@ -736,15 +772,18 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("plots", type=Path)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", default="", help="comma-separated plots, by file name without .png")
     arguments = parser.parse_args()
+    only = [name for name in arguments.only.split(",") if name]
 
     model_bench = "model" in benches_of(CONFIG)
     if arguments.action == "run":
-        statuses = simulate_all(arguments.out, runs(model=model_bench), arguments.jobs)
+        every = [run for run in runs(model=model_bench) if not only or run.bench in only]
+        statuses = simulate_all(arguments.out, every, arguments.jobs)
         if failed := [run.name for run, status in statuses.items() if status != 0]:
             print(f"datasheet: {len(failed)} runs failed: {', '.join(failed)}", file=sys.stderr)
 
-    failures = draw(arguments.out, arguments.plots, model_bench)
+    failures = draw(arguments.out, arguments.plots, model_bench, only)
     if not model_bench:
         failures.append(f"the bench model is not in {CONFIG}, so it was not run")
     for failure in failures:
