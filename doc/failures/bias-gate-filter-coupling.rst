@@ -14,4 +14,4 @@ Above its 300 kHz corner the filtered gate psumf of the PMOS output mirrors is h
 3 Fix
 -----
 
-The spine of psumf now runs between those of IREFC and IREFP, which are held to VDD, and noutf beside IREFN and VOCM. That alone gains 1 dB to 2 dB. The current ripple that remains reached the output common mode mostly through the OTA's folding sinks, whose gate is a VSS-referenced copy of IREFN, so the sinks and the other copies of the replica now take their gate through an RC of their own (XRFR, XCFR, about 300 kHz). With the core drawn the rejection is 32.0 dB at 1 MHz and 25.4 dB at 10 MHz at ss_hot, the worst corner, and 35.8 dB to 39.2 dB at 1 MHz at the other corners.
+The spine of psumf now runs between those of IREFC and IREFP, which are held to VDD, and noutf beside IREFN and VOCM. The current ripple that remains reached the output common mode mostly through the OTA's folding sinks, whose gate is a VSS-referenced copy of IREFN, so the sinks and the other copies of the replica now take their gate through an RC of their own (XRFR, XCFR, about 300 kHz). On the first draw of the bias generator that filter alone gave 34.7 dB at ss_hot (an ideal 100 kOhm and 5 pF in a copy of the core's netlist), and with the moved spines and the drawn values 36.5 dB. With the filter and the line caps drawn in the core the rejection is 32.0 dB at 1 MHz and 25.4 dB at 10 MHz at ss_hot, the worst corner, and 35.8 dB to 39.2 dB at 1 MHz at the other corners (extracted).
