@@ -18,6 +18,11 @@ vanlin trim_change: trim code changed while running, output common mode and tail
 VSTEP stepref 0 {trim_step}
 RSTEP stepref 0 1
 
+* length of the run in us, for the slow settling behind the gate filters
+.param stop_us = 3
+VSTOP stopref 0 {stop_us}
+RSTOP stopref 0 1
+
 * ------------------------------------------------------------------------------
 * Source at the common mode, no signal
 * ------------------------------------------------------------------------------
@@ -40,7 +45,7 @@ CLN  outn  0     {cload}
 * ------------------------------------------------------------------------------
 * The trim drivers of drive.inc move every bit that changes with a 10 ns edge
 * starting at 200 ns, and reach the pins through their 10 kOhm. The run lasts
-* 3 us, for the slow tail of the CMFB.
+* stop_us, 3 us by default, for the slow tail of the CMFB.
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 
@@ -74,7 +79,8 @@ alter @vtrim0[pwl] = [ 0 $&level0 200n $&level0 210n $&next0 ]
 
 save v(outp) v(outn) v(vocm) v(xdut.xbias.kick) v(xdut.xbias.hold)
 + @n.xdut.xcore.xota.xm3.nsg13_hv_pmos[ids]
-tran 0.2n 3u 0 0.2n
+let stop_time = @vstop[dc] * 1e-6
+tran 0.2n $&stop_time 0 0.2n
 rusage time
 
 * Every figure is taken from vectors on a 0.2 ns grid, with no meas, so that
