@@ -163,15 +163,15 @@ stress: layout $(STRESS_INC)
 DISTURB     := benches/disturb.toml
 DISTURB_OUT := build/signoff/disturb
 DISTURB_RUNS := \
-	"supply_step tt      supply_step_tt" \
-	"supply_step ss_cold supply_step_ss_cold" \
-	"supply_step ff_hot  supply_step_ff_hot" \
-	"trim_change tt      trim_change_tt_code8 trim_fixed=8" \
-	"trim_change ss_cold trim_change_ss_cold_code8 trim_fixed=8" \
-	"trim_change ff_hot  trim_change_ff_hot_code8 trim_fixed=8" \
-	"trim_change tt      trim_change_tt_production" \
-	"trim_change ss_cold trim_change_ss_cold_production" \
-	"trim_change ff_hot  trim_change_ff_hot_production" \
+	"supply_step tt      supply_step_tt stop_us=10" \
+	"supply_step ss_cold supply_step_ss_cold stop_us=10" \
+	"supply_step ff_hot  supply_step_ff_hot stop_us=10" \
+	"trim_change tt      trim_change_tt_code8 trim_fixed=8 stop_us=10" \
+	"trim_change ss_cold trim_change_ss_cold_code8 trim_fixed=8 stop_us=10" \
+	"trim_change ff_hot  trim_change_ff_hot_code8 trim_fixed=8 stop_us=10" \
+	"trim_change tt      trim_change_tt_production stop_us=10" \
+	"trim_change ss_cold trim_change_ss_cold_production stop_us=10" \
+	"trim_change ff_hot  trim_change_ff_hot_production stop_us=10" \
 	"vocm_open   tt      vocm_open_tt_open" \
 	"vocm_open   tt      vocm_open_tt_100n vocm_cap=100n"
 

@@ -21,6 +21,11 @@ vanlin supply_step: supply step during the full-scale tone, output disturbance
 VSTEP stepref 0 {supply_step}
 RSTEP stepref 0 1
 
+* length of the run in us, for the slow settling behind the gate filters
+.param stop_us = 4
+VSTOP stopref 0 {stop_us}
+RSTOP stopref 0 1
+
 * ------------------------------------------------------------------------------
 * Source, 100 Ohm differential, vppd / 4 peak on each side
 * ------------------------------------------------------------------------------
@@ -45,7 +50,7 @@ CLN  outn  0     {cload}
 * Step and transient
 * ------------------------------------------------------------------------------
 * The tone runs from the start. The supply steps by supply_step with a 10 ns
-* edge at 1 us and the run goes on for 3 us after it. The state before the
+* edge at 1 us and the run goes on to stop_us, 4 us by default. The state before the
 * step is read over the two tone periods that end at the edge.
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
@@ -57,7 +62,8 @@ let supply_high = supply_low + @vstep[dc]
 alter @vdd[pwl] = [ 0 $&supply_low 1u $&supply_low 1.01u $&supply_high ]
 
 save v(outp) v(outn) v(vocm) @n.xdut.xcore.xota.xm3.nsg13_hv_pmos[ids]
-tran 0.1n 4u 0 0.1n
+let stop_time = @vstop[dc] * 1e-6
+tran 0.1n $&stop_time 0 0.1n
 rusage time
 
 * Every figure is taken from vectors on a 0.1 ns grid, with no meas, so that
