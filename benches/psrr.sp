@@ -25,6 +25,11 @@ RSN  srccm inn   50
 * ------------------------------------------------------------------------------
 
 RSUP vdd   vddpin 0.1
+
+* The supply resistance alone sent some mismatch samples' operating points to
+* ngspice's transient fallback during the trim scan. A start at the pin's
+* trim supply keeps them on Newton's path.
+.nodeset v(vddpin)=3.3
 Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vddpin 0 vanlin
 
 CLP  outp  0     {cload}
