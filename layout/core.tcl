@@ -54,8 +54,8 @@ load core
 
 # caps, Cc and the sense caps mirrored about the centre
 row "" "" [list \
-    [cap 32.7 foldp VOP] [cap 10 sense VOP] [cap 45 VDD biasp5] \
-    [cap 10 sense VON] [cap 32.7 foldn VON]]
+    [cap 32.7 foldp VOP] [cap 14.14 sense VOP] [cap 45 VDD biasp5] \
+    [cap 14.14 sense VON] [cap 32.7 foldn VON]]
 
 # Every resistor is one device. Series pieces left nodes that only resistors
 # reach, which float while the devices around them are off and broke the
@@ -65,16 +65,16 @@ row "" "" [list \
 # of biasp5 and sense, which rise from the row below
 row "" "" [list \
     [strips {
-        {1   33.5  IREFN  replica  -16.75 0}
+        {1   29.5  IREFN  replica  -14.75 0}
         {1   28    cref   crep     -14    1}
     }] \
-    [cap 45 VCMO gatea] \
-    [cap 14.14 srca srcb]]
+    [cap 58 VCMO gatea] \
+    [cap 20.6 srca srcb]]
 
 # degeneration, load and sense resistors, the pairs on neighbouring lines in
 # the same sense. No Metal5 here, so the spines pass over.
 row "" "" [list [strips {
-    {1   38.85 srca   srcb    -12    0}
+    {1   19.4  srca   srcb    -12    0}
     {0.5 96    gatep  gatecm  -76    1}
     {0.5 96    gaten  gatecm  -20    2}
     {0.5 96    dummy  gatea   -48    3}
@@ -82,28 +82,28 @@ row "" "" [list [strips {
     {1   77.6  VON    sense    -3    5}
 }]]
 
-# M4 and its common-mode load mirrored, fixed sinks interleaved between
+# M4 mirrored, fixed sinks in common centroid between
 row n VSS [concat \
-    [list [nmos 4.7 0.45 64 VOP gatep VSS] [nmos 4.7 0.45 2 gatep gatecm VSS]] \
-    [interleave ABBAABBAABBAAB [nmos 4.7 0.45 4 foldp replica VSS] [nmos 4.7 0.45 4 foldn replica VSS]] \
-    [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 4.7 0.45 64 VON gaten VSS]]]
+    [list [nmos 4.7 0.45 64 VOP gatep VSS]] \
+    [interleave ABBAABBAABBA [nmos 11 0.9 4 foldp replica VSS] [nmos 11 0.9 4 foldn replica VSS]] \
+    [list [nmos 4.7 0.45 64 VON gaten VSS]]]
 
-# cascodes, CMFB sinks interleaved, NMOS bias
+# cascodes, M4 common-mode load, NMOS bias, CMFB sinks in common centroid
 row n VSS [concat \
-    [list [nmos 10 0.45 30 gatep IREFN foldp] \
-        [nmos 4.7 0.45 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
-        [nmos 4.7 0.45 2 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 4.7 0.45 2 n5src replica VSS]] \
-    [interleave ABBAABBAABBAABBAAB [nmos 4.7 0.45 4 foldp VCMI VSS] [nmos 4.7 0.45 4 foldn VCMI VSS]] \
-    [list [nmos 10 0.45 30 gaten IREFN foldn]]]
+    [list [nmos 10 0.45 30 gatep IREFN foldp] [nmos 4.7 0.45 2 gatep gatecm VSS] \
+        [nmos 9.4 0.9 2 biaspc replica VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
+        [nmos 9.4 0.9 2 rsrc replica VSS] \
+        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 9.4 0.9 2 n5src replica VSS]] \
+    [interleave ABBAABBAABBAABBAABBAABBAABBA [nmos 9.4 0.7 2 foldp VCMI VSS] [nmos 9.4 0.7 2 foldn VCMI VSS]] \
+    [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 10 0.45 30 gaten IREFN foldn]]]
 
 # CMFB output diodes in common centroid, their cascodes and replica
 set dummy_n [nmos 13.3 3.6 2 VSS VSS VSS]
 row n VSS [concat \
     [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
-        [nmos 15 0.45 4 VCMO cref dioa] $dummy_n] \
-    [interleave ABBAABBA [nmos 13.3 3.6 2 dioa gatea VSS] [nmos 13.3 3.6 2 diob dummy VSS]] \
-    [list $dummy_n [nmos 15 0.45 4 dummy cref diob]]]
+        [nmos 15 0.45 8 VCMO cref dioa] $dummy_n] \
+    [interleave ABBAABBA [nmos 13.3 3.6 4 dioa gatea VSS] [nmos 13.3 3.6 4 diob dummy VSS]] \
+    [list $dummy_n [nmos 15 0.45 8 dummy cref diob]]]
 
 # top cascodes, top sources interleaved
 row p VDD [concat \
@@ -120,15 +120,18 @@ row p VDD [list \
 
 row p VDD [list \
     [pmos 5.5 0.5 74 VOP biasp5 VDD] \
-    [pmos 5.5 2 8 IREFC IREFC VDD] [pmos 5.5 2 8 cref IREFC VDD] \
+    [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref IREFC VDD] \
     [pmos 5.5 0.5 74 VON biasp5 VDD]]
 
-# CMFB tails, M3, CMFB pair in common centroid
+# CMFB tails in common centroid
+row p VDD [interleave ABBAABBAABBA [pmos 22 3 4 srca IREFC VDD] [pmos 22 3 4 srcb IREFC VDD]]
+
+# M3, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 11 2 16 srca IREFC VDD] [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
-    [interleave ABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
-    [list $dummy_p [pmos 11 2 16 srcb IREFC VDD]]]
+    [list [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
+    [interleave ABBAABBAABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
+    [list $dummy_p]]
 
 # input pair in common centroid, in its own well on the tail
 set dummy_t [pmos 10 0.4 2 tail tail tail]
@@ -148,13 +151,14 @@ write_rows {
     "Cc, sense caps, M5 gate cap"
     "cascode-gate resistors, CMFB caps"
     "degeneration, load and sense resistors"
-    "M4, common-mode load, fixed sinks"
-    "cascodes, CMFB sinks, NMOS bias"
+    "M4, fixed sinks"
+    "cascodes, common-mode load, NMOS bias, CMFB sinks"
     "CMFB output diodes, cascodes, replica"
     "top cascodes, top sources"
     "M5, PMOS bias"
     "M5, CMFB diode and replica"
-    "CMFB tails, M3, CMFB pair"
+    "CMFB tails"
+    "M3, CMFB pair"
     "input pair"
 }
 

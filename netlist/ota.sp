@@ -19,13 +19,13 @@ XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 * swing reached the top sources and the tail. The 3 pF cap holds the line.
 XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMN5C  biasp5 IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
-XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMN5   n5src  replica VSS    VSS   sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 
 * top cascode gate, two diodes below VDD, 50 uA from the replica gate
 XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMSB   biaspc biaspc stack  VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 
 * ------------------------------------------------------------------------------
 * NMOS bias
@@ -38,11 +38,14 @@ XMSN   biaspc replica VSS    VSS   sg13_hv_nmos w=9.4u   l=0.45u ng=2
 * mismatch sample. The drop is PTAT, so it cannot centre both at every
 * temperature. XMRC holds the drain of XMR at the folding-node voltage, so the
 * fixed sinks mirror it at equal Vds over the corners.
+* XMR, XMSN and XMN5 share the fixed sinks' length, because a mirror from
+* 0.45 um to 0.9 um left the fixed sinks between 0.26 mA and 0.80 mA over the
+* corners. The longer replica sits about 35 mV higher, which XRCAS gives back.
 
-XRCAS  IREFN   replica VSS         rppd         w=1u     l=33.5u
+XRCAS  IREFN   replica VSS         rppd         w=1u     l=29.5u
 * cascode replica at the current density of XMCASP
 XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
-XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=9.4u   l=0.45u ng=2
+XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -70,12 +73,16 @@ XMCN   gaten  biaspc topn   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
 XMCASP gatep  IREFN  foldp  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 XMCASN gaten  IREFN  foldn  VSS    sg13_hv_nmos w=300u   l=0.45u ng=30
 
+* The sinks' current mismatch sets most of the differential offset. Each
+* kind is longer at its old W/L, so its saturation voltage stays and its
+* mismatch falls with the length. The CMFB sinks stop at 0.7 um, because their
+* gates load VCMC and cost common-mode phase margin.
 * fixed sinks 0.7 mA, 14 x the replica, below the 1.0 mA top source
-XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
-XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=131.6u l=0.45u ng=28
-* CMFB sinks 0.9 mA, about 13 x the cascoded CMFB diode in W/L
-XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
-XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=169.2u l=0.45u ng=36
+XMSFP  foldp  replica VSS    VSS   sg13_hv_nmos w=264u   l=0.9u  ng=24
+XMSFN  foldn  replica VSS    VSS   sg13_hv_nmos w=264u   l=0.9u  ng=24
+* CMFB sinks 0.9 mA, about 6.4 x the cascoded CMFB diode in W/L
+XMSCP  foldp  VCMC   VSS    VSS    sg13_hv_nmos w=263.2u l=0.7u  ng=28
+XMSCN  foldn  VCMC   VSS    VSS    sg13_hv_nmos w=263.2u l=0.7u  ng=28
 
 * ------------------------------------------------------------------------------
 * Output stage
