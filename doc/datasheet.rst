@@ -30,8 +30,9 @@ production trim code of its corner (code 8 at tt, 13 at ss, 4 at ff).
 
 The curves and tables of sections 6 to 9 were made by ``make datasheet``
 (each ``signoff sim signoff/vanlin.toml BENCH --corner CORNER`` named below
-with ``--samples 0``) on the design before the second redesign of the CMFB
-and before the bias generator and the feedback network were drawn, with the
+with ``--samples 0``) on the design before the later redesigns of the CMFB
+and the folding sinks and before the bias generator and the feedback network
+were drawn, with the
 extracted core and the bias and feedback schematics. They have not been
 rerun on the present design, whose figures of the same benches at the rows'
 corners are those of section 4.
@@ -146,9 +147,9 @@ the top of the VOCM range and the fast corners its bottom.
 =========
 
 The table below gives every row of the specification with its limit and the
-worst figure over the five corners, from the sign-off run of a clean clone
-(``signoff run`` on each configuration in ``make test``), the run whose
-figures section 3 of the README gives. The source column names the blocks
+worst figure over the five corners, from ``signoff run -j 3`` on each
+configuration at commit 8f4bae3, after the core was redrawn for the margin of
+the DC offsets, the run whose figures section 3 of the README gives. The source column names the blocks
 that each row simulates from their extraction. The mismatch rows take 8
 samples at tt.
 
@@ -162,62 +163,62 @@ samples at tt.
      - Source
    * - Gain at 10 MHz, tt
      - -0.1 to 0.1 dB
-     - -0.021 dB
+     - -0.020 dB
      - tt
      - core, bias and feedback extracted
    * - Gain at 10 MHz
      - -0.2 to 0.2 dB
-     - -0.060 dB
+     - -0.059 dB
      - ff_hot
      - core, bias and feedback extracted
    * - Gain at 10 MHz, drawn feedback network (feedback configuration)
      - -0.2 to 0.2 dB
-     - -0.060 dB
+     - -0.059 dB
      - ff_hot
      - core, bias and feedback extracted
    * - HD3 at 10 MHz, 1.6 Vppd
      - -66 dBc or less
-     - -97.3 dBc
+     - -97.1 dBc
      - ss_cold
      - core, bias and feedback extracted
    * - HD3 under mismatch, 8 samples
      - -66 dBc or less
-     - -109.6 dBc
-     - tt, sample 1
+     - -108.7 dBc
+     - tt, sample 7
      - core, bias and feedback extracted, merged netlists
    * - HD3, stretch
      - -74 dBc or less
-     - -110.7 dBc
+     - -109.9 dBc
      - tt
      - core, bias and feedback extracted
    * - Differential phase margin
      - 55 deg or more
-     - 67.0 deg
+     - 66.0 deg
      - ff_hot
      - core, bias and feedback extracted
    * - Differential phase margin, drawn core (core configuration)
      - 55 deg or more
-     - 67.0 deg
+     - 66.0 deg
      - ff_hot
      - core, bias and feedback extracted
    * - Differential gain margin
      - 6 dB or more
-     - 8.2 dB
+     - 7.7 dB
      - ss_hot
      - core, bias and feedback extracted
    * - Common-mode phase margin
      - 45 deg or more
-     - 66.9 deg
+     - 71.2 deg
      - ff_cold
      - core, bias and feedback extracted
    * - Common-mode gain margin
      - 6 dB or more
-     - 15.9 dB
+     - 14.7 dB
      - ff_cold
      - core, bias and feedback extracted
    * - Output noise, 1 kHz to 20 MHz
      - 90 uVrms or less
-     - 76.4 uVrms
+     - 67.2 uVrms
      - ss_hot
      - core, bias and feedback extracted, ``.noise``
    * - Bias error after trim, 27 C
@@ -242,17 +243,17 @@ samples at tt.
      - bias extracted, alone
    * - Power at tt
      - 33 mW or less
-     - 31.0 mW
+     - 32.2 mW
      - tt
      - core, bias and feedback extracted
    * - Start-up from a 10 us ramp
      - 20 us or less
-     - 10.6 us
+     - 11.2 us
      - ss_cold
      - core, bias and feedback extracted
    * - Model HD3 against transistors at 10 MHz
      - 3 dB or less
-     - 1.27 dB
+     - 1.14 dB
      - tt
      - model against core, bias and feedback extracted
 
@@ -281,42 +282,45 @@ VOCM, and the differential offset is OUTP less OUTN, both in mV.
      - Range
    * - tt
      - 7 to 9
-     - 1.79
-     - 4.46
-     - -7.16 to 8.81
-     - -0.68
-     - 4.25
-     - -9.36 to 7.78
+     - 1.70
+     - 2.78
+     - -5.05 to 6.63
+     - 0.10
+     - 2.59
+     - -6.44 to 4.80
    * - ss_cold
      - 12 to 13
-     - 1.03
-     - 4.73
-     - -8.28 to 8.46
-     - -0.77
-     - 4.34
-     - -9.79 to 8.22
+     - 1.13
+     - 2.89
+     - -5.81 to 6.21
+     - 0.04
+     - 2.61
+     - -6.35 to 4.93
    * - ff_cold
      - 3 to 5
-     - 2.24
-     - 3.90
-     - -5.34 to 8.49
-     - -0.68
-     - 4.55
-     - -9.74 to 8.11
+     - 1.62
+     - 2.47
+     - -4.80 to 6.02
+     - 0.15
+     - 2.63
+     - -6.58 to 5.01
    * - ff_hot
      - 3 to 5
-     - 2.99
-     - 4.02
-     - -5.01 to 9.67
-     - -0.62
-     - 4.23
-     - -9.03 to 7.41
+     - 2.56
+     - 2.60
+     - -3.79 to 7.31
+     - 0.17
+     - 2.56
+     - -6.47 to 4.68
 
-Both sigmas are 5 mV or less at every corner, which the offsets
-configuration holds at the corner where each is worst (30 samples at ss_cold
-for the common mode, ff_cold for the differential offset). Three sigma about
-the mean comes to about 14 mV for either figure, which for the differential
-offset is 0.9 % of the 1.6 Vppd full scale.
+Both sigmas are 3 mV or less at every corner, and the offsets configuration
+holds them to 5 mV at the corner where each is worst (30 samples at ss_cold
+for the common mode, ff_cold for the differential offset). Over 90 samples,
+from three draws of 30, the common-mode sigma is 2.76 mV or less and the
+differential one 2.74 mV or less at the four corners (vanlin runs outside CI,
+section 16). Three sigma about the mean comes to about 8.3 mV for either
+figure, which for the differential offset is 0.5 % of the 1.6 Vppd full
+scale.
 
 6 Distortion against frequency and amplitude
 ============================================
@@ -624,7 +628,9 @@ Each block is drawn by one Magic script from the PDK's device generators
 (``make layout``), and the figures below are drawn from its GDS with the rows
 that the script names. The table below gives the bounding boxes, and the
 areas and wiring capacitance that ``signoff run`` reports for each block's
-own configuration in ``make test`` on a clean clone.
+own configuration, in ``make test`` on a clean clone for the bias generator
+and the feedback network and with ``-j 3`` at commit 8f4bae3 for the
+redrawn core.
 
 .. list-table::
    :header-rows: 1
@@ -636,9 +642,9 @@ own configuration in ``make test`` on a clean clone.
      - Extracted wiring (fF)
    * - core (ota and cmfb)
      - ``layout/core.tcl``
-     - 195.0 x 435.8
-     - 84981
-     - 3545
+     - 195.0 x 497.0
+     - 96915
+     - 4554
    * - bias generator
      - ``layout/bias.tcl``
      - 171.0 x 574.6
@@ -650,10 +656,10 @@ own configuration in ``make test`` on a clean clone.
      - 8991
      - 268
 
-The input pair, the CMFB pair, its split tails and its output diodes are
-interdigitated in common centroid with dummies, the fixed and CMFB-driven
-folding sinks and the top sources interleaved between the two sides, and M4
-and M5 of the two sides mirrored about the centre line. Every resistor of the
+The input pair, the CMFB pair and its output diodes are interdigitated in
+common centroid with dummies, the CMFB's split tails and both kinds of folding
+sink in common centroid, the top sources interleaved between the two sides,
+and M4 and M5 of the two sides mirrored about the centre line. Every resistor of the
 core is one device. In the bias generator the pair XM1 : XM2 is cross-coupled
 over two rows in units of 5 fingers, XRHT lies as one strip between two
 dummy strips, the 51 trim DAC units stand in three

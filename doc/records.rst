@@ -16,9 +16,11 @@ feedback network were drawn, and have not been rerun since, except where
 section 14 gives a run of the present design. Section 9 keeps the records of
 the first cut, which are schematic with estimated wire loads and predate the
 changes of DR14 to DR20. Section 11 compares the phasor model with the
-transistors, and its model figures are marked as such. Sections 12 to 15 name
-their design and views. Each whole-circuit run applies the production trim
-code of its corner first.
+transistors, and its model figures are marked as such. Sections 12 to 16 name
+their design and views. Section 16 redrew the core for the offsets' margin
+after sections 13 to 15 were made, and gives the rows of the specification on
+the redrawn core. Each whole-circuit run applies the production trim code of
+its corner first.
 
 1 Operating point over the corners
 ==================================
@@ -2879,3 +2881,897 @@ netlist gives the worse HD3 (2.4 dB) and the worse HD2 (2.7 dB), so the row
 hd3_mismatch and the HD2 under mismatch of section 11.4 are read
 pessimistically. One split run took about 11 CPU-minutes against about 1.2
 for the merged one.
+
+
+16 Offsets over 90 samples
+==========================
+
+A sigma from 30 samples scatters by about 13 % between draws, so the two
+offset rows, at 5 mV over 30 samples, can fail on a new draw of a design that
+has not changed (DR31). The design target is therefore a sigma of 4 mV or less
+over 90 samples at tt, ss_cold, ff_cold and ff_hot, pooled from three draws of
+30: the default draw and the draws of ``--seed 7`` and ``--seed 11``. Every
+figure of this section comes from the offset bench on the offsets
+configuration's netlists, that is the split netlist of the extracted core with
+the bias and feedback schematics, unless a table says schematic. Each draw was
+run as ``signoff sim signoff/offsets.toml offset --corner CORNER --samples 30
+[--seed N] -j 3``, with ``-D core_netlist`` and ``-D blocks`` pointing at a
+frozen copy of the design's split netlist and block netlists, so that later
+edits could not reach a run in progress. A pooled sigma is the sample standard
+deviation of the 90 figures about their common mean.
+
+16.1 Before
+-----------
+
+The design of section 13.6 (commit 439c3ae) gave the figures below, in mV
+(folders ``build/off90/before_CORNER_seedN``, N being ``default``, 7 or 11,
+and the frozen copy in ``build/off90/before_design``). The default draw
+reproduces section 13.6 to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - Codes
+     - vcm_error_mv mean
+     - sigma
+     - range
+     - offset_mv mean
+     - sigma
+     - range
+   * - tt
+     - default
+     - 7 to 9
+     - 1.79
+     - 4.46
+     - -7.16 to 8.81
+     - -0.68
+     - 4.25
+     - -9.36 to 7.78
+   * - 
+     - seed 7
+     - 8 to 10
+     - 2.81
+     - 6.03
+     - -9.18 to 13.54
+     - 0.64
+     - 5.09
+     - -7.29 to 12.27
+   * - 
+     - seed 11
+     - 7 to 9
+     - 2.05
+     - 4.08
+     - -4.64 to 9.72
+     - 1.45
+     - 4.62
+     - -6.82 to 10.41
+   * - 
+     - pooled, 90
+     - 7 to 10
+     - 2.22
+     - 4.89
+     - -9.18 to 13.54
+     - 0.47
+     - 4.70
+     - -9.36 to 12.27
+   * - ss_cold
+     - default
+     - 12 to 13
+     - 1.03
+     - 4.73
+     - -8.28 to 8.46
+     - -0.77
+     - 4.34
+     - -9.79 to 8.22
+   * - 
+     - seed 7
+     - 12 to 14
+     - 2.11
+     - 6.25
+     - -10.43 to 12.96
+     - 0.75
+     - 4.96
+     - -7.24 to 11.82
+   * - 
+     - seed 11
+     - 12 to 14
+     - 1.29
+     - 4.17
+     - -5.58 to 8.98
+     - 1.49
+     - 4.66
+     - -7.25 to 10.58
+   * - 
+     - pooled, 90
+     - 12 to 14
+     - 1.48
+     - 5.09
+     - -10.43 to 12.96
+     - 0.49
+     - 4.70
+     - -9.79 to 11.82
+   * - ff_cold
+     - default
+     - 3 to 5
+     - 2.24
+     - 3.90
+     - -5.34 to 8.49
+     - -0.68
+     - 4.55
+     - -9.74 to 8.11
+   * - 
+     - seed 7
+     - 3 to 5
+     - 3.16
+     - 5.45
+     - -7.82 to 12.44
+     - 0.63
+     - 5.75
+     - -8.27 to 13.45
+   * - 
+     - seed 11
+     - 3 to 5
+     - 2.59
+     - 3.70
+     - -3.32 to 10.52
+     - 1.65
+     - 5.04
+     - -6.88 to 11.67
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 2.66
+     - 4.39
+     - -7.82 to 12.44
+     - 0.53
+     - 5.17
+     - -9.74 to 13.45
+   * - ff_hot
+     - default
+     - 3 to 5
+     - 2.99
+     - 4.02
+     - -5.01 to 9.67
+     - -0.62
+     - 4.23
+     - -9.03 to 7.41
+   * - 
+     - seed 7
+     - 3 to 5
+     - 3.92
+     - 5.62
+     - -7.11 to 13.88
+     - 0.55
+     - 5.27
+     - -7.74 to 12.69
+   * - 
+     - seed 11
+     - 3 to 5
+     - 3.30
+     - 3.90
+     - -2.92 to 10.97
+     - 1.40
+     - 4.63
+     - -6.41 to 10.24
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 3.40
+     - 4.55
+     - -7.11 to 13.88
+     - 0.44
+     - 4.75
+     - -9.03 to 12.69
+
+Pooled over 90 samples, the common-mode sigma is 4.39 mV to 5.09 mV and the
+differential one 4.70 mV to 5.17 mV. Every draw of seed 7 misses the 5 mV rows
+in at least one figure, and the common mode is worst at ss_cold, the
+differential offset at ff_cold, as in section 13.6.
+
+16.2 Shares by device group
+---------------------------
+
+The shares were found at the corner where each figure is worst, with
+``vanlin.offset_shares`` on copies of the same netlists (``python3 -m
+vanlin.offset_shares write build/off90/shares_before``, then ``python3 -m
+vanlin.offset_shares run build/off90/shares_before --samples 30 --corner
+CORNER --jobs 3 --groups ...``, folders
+``build/off90/shares_before/runs/GROUP``, extracted, split netlist, default
+draw). Only the groups that carried a share in section 13.4 were run: the four
+CMFB groups at ss_cold, and the input pair, top sources, both kinds of folding
+sink and the other core devices at ff_cold. The table below gives each group's
+sigma in mV and its share of the sum of the run groups' variances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Corner
+     - Common mode
+     - Share
+     - Differential
+     - Share
+   * - CMFB output diodes (XMDA, XMDB)
+     - ss_cold
+     - 4.47
+     - 70 %
+     - 0.00
+     - 
+   * - CMFB split tails (XMTA, XMTB)
+     - ss_cold
+     - 2.81
+     - 28 %
+     - 0.00
+     - 
+   * - CMFB pair (XMPA, XMPB)
+     - ss_cold
+     - 0.83
+     - 2 %
+     - 0.00
+     - 
+   * - diode cascodes (XMDAC, XMDBC)
+     - ss_cold
+     - 0.24
+     - 0.2 %
+     - 0.00
+     - 
+   * - CMFB-driven sinks (XMSCP, XMSCN)
+     - ff_cold
+     - 0.01
+     - 
+     - 4.22
+     - 51 %
+   * - fixed folding sinks (XMSFP, XMSFN)
+     - ff_cold
+     - 0.01
+     - 
+     - 3.79
+     - 41 %
+   * - input pair (M1, M2)
+     - ff_cold
+     - 0.00
+     - 
+     - 1.09
+     - 3 %
+   * - other core devices (bias, replicas, M4 gate CM load, dummies)
+     - ff_cold
+     - 0.09
+     - 
+     - 1.05
+     - 3 %
+   * - top sources (XMTP, XMTN)
+     - ff_cold
+     - 0.01
+     - 
+     - 0.85
+     - 2 %
+
+The sum of the groups' variances exceeds the whole circuit's on the same
+draw (5.35 mV against 4.73 mV for the common mode, 5.93 mV against 4.55 mV
+for the differential offset), within what 30 samples a group allow. The
+output diodes and the split tails set the common mode, and the two kinds of
+folding sink set 91 % of the differential offset. The tails' share has grown
+since section 13.4, because the degeneration of 10 kOhm multiplies their
+current mismatch as it does the diodes'.
+
+16.3 Redesign
+-------------
+
+A sink's current mismatch from its threshold offset falls with its gate
+area at a given gm/Id. Each kind of folding sink was therefore lengthened at
+its old W/L, which keeps its saturation voltage and so the room below the
+gate of M4. The fixed sinks sit on a bias line and went to 0.9 um, twice the
+length. The CMFB sinks load VCMC, and went only to 0.7 um. The replica XMR and
+the two devices that share its gate followed the fixed sinks to 0.9 um, and
+XRCAS was shortened (failure note on the fixed sinks mirrored across two
+lengths).
+
+The CMFB's own error is its input offset. A relative current mismatch of the
+tails or the output diodes reaches it multiplied by the tail current over the
+degenerated transconductance, about 1 V. At a given loop gain the diodes'
+share falls only with their area, and their gate, through XCDA, loads VCMC,
+whose pole the lead of XCDEG offsets. The tails load no loop node, so they
+grew to 3 um at their old W/L. For the diodes the scaling of section 13.5 was
+taken once more: twice the current into twice the pair, diodes and diode
+cascodes, at half the degeneration, which keeps the loop gain and doubles the
+diodes' gm. Longer diodes cost phase margin faster than the current does.
+
+The schematic trials below were run on copies of the block netlists with the
+trial's sizes, through the benches of ``signoff/vanlin.toml`` (loop_cm and
+vocm_step at ff_cold, ``--schematic``, folders ``build/trials/TRIAL_*``). The
+design before read 67.5 deg at 89.8 MHz with a 0.69 % overshoot there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial, schematic, ff_cold
+     - pm_cm (deg)
+     - Crossover (MHz)
+     - VOCM step overshoot (%)
+   * - tails 352u / 4u at 200 uA (c1)
+     - 70.6
+     - 98.3
+     - 0.70
+   * - CMFB sinks 263.2u / 0.7u (d1b)
+     - 55.6
+     - 63.6
+     - 7.74
+   * - as d1b, XCDEG 17 um square (e1)
+     - 60.8
+     - 74.7
+     - 6.32
+   * - tails as c1, diodes 106.4u / 5.4u (e3)
+     - 57.9
+     - 102.1
+     - not run
+   * - tails at 4 um, 1.5 times the current, XCDEG 17.32 um square (e5)
+     - 68.4
+     - 109.3
+     - 7.49
+   * - both sinks longer, 1.5 times the current, XCDEG 20 um square (f2)
+     - 61.2
+     - 91.4
+     - 13.96
+   * - both sinks longer, twice the current, XCDEG 20 um square (g3)
+     - 58.7
+     - 85.1
+     - not run
+   * - as g3, XCDEG 24.5 um, XCDA 58 um square (i2)
+     - 64.9
+     - 94.8
+     - 19.67
+   * - attempt 1 (a1)
+     - 64.7
+     - 90.7
+     - 20.82
+   * - attempt 1, pair back to 160u (j5)
+     - 64.7
+     - 110.6
+     - 5.65
+   * - attempt 1, XCFP and XCFN 14.14 um square (j4)
+     - 70.2
+     - 107.3
+     - 8.62
+   * - attempt 1, XCFP and XCFN 14.14 um, XCDEG 20.6 um square (j7, attempt 2)
+     - 71.4
+     - 83.6
+     - 3.90
+   * - attempt 2, XCDA 45 um square (k1)
+     - 65.5
+     - 95.6
+     - 10.06
+   * - attempt 2, CMFB sinks 338.4u / 0.9u (k2)
+     - 64.5
+     - 70.1
+     - 9.01
+   * - attempt 2, diodes 212.8u / 4.5u (k3)
+     - 64.3
+     - 87.3
+     - 10.70
+
+The longer CMFB sinks cost 12 deg and longer diodes 13 deg, while 1.5 times
+the current cost 2 deg. At twice the current XCDA had to grow with the
+diodes. The lead of a larger XCDEG
+buys the phase back but lets a VOCM step overshoot, because its zero then
+lies below the crossover. The VOCM step also met the doubled pair's gate,
+which the feed-forward caps of the sense had to follow (failure note on the
+VOCM step overshoot after the third CMFB scaling).
+
+16.4 Attempts
+-------------
+
+Two designs were drawn, and attempt 2 is the design of commit 8f4bae3. The
+device changes are listed below, with the design before them. Widths are
+totals, and the fingers are the drawn ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Attempt 1
+     - Attempt 2, final
+   * - XMSFP, XMSFN (fixed sinks)
+     - 131.6u / 0.45u, 28 fingers
+     - 264u / 0.9u, 24 fingers
+     - as attempt 1
+   * - XMR, XMSN, XMN5 (replica and its gate line)
+     - 9.4u / 0.45u, 2 fingers
+     - 18.8u / 0.9u, 2 fingers
+     - as attempt 1
+   * - XRCAS
+     - 33.5 um
+     - 29.5 um
+     - as attempt 1
+   * - XMSCP, XMSCN (CMFB sinks)
+     - 169.2u / 0.45u, 36 fingers
+     - 263.2u / 0.7u, 28 fingers
+     - as attempt 1
+   * - XMBC, XMTR
+     - 44u / 2u, 8 fingers
+     - 66u / 3u, 6 fingers
+     - as attempt 1
+   * - XMTA, XMTB (split tails)
+     - 176u / 2u, 16 fingers, 200 uA
+     - 528u / 3u, 24 fingers, 400 uA
+     - as attempt 1
+   * - XMPA, XMPB (CMFB pair)
+     - 160u / 0.4u, 16 fingers
+     - 320u / 0.4u, 32 fingers
+     - as attempt 1
+   * - XRDEG
+     - 38.85 um, about 10 kOhm
+     - 19.4 um, about 5 kOhm
+     - as attempt 1
+   * - XCDEG
+     - 14.14 um square
+     - 24.5 um square
+     - 20.6 um square
+   * - XMDA, XMDB (output diodes)
+     - 106.4u / 3.6u, 8 fingers
+     - 212.8u / 3.6u, 16 fingers
+     - as attempt 1
+   * - XMDAC, XMDBC
+     - 60u / 0.45u, 4 fingers
+     - 120u / 0.45u, 8 fingers
+     - as attempt 1
+   * - XCDA
+     - 45 um square
+     - 58 um square
+     - as attempt 1
+   * - XCFP, XCFN
+     - 10 um square
+     - 10 um square
+     - 14.14 um square
+
+In the drawn core the fixed sinks (12 units of 4 fingers) and the CMFB sinks
+(28 units of 2 fingers) lie in common centroid, the split tails have a row of
+their own in common centroid (12 units of 4 fingers of 22 um), and the CMFB
+pair (16 units) and the output diodes (8 units of 4 fingers) keep their
+common-centroid rows with their dummies. The common-mode loads XMLP and XMLN
+moved next to the cascodes, mirrored about the centre line. The core grew from
+195.0 um x 435.8 um to 195.0 um x 497.0 um (96915 um2).
+
+Attempt 1 was drawn, passed DRC and LVS, and was run through loop_cm, loop_dm,
+vocm_step and op at the five corners on its extraction (``signoff sim
+signoff/vanlin.toml loop_cm loop_dm vocm_step op --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3``, folder
+``build/att/a1_loops``, extracted core with merged fingers, every block
+extracted). pm_cm read 62.9 deg at ff_cold and the loops held, but a 20 mV
+VOCM step overshot by 19.1 % at ff_cold, 16.4 % at ff_hot and 9.7 % at tt,
+against 10 %. It was not taken to the offset runs. The cause and the fix are
+in the failure note on the VOCM step overshoot after the third CMFB scaling.
+
+Attempt 2 changed XCFP, XCFN and XCDEG only. The same run on its extraction
+(folder ``build/att/a2_loops``) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_cm (deg)
+     - Crossover cm (MHz)
+     - gm_cm (dB)
+     - VOCM step overshoot (%)
+     - Settling 1 % (ns)
+     - pm_dm (deg)
+     - gm_dm (dB)
+   * - tt
+     - 79.5
+     - 89.7
+     - 14.86
+     - 0.36
+     - 134
+     - 71.6
+     - 7.92
+   * - ss_cold
+     - 83.9
+     - 85.0
+     - 15.08
+     - 0.39
+     - 258
+     - 75.8
+     - 8.03
+   * - ss_hot
+     - 84.9
+     - 84.3
+     - 14.97
+     - 0.34
+     - 324
+     - 74.1
+     - 7.75
+   * - ff_cold
+     - 71.2
+     - 95.5
+     - 14.65
+     - 0.51
+     - 97
+     - 68.2
+     - 8.05
+   * - ff_hot
+     - 73.2
+     - 92.5
+     - 14.75
+     - 0.33
+     - 107
+     - 66.0
+     - 7.83
+
+The op bench in the same run gave the headroom margins below, in mV, the
+minimum over a full-scale 10 MHz tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M3
+     - M5
+     - Top
+     - Sink
+     - Cascode
+     - CMFB tail
+     - Fixed sink to top source
+     - M4 from K3gm null (mV)
+   * - tt
+     - 1039
+     - 1362
+     - 693
+     - 163
+     - 258
+     - 638
+     - 0.655
+     - +3.2
+   * - ss_cold
+     - 577
+     - 1000
+     - 792
+     - 143
+     - 394
+     - 319
+     - 0.654
+     - +0.4
+   * - ss_hot
+     - 565
+     - 918
+     - 680
+     - 207
+     - 232
+     - 237
+     - 0.658
+     - +35.4
+   * - ff_cold
+     - 1516
+     - 1806
+     - 704
+     - 130
+     - 273
+     - 1056
+     - 0.652
+     - -23.7
+   * - ff_hot
+     - 1505
+     - 1726
+     - 596
+     - 168
+     - 135
+     - 970
+     - 0.656
+     - +7.2
+
+The thinnest margins are again the sinks at ff_cold (130 mV) and the
+cascodes at ff_hot (135 mV), against 129 mV and 124 mV in section 1. The CMFB
+tails keep their W/L and so their margin (237 mV at ss_hot, 245 mV in
+section 1).
+
+16.5 After
+----------
+
+Attempt 2 gave the figures below over the same three draws, in mV (folders
+``build/off90/a2_CORNER_seedN``, frozen copy in ``build/off90/a2_design``,
+extracted, split netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - Codes
+     - vcm_error_mv mean
+     - sigma
+     - range
+     - offset_mv mean
+     - sigma
+     - range
+   * - tt
+     - default
+     - 7 to 9
+     - 1.70
+     - 2.78
+     - -5.05 to 6.63
+     - 0.10
+     - 2.59
+     - -6.44 to 4.80
+   * - 
+     - seed 7
+     - 8 to 10
+     - 2.63
+     - 2.48
+     - -2.44 to 8.07
+     - 0.51
+     - 2.43
+     - -4.84 to 4.70
+   * - 
+     - seed 11
+     - 7 to 9
+     - 1.88
+     - 2.81
+     - -5.25 to 9.86
+     - -0.79
+     - 2.92
+     - -7.70 to 3.67
+   * - 
+     - pooled, 90
+     - 7 to 10
+     - 2.07
+     - 2.70
+     - -5.25 to 9.86
+     - -0.06
+     - 2.68
+     - -7.70 to 4.80
+   * - ss_cold
+     - default
+     - 12 to 13
+     - 1.13
+     - 2.89
+     - -5.81 to 6.21
+     - 0.04
+     - 2.61
+     - -6.35 to 4.93
+   * - 
+     - seed 7
+     - 12 to 14
+     - 2.02
+     - 2.52
+     - -3.13 to 7.39
+     - 0.50
+     - 2.48
+     - -4.92 to 4.82
+   * - 
+     - seed 11
+     - 12 to 14
+     - 1.40
+     - 2.88
+     - -6.33 to 9.62
+     - -0.77
+     - 2.88
+     - -7.59 to 3.22
+   * - 
+     - pooled, 90
+     - 12 to 14
+     - 1.52
+     - 2.76
+     - -6.33 to 9.62
+     - -0.08
+     - 2.69
+     - -7.59 to 4.93
+   * - ff_cold
+     - default
+     - 3 to 5
+     - 1.62
+     - 2.47
+     - -4.80 to 6.02
+     - 0.15
+     - 2.63
+     - -6.58 to 5.01
+   * - 
+     - seed 7
+     - 3 to 5
+     - 2.64
+     - 2.33
+     - -1.89 to 7.68
+     - 0.61
+     - 2.48
+     - -4.65 to 4.88
+   * - 
+     - seed 11
+     - 3 to 5
+     - 1.84
+     - 2.51
+     - -3.83 to 8.99
+     - -0.81
+     - 2.99
+     - -7.86 to 3.87
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 2.03
+     - 2.45
+     - -4.80 to 8.99
+     - -0.02
+     - 2.74
+     - -7.86 to 5.01
+   * - ff_hot
+     - default
+     - 3 to 5
+     - 2.56
+     - 2.60
+     - -3.79 to 7.31
+     - 0.17
+     - 2.56
+     - -6.47 to 4.68
+   * - 
+     - seed 7
+     - 3 to 5
+     - 3.52
+     - 2.38
+     - -1.26 to 8.86
+     - 0.50
+     - 2.38
+     - -4.76 to 4.63
+   * - 
+     - seed 11
+     - 3 to 5
+     - 2.66
+     - 2.67
+     - -3.63 to 10.17
+     - -0.80
+     - 2.97
+     - -7.76 to 4.08
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 2.91
+     - 2.56
+     - -3.79 to 10.17
+     - -0.04
+     - 2.68
+     - -7.76 to 4.68
+
+Pooled over 90 samples, the common-mode sigma is 2.45 mV to 2.76 mV and the
+differential one 2.68 mV to 2.74 mV, against 4.39 mV to 5.17 mV before, and no
+draw of 30 exceeds 2.99 mV. The common mode is still worst at ss_cold and the
+differential offset at ff_cold, so the rows of ``signoff/offsets.toml`` stay
+at those corners. The mean common-mode error of 1.5 mV to 2.9 mV is
+systematic and has not changed.
+
+``signoff run -j 3 signoff/offsets.toml`` (folder ``build/att/a2_offsets``)
+ends in SIGNOFF PASS with vcm_error_sigma at 2.89 mV (ss_cold) and
+offset_sigma at 2.63 mV (ff_cold), the default draws of the table above.
+
+16.6 Rows of the specification
+------------------------------
+
+``signoff run -j 3 signoff/vanlin.toml`` on attempt 2 (folder
+``build/att/a2_vanlin``, every block extracted, the core and the bias
+generator with their fingers merged) ends in SIGNOFF PASS, with both planted
+faults caught. The table below gives its figures at each corner, with the
+production code of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - HD3 (dBc)
+     - Gain (dB)
+     - pm_dm (deg)
+     - gm_dm (dB)
+     - pm_cm (deg)
+     - gm_cm (dB)
+     - f_u dm (MHz)
+     - Noise (uVrms)
+     - Start-up (us)
+     - Power (mW)
+   * - tt
+     - 8
+     - -109.9
+     - -0.020
+     - 71.6
+     - 7.92
+     - 79.5
+     - 14.85
+     - 298
+     - 59.5
+     - 9.5
+     - 32.2
+   * - ss_cold
+     - 13
+     - -97.1
+     - +0.010
+     - 75.8
+     - 8.03
+     - 83.9
+     - 15.08
+     - 264
+     - 54.4
+     - 11.2
+     - 23.4
+   * - ss_hot
+     - 13
+     - -113.3
+     - +0.011
+     - 74.1
+     - 7.75
+     - 84.9
+     - 14.97
+     - 280
+     - 67.2
+     - 11.2
+     - 34.5
+   * - ff_cold
+     - 4
+     - -108.3
+     - -0.057
+     - 68.2
+     - 8.05
+     - 71.2
+     - 14.65
+     - 316
+     - 50.7
+     - 8.4
+     - 28.8
+   * - ff_hot
+     - 4
+     - -102.0
+     - -0.0585
+     - 66.0
+     - 7.83
+     - 73.2
+     - 14.75
+     - 332
+     - 62.7
+     - 8.2
+     - 42.0
+
+HD3 under mismatch reads -108.7 dBc at worst (tt, sample 7, 8 samples), the
+model agrees with the transistors to 1.14 dB at tt, and the trim rows, whose
+bench runs the bias generator alone, read as before (0.84 %, 1.18 % under
+mismatch). Power is a row at tt only and reads 32.2 mW against 33 mW, 1.2 mW
+more than before, because the split tails of the CMFB now draw 0.4 mA more.
+The output noise fell from 76.4 uVrms to 67.2 uVrms at ss_hot, because the
+longer sinks make less flicker noise. Start-up at ss_cold rose from 10.6 us to
+11.2 us.
+
+``signoff run -j 3 signoff/core.toml`` (folder ``build/att/a2_core``) ends in
+SIGNOFF PASS on the new layout: DRC clean, LVS matched, pm_dm 66.05 deg at
+ff_hot, the planted layout fault caught, 4554 fF of extracted wiring.
+``python3 -m vanlin.layout_rules build/layout/core.gds`` passes (LU.b and the
+wide-metal rules). ``signoff run -j 3 signoff/feedback.toml`` (folder
+``build/att/a2_feedback``) passes with a gain of -0.0585 dB at ff_hot.
+
+The op bench with 8 mismatch samples at ff_cold and ff_hot (``signoff sim
+signoff/vanlin.toml op --corner ff_cold,ff_hot --samples 8 -j 3``, folder
+``build/att/a2_op8``, merged netlists, so the length mismatch is overstated)
+gave the smallest margins below, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot
+   * - Fixed sinks
+     - 124.4 to 138.9
+     - 161.7 to 177.6
+   * - CMFB sinks
+     - 125.0 to 146.2
+     - 162.9 to 185.3
+   * - NMOS cascodes
+     - 260.2 to 276.9
+     - 122.1 to 139.8
+   * - Top sources
+     - 695.0 to 715.3
+     - 585.5 to 608.9
+   * - Output common mode at VOCM = 1.2 V (V)
+     - 1.1949 to 1.2060
+     - 1.1939 to 1.2071
+   * - Tail current (mA)
+     - 0.965 to 1.011
+     - 1.422 to 1.476
+
+Every margin keeps the 0.1 V rule in every sample, the smallest being
+122.1 mV on a cascode at ff_hot and 124.4 mV on a fixed sink at ff_cold,
+against 116.3 mV and 117.3 mV in section 2. Not run on attempt 2: the runs of
+sections 4 to 12, 14 and 15 and the datasheet's curves.
