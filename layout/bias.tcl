@@ -17,21 +17,11 @@ cd $out
 # ------------------------------------------------------------------------------
 # Spines
 # ------------------------------------------------------------------------------
-# Spines may cross any row but the filter caps' at the top, where only the
-# gap at the centre is free of Metal5. The nets that reach the top edge or
-# the caps' tracks have their spines in that gap. psumf runs between lines
-# held to VDD and noutf beside lines held to VSS, because a filtered gate
-# follows whatever its wiring couples to.
+# Spines may cross any row, since Metal5 carries nothing else here.
 
 array set spine {
-    VDD   {-84 3 84 3}
-    VSS   {-79 3 79 3}
-    IREFC {-7.5 0.6}
-    psumf {-4.5 0.6}
-    IREFP {-1.5 0.6}
-    IREFN {1.5 0.6}
-    noutf {4.5 0.6}
-    VOCM  {7.5 0.6}
+    VDD {-84 3 84 3}
+    VSS {-79 3 79 3}
 }
 set x -69
 foreach net {
@@ -39,8 +29,8 @@ foreach net {
     c3 c2 c1 c0 u9 u3 u2 u1 u0 mdd ndac psum ncasc hdet hold
     ncore m2d nstack pcore kick pcasc m5d
     mnmd mopd mocd nout mtd mobd mond momd
+    IREFP IREFC IREFN VOCM
 } {
-    if {$x > -12 && $x < 12} { set x 12 }
     set spine($net) [list $x 0.6]
     set x [expr {$x + 3}]
 }
@@ -56,14 +46,11 @@ row n VSS [list \
     [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS]]
 
 # XRHT one device between dummy strips, because pieces in series left nodes
-# that only resistors reach, which float at the start of an operating point.
-# The gate filter resistors above them need no matching.
+# that only resistors reach, which float at the start of an operating point
 row n VSS [list [strips {
-    {0.5 144 VSS  VSS   -74 0}
-    {0.5 144 hsrc hmid  -72 1}
-    {0.5 144 VSS  VSS   -70 2}
-    {0.5 144 psum psumf -68 3}
-    {0.5 144 nout noutf -66 4}
+    {0.5 144 VSS  VSS  -74 0}
+    {0.5 144 hsrc hmid -72 1}
+    {0.5 144 VSS  VSS  -70 2}
 }]]
 
 # open-pin pull-downs beside their switches, hold detector
@@ -111,8 +98,8 @@ row n VSS [list \
 # cascodes above in the same order
 set outputs PCMPMCMPCMCPCPM
 row n VSS [arrange d${outputs}d [dict create \
-    M [nmos 9 4 1 mnmd nout VSS] P [nmos 9 4 1 mopd noutf VSS] \
-    C [nmos 9 4 1 mocd noutf VSS] d [nmos 9 4 1 VSS VSS VSS]]]
+    M [nmos 9 4 1 mnmd nout VSS] P [nmos 9 4 1 mopd nout VSS] \
+    C [nmos 9 4 1 mocd nout VSS] d [nmos 9 4 1 VSS VSS VSS]]]
 row n VSS [arrange $outputs [dict create \
     M [nmos 9 1 1 nout ncasc mnmd] P [nmos 9 1 1 IREFP ncasc mopd] \
     C [nmos 9 1 1 IREFC ncasc mocd]]]
@@ -138,16 +125,12 @@ row p hmid [list [pmos 2 0.4 1 hdet VOCM hmid]]
 # interdigitated, cascodes above in the same order
 set mirror MNBTNBMTBMNTNMBTBMN
 row p VDD [arrange d${mirror}d [dict create \
-    T [pmos 24 4 1 mtd psum VDD] B [pmos 24 4 1 mobd psumf VDD] \
-    N [pmos 24 4 1 mond psumf VDD] M [pmos 24 4 1 momd psumf VDD] \
+    T [pmos 24 4 1 mtd psum VDD] B [pmos 24 4 1 mobd psum VDD] \
+    N [pmos 24 4 1 mond psum VDD] M [pmos 24 4 1 momd psum VDD] \
     d [pmos 24 4 1 VDD VDD VDD]]]
 row p VDD [arrange $mirror [dict create \
     T [pmos 24 1 1 psum pcasc mtd] B [pmos 24 1 1 ibout pcasc mobd] \
     N [pmos 24 1 1 IREFN pcasc mond] M [pmos 24 1 1 nout pcasc momd]]]
-
-# gate filter caps, each plate of the PMOS one on VDD and of the NMOS one on
-# VSS, with the gap for the spines between them
-row "" "" [list [cap 58 psumf VDD 0 80] [gap 20] [cap 58 noutf VSS 0 80]]
 
 spines
 
@@ -161,7 +144,7 @@ ports {VDD VSS}
 
 write_rows {
     "XRTEST, XR1, dummy segments"
-    "XRHT between dummy strips, gate filter resistors"
+    "XRHT between dummy strips"
     "trim pull-downs and switches, hold detector"
     "trim DAC units 1"
     "trim DAC cascodes 1"
@@ -179,7 +162,6 @@ write_rows {
     "supply-release replica XMHP"
     "PMOS output mirror"
     "PMOS output cascodes"
-    "gate filter caps"
 }
 
 select top cell

@@ -26,7 +26,8 @@ array set spine {
     VON     {81 3}
     foldp   {-76 1}
     foldn   {76 1}
-    IREFP   {-6 0.6}
+    IREFP   {-50 0.6}
+    irefpf  {-6 0.6}
     sense   {66 0.6}
     dummy   {-30 0.6}
     gatep   {-25 0.6}
@@ -36,7 +37,8 @@ array set spine {
     replica {-10 0.6}
     cref    {-35 0.6}
     crep    {45 0.6}
-    IREFC   {6 0.6}
+    IREFC   {50 0.6}
+    irefcf  {6 0.6}
     tail    {10 0.6}
     VCMO    {15 0.6}
     gatea   {20 0.6}
@@ -82,6 +84,8 @@ row "" "" [list [strips {
     {1   77.6  VOP    sense   -74.6  4}
     {1   77.6  VON    sense    -3    5}
     {0.5 144   replica replicaf -72  6}
+    {0.5 144   IREFP  irefpf  -66    7}
+    {0.5 144   IREFC  irefcf  -64    8}
 }]]
 
 # M4 mirrored, fixed sinks in common centroid between
@@ -110,7 +114,7 @@ row n VSS [concat \
 # top cascodes, top sources interleaved
 row p VDD [concat \
     [list [pmos 10 0.4 20 gatep biaspc topp]] \
-    [interleave ABBAABBAABBAABBAABBAABBAABBAABBA [pmos 5.5 0.5 4 topp IREFP VDD] [pmos 5.5 0.5 4 topn IREFP VDD]] \
+    [interleave ABBAABBAABBAABBAABBAABBAABBAABBA [pmos 5.5 0.5 4 topp irefpf VDD] [pmos 5.5 0.5 4 topn irefpf VDD]] \
     [list [pmos 10 0.4 20 gaten biaspc topn]]]
 
 # M5 mirrored in two rows, PMOS bias between
@@ -122,16 +126,16 @@ row p VDD [list \
 
 row p VDD [list \
     [pmos 5.5 0.5 74 VOP biasp5 VDD] \
-    [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref IREFC VDD] \
+    [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref irefcf VDD] \
     [pmos 5.5 0.5 74 VON biasp5 VDD]]
 
 # CMFB tails in common centroid
-row p VDD [interleave ABBAABBAABBA [pmos 22 3 4 srca IREFC VDD] [pmos 22 3 4 srcb IREFC VDD]]
+row p VDD [interleave ABBAABBAABBA [pmos 22 3 4 srca irefcf VDD] [pmos 22 3 4 srcb irefcf VDD]]
 
 # M3, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 5.5 0.5 72 tail IREFP VDD] $dummy_p] \
+    [list [pmos 5.5 0.5 72 tail irefpf VDD] $dummy_p] \
     [interleave ABBAABBAABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
     [list $dummy_p]]
 
@@ -141,8 +145,8 @@ row p tail [concat [list $dummy_t] \
     [interleave ABBAABBAABBAABBAABBA [pmos 10 0.4 6 foldp VIP tail] [pmos 10 0.4 6 foldn VIN tail]] \
     [list $dummy_t]]
 
-# bias line caps, the lines' spines rising through the gaps at the centre
-row "" "" [list [cap 74 IREFP VDD 0 46] [gap 10] [cap 74 IREFC VDD 0 46]]
+# gate filter and IREFN caps, the spines rising through the gaps at the centre
+row "" "" [list [cap 74 irefpf VDD 0 46] [gap 10] [cap 74 irefcf VDD 0 46]]
 row "" "" [list [cap 74 IREFN VSS 0 75] [gap 10] [cap 74 replicaf VSS 0 63]]
 
 spines
@@ -156,7 +160,7 @@ ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
 write_rows {
     "Cc, sense caps, M5 gate cap"
     "cascode-gate resistors, CMFB caps"
-    "degeneration, load, sense and sink filter resistors"
+    "degeneration, load, sense and gate filter resistors"
     "M4, fixed sinks"
     "cascodes, common-mode load, NMOS bias, CMFB sinks"
     "CMFB output diodes, cascodes, replica"
@@ -166,7 +170,7 @@ write_rows {
     "CMFB tails"
     "M3, CMFB pair"
     "input pair"
-    "IREFP and IREFC caps"
+    "source and tail gate filter caps"
     "IREFN and sink gate filter caps"
 }
 

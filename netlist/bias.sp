@@ -139,30 +139,19 @@ XSW0  psum   TRIM0  c0     VSS  sg13_hv_nmos w=2u   l=0.6u
 XMT   mtd    psum   VDD    VDD  sg13_hv_pmos w=96u  l=4u  ng=4
 XMTC  psum   pcasc  mtd    VDD  sg13_hv_pmos w=96u  l=1u  ng=4
 
-* Gate filters, about 300 kHz
-* The output mirrors and the NMOS outputs take their gates through RC
-* low-passes held to the rail of their sources. Unfiltered, the core's, the
-* DAC's and the diodes' own supply ripple moved every reference line by 16 %
-* per volt of VDD at 1 MHz. The filters also slow a trim code change, so
-* that the loops follow it.
-XRFP  psum   psumf  VSS         rppd w=0.5u l=144u
-XCFP  psumf  VDD                cap_cmim w=68u l=68u
-XRFN  nout   noutf  VSS         rppd w=0.5u l=144u
-XCFN  noutf  VSS                cap_cmim w=68u l=68u
-
 * IBTEST, sourced, 5 units
-XMOB  mobd   psumf  VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMOB  mobd   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
 XMOBC ibout  pcasc  mobd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
 * 2 kOhm limits the current that a tester drives into the drain junction of
 * XMOBC while VDD is off, and costs 0.1 V at 50 uA
 XRTEST ibout IBTEST VSS         rppd w=2u   l=15u
 
 * IREFN, sourced, 5 units
-XMON  mond   psumf  VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMON  mond   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
 XMONC IREFN  pcasc  mond   VDD  sg13_hv_pmos w=120u l=1u  ng=5
 
 * feed of the NMOS master, 5 units
-XMOM  momd   psumf  VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
+XMOM  momd   psum   VDD    VDD  sg13_hv_pmos w=120u l=4u  ng=5
 XMOMC nout   pcasc  momd   VDD  sg13_hv_pmos w=120u l=1u  ng=5
 
 * NMOS master diode, 5 units at 50 uA
@@ -170,11 +159,11 @@ XMNMC nout   ncasc  mnmd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 XMNM  mnmd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
 
 * IREFP, sunk, 1:1 with the master
-XMOP  mopd   noutf  VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
+XMOP  mopd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
 XMOPC IREFP  ncasc  mopd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 
 * IREFC, sunk, 1:1 with the master
-XMOC  mocd   noutf  VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
+XMOC  mocd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
 XMOCC IREFC  ncasc  mocd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 
 .ends bias

@@ -26,9 +26,12 @@ XCFN   sense  VON                  cap_cmim     w=14.14u l=14.14u
 * The tails keep their old W/L, so their headroom stays, and at 3 um both
 * tails fit one row of the core.
 XMBC   IREFC  IREFC  VDD    VDD    sg13_hv_pmos w=66u    l=3u    ng=6
-XCBC   IREFC  VDD                  cap_cmim     w=74u    l=46u
-XMTA   srca   IREFC  VDD    VDD    sg13_hv_pmos w=528u   l=3u    ng=24
-XMTB   srcb   IREFC  VDD    VDD    sg13_hv_pmos w=528u   l=3u    ng=24
+XMTA   srca   irefcf VDD    VDD    sg13_hv_pmos w=528u   l=3u    ng=24
+XMTB   srcb   irefcf VDD    VDD    sg13_hv_pmos w=528u   l=3u    ng=24
+
+* tail gate filter, about 150 kHz with the tails' own gates, as in the ota
+XRFC   IREFC  irefcf VSS           rppd         w=0.5u   l=144u
+XCFC   irefcf VDD                  cap_cmim     w=74u    l=46u
 
 * The degeneration carries no bias current. It sets the loop gain, because
 * the mirror into the folding sinks would otherwise put the common-mode
@@ -55,7 +58,7 @@ XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=320u   l=0.4u  ng=32
 * their drains sit at the same voltage whatever level VCMC takes. XMDA then
 * matches XMDB at DC, and the common-mode offset stays small.
 
-XMTR   cref   IREFC  VDD    VDD    sg13_hv_pmos w=66u    l=3u    ng=6
+XMTR   cref   irefcf VDD    VDD    sg13_hv_pmos w=66u    l=3u    ng=6
 XRCR   cref   crep   VSS           rppd         w=1u     l=28.0u
 XMRC   crep   cref   csrc   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    csrc   crep   VSS    VSS    sg13_hv_nmos w=4.7u   l=0.45u ng=1

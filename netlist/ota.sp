@@ -12,9 +12,13 @@
 
 * diode for IREFP, 3 fingers at 50 uA
 XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-* Holds the line to VDD above a few MHz, where the diode's 2 kOhm no longer
-* does against the drain junctions of the bias block's NMOS output
-XCBP   IREFP  VDD                  cap_cmim     w=74u    l=46u
+
+* Source gate filter, about 400 kHz
+* M3 and the top sources take their gate through an RC held to VDD, as the
+* sinks do below, so that what ripple the reference currents carry reaches
+* the PMOS and NMOS sides alike and cancels in the common mode.
+XRFP   IREFP  irefpf VSS           rppd         w=0.5u   l=144u
+XCFP   irefpf VDD                  cap_cmim     w=74u    l=46u
 
 * M5 gate line
 * M5 has a diode of its own, fed by a cascoded copy of the replica sink. Its
@@ -53,9 +57,8 @@ XMRC   replica IREFN   rsrc   VSS  sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    rsrc    replica VSS    VSS  sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 
 * Sink gate filter, about 300 kHz
-* Every copy of the replica takes its gate through an RC held to VSS. What
-* supply ripple the reference current still carries at 1 MHz reached the
-* output common mode mostly through the sinks.
+* Every copy of the replica takes its gate through an RC held to VSS, because
+* the reference currents move by several percent per volt of supply at 1 MHz.
 XRFR   replica replicaf VSS        rppd         w=0.5u   l=144u
 XCFR   replicaf VSS                cap_cmim     w=74u    l=63u
 
@@ -64,7 +67,7 @@ XCFR   replicaf VSS                cap_cmim     w=74u    l=63u
 * ------------------------------------------------------------------------------
 
 * M3 1.2 mA, 24 x the diode
-XM3    tail   IREFP  VDD    VDD    sg13_hv_pmos w=396u   l=0.5u  ng=72
+XM3    tail   irefpf VDD    VDD    sg13_hv_pmos w=396u   l=0.5u  ng=72
 * M1, M2 0.6 mA each, gm/Id near 10 for 6 mS, bulk on the tail for headroom
 XM1    foldp  VIP    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
 XM2    foldn  VIN    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
@@ -75,8 +78,8 @@ XM2    foldn  VIN    tail   tail   sg13_hv_pmos w=600u   l=0.4u  ng=60
 
 * top sources 1.07 mA, 64 fingers, 1.0 mA for the cascode and about 70 uA
 * for the common-mode load
-XMTP   topp   IREFP  VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
-XMTN   topn   IREFP  VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
+XMTP   topp   irefpf VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
+XMTN   topn   irefpf VDD    VDD    sg13_hv_pmos w=352u   l=0.5u  ng=64
 * top cascodes, short and wide to keep the first-stage output light
 XMCP   gatep  biaspc topp   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20
 XMCN   gaten  biaspc topn   VDD    sg13_hv_pmos w=200u   l=0.4u  ng=20

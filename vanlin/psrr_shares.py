@@ -36,12 +36,12 @@ POINTS = (("1m", "1meg"), ("10m", "10meg"))
 # rail, devices that the line drives
 
 LINES = (
-    ("irefp",   "core", ("IREFP",),                       "VDD", "tail M3 and top sources"),
+    ("irefp",   "core", ("xota_irefpf", "IREFP"),         "VDD", "tail M3 and top sources"),
     ("biasp5",  "core", ("xota_biasp5",),                 "VDD", "output sources M5"),
     ("biaspc",  "core", ("xota_biaspc",),                 "VDD", "top cascodes"),
     ("irefn",   "core", ("IREFN",),                       "VSS", "NMOS cascodes, replica feed"),
     ("sinks",   "core", ("xota_replicaf", "xota_replica"), "VSS", "fixed folding sinks, M5 and top-cascode feeds"),
-    ("irefc",   "core", ("IREFC",),                       "VDD", "CMFB split tails"),
+    ("irefc",   "core", ("xcmfb_irefcf", "IREFC"),        "VDD", "CMFB split tails"),
     ("cref",    "core", ("xcmfb_cref",),                  "VSS", "CMFB diode cascodes"),
     ("mirrors", "bias", ("psumf", "psum"),                "VDD", "PMOS output mirrors"),
     ("outputs", "bias", ("noutf", "nout"),                "VSS", "NMOS outputs to IREFP and IREFC"),
