@@ -52,6 +52,7 @@ def test_probe_deck_measures_each_line_against_its_rail():
     assert "let line_irefn = v(xdut.irefn)" in deck
     assert "let line_irefp = v(vddpin) - v(xdut.irefp)" in deck
     assert "meas ac cm_im_10m find cm_im at=10meg" in deck
+    assert "meas ac irefn_re_100k find irefn_re at=100k" in deck
     assert deck.index("meas ac") < deck.index("* curves for the datasheet")
     with pytest.raises(ValueError):
         psrr_shares.probe_deck("vanlin psrr\n.control\n.endc\n", [])
@@ -62,14 +63,16 @@ def log_of(values):
 
 
 def test_values_read_as_complex_numbers():
-    log = log_of({"cm_re_1m": 0.03, "cm_im_1m": -0.04, "cm_re_10m": 0.1, "cm_im_10m": 0.0})
+    log = log_of({"cm_re_100k": 0.001, "cm_im_100k": 0.0, "cm_re_1m": 0.03, "cm_im_1m": -0.04, "cm_re_10m": 0.1, "cm_im_10m": 0.0})
     values = psrr_shares.probe_values(log, ["cm"])
     assert values[("cm", "1m")] == complex(0.03, -0.04)
     assert psrr_shares.db(values[("cm", "1m")]) == pytest.approx(20 * math.log10(0.05))
+    assert values[("cm", "100k")] == complex(0.001, 0.0)
 
 
 @pytest.mark.parametrize("log", [
-    "cm_re_1m = 0.03\ncm_im_1m = -0.04\ncm_re_10m = 0.1\n",
+    "cm_re_1m = 0.03\ncm_im_1m = -0.04\ncm_re_10m = 0.1\ncm_im_10m = 0\n",
+    "cm_re_100k = 0\ncm_im_100k = 0\ncm_re_1m = 0.03\ncm_im_1m = -0.04\ncm_re_10m = 0.1\n",
     "cm_re_1m = 0.03\ncm_im_1m = nan\ncm_re_10m = 0.1\ncm_im_10m = 0\n",
     "cm_re_1m = 0.03\ncm_im_1m = x1\ncm_re_10m = 0.1\ncm_im_10m = 0\n",
     "cm_re_1m = 0.03\ncm_re_1m = 0.03\ncm_im_1m = 0\ncm_re_10m = 0.1\ncm_im_10m = 0\n",
@@ -81,10 +84,10 @@ def test_missing_or_garbled_values_fail(log):
 
 
 def test_share_is_the_difference_from_the_whole_circuit():
-    whole = {("cm", "1m"): complex(0.03, 0.0), ("cm", "10m"): complex(0.1, 0.0)}
+    whole = {("cm", "100k"): 0.01, ("cm", "1m"): complex(0.03, 0.0), ("cm", "10m"): complex(0.1, 0.0)}
     held = {
-        "irefn": {("cm", "1m"): complex(0.01, 0.0), ("cm", "10m"): complex(0.1, 0.0)},
-        "irefp": {("cm", "1m"): complex(0.05, 0.0), ("cm", "10m"): complex(0.0, 0.1)},
+        "irefn": {("cm", "100k"): 0.01, ("cm", "1m"): complex(0.01, 0.0), ("cm", "10m"): complex(0.1, 0.0)},
+        "irefp": {("cm", "100k"): 0.01, ("cm", "1m"): complex(0.05, 0.0), ("cm", "10m"): complex(0.0, 0.1)},
     }
     found = psrr_shares.shares(whole, held)
     share, rejection = found[("irefn", "1m")]

@@ -26,7 +26,7 @@ BENCH  = ROOT / "benches" / "psrr.sp"
 CORE   = ROOT / "build" / "layout" / "core_merged.spice"
 BIAS   = ROOT / "build" / "layout" / "bias_merged.spice"
 HOLD   = "10n"
-POINTS = (("1m", "1meg"), ("10m", "10meg"))
+POINTS = (("100k", "100k"), ("1m", "1meg"), ("10m", "10meg"))
 
 # ------------------------------------------------------------------------------
 # Lines
@@ -86,7 +86,7 @@ def held(text, net, rail):
 # Probe bench
 # ------------------------------------------------------------------------------
 # The supply-rejection deck with measures of the output common mode and of
-# every line against its rail, real and imaginary, at 1 MHz and 10 MHz.
+# every line against its rail, real and imaginary, at 100 kHz, 1 MHz and 10 MHz.
 
 def probe_deck(bench_text, probes):
     measures = ["", "* probes of the shares", "let cm_re = real(cm_out)", "let cm_im = imag(cm_out)"]
@@ -112,7 +112,7 @@ def probe_values(log_text, names):
     found = {}
     for line in log_text.splitlines():
         fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=" and re.fullmatch(r"\w+_(re|im)_\d+m", fields[0]):
+        if len(fields) >= 3 and fields[1] == "=" and re.fullmatch(r"\w+_(re|im)_\d+[km]", fields[0]):
             try:
                 value = float(fields[2])
             except ValueError:
@@ -221,15 +221,18 @@ def table(folder, corner):
     whole = probe_values(run_log(folder, "whole", corner), names)
     held_runs = {label: probe_values(run_log(folder, label, corner), ["cm"]) for label in labels}
     found = shares(whole, held_runs)
-    lines = [f"{'line':8s} {'rail':4s} {'line 1M':>8s} {'line 10M':>9s} {'share 1M':>9s} {'share 10M':>10s}"
-             f" {'held 1M':>8s} {'held 10M':>9s}  devices",
-             f"{'whole':8s} {'':4s} {'':>8s} {'':>9s} {db(whole[('cm', '1m')]):9.1f}"
-             f" {db(whole[('cm', '10m')]):10.1f} {-db(whole[('cm', '1m')]):8.1f} {-db(whole[('cm', '10m')]):9.1f}"]
+    heads = {"100k": "100k", "1m": "1M", "10m": "10M"}
+    suffixes = [suffix for suffix, _ in POINTS]
+    head = " ".join(f"{kind + ' ' + heads[suffix]:>10s}" for kind in ("line", "share", "held") for suffix in suffixes)
+    lines = [f"{'line':8s} {'rail':4s} {head}  devices"]
+    whole_row = [""] * len(suffixes) + [f"{db(whole[('cm', s)]):.1f}" for s in suffixes] \
+        + [f"{-db(whole[('cm', s)]):.1f}" for s in suffixes]
+    lines.append(f"{'whole':8s} {'':4s} " + " ".join(f"{cell:>10s}" for cell in whole_row))
     for label, block, candidates, rail, devices in LINES:
-        share_1m, held_1m = found[(label, "1m")]
-        share_10m, held_10m = found[(label, "10m")]
-        lines.append(f"{label:8s} {rail:4s} {db(whole[(label, '1m')]):8.1f} {db(whole[(label, '10m')]):9.1f}"
-                     f" {db(share_1m):9.1f} {db(share_10m):10.1f} {held_1m:8.1f} {held_10m:9.1f}  {devices}")
+        row = [f"{db(whole[(label, s)]):.1f}" for s in suffixes] \
+            + [f"{db(found[(label, s)][0]):.1f}" for s in suffixes] \
+            + [f"{found[(label, s)][1]:.1f}" for s in suffixes]
+        lines.append(f"{label:8s} {rail:4s} " + " ".join(f"{cell:>10s}" for cell in row) + f"  {devices}")
     phases = ", ".join(f"{label} {math.degrees(cmath.phase(found[(label, '1m')][0])):.0f}" for label in labels)
     lines.append(f"phase of each share at 1 MHz in degrees: {phases}")
     return "\n".join(lines)
