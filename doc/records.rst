@@ -3775,3 +3775,246 @@ Every margin keeps the 0.1 V rule in every sample, the smallest being
 122.1 mV on a cascode at ff_hot and 124.4 mV on a fixed sink at ff_cold,
 against 116.3 mV and 117.3 mV in section 2. Not run on attempt 2: the runs of
 sections 4 to 12, 14 and 15 and the datasheet's curves.
+
+17 Supply rejection
+===================
+
+The review of the drawn blocks found that the output common mode followed
+the supply above 100 kHz (DR27). This section records the supply-rejection
+bench before and after the cure, where the supply enters, the three attempts,
+a supply step under the full-scale tone, a trim code changed while the
+circuit runs (DR28) and a VOCM pin left open (DR29). The build folders of
+sections 13 to 16 and of the attempts below, named where their figures were
+first recorded, were not kept: the machine's build trees were emptied by
+restarts. Every figure given below with a folder under ``build/runs`` or
+``build/signoff`` was rerun for this section on the commits named.
+
+17.1 Bench
+----------
+
+``benches/psrr.sp`` runs the whole circuit with 1 V of AC on VDD behind the
+supply's 0.1 Ohm, the source at VOCM and VOCM quiet, at the production trim
+code of the corner, after the operating-state check of every whole-circuit
+bench. It prints the rejection of the output common mode and of the
+differential output, as positive dB per volt of VDD, at 100 kHz, 1 MHz and
+10 MHz. Three rows of the project's own hold it in ``signoff/vanlin.toml``:
+the output common mode at 1 MHz (30 dB or more) and at 10 MHz (20 dB or more)
+at the five corners, and the differential output at 1 MHz (50 dB or more)
+with 8 mismatch samples at each of the five corners. Every run of this
+section was made as ``signoff sim signoff/vanlin.toml psrr -j J --out
+FOLDER`` (the five corners and 8 samples at each), with every block
+extracted and the core and the bias generator with their fingers merged.
+
+17.2 Before and after
+---------------------
+
+Before is the design of commit 439c3ae, the drawn design of section 13.6 with
+the bench added (folder ``build/runs/psrr_before``, run in a checkout of
+that commit). After is the design of commit 782c8e2, attempt 3 below, with
+the offsets' redesign of section 16 in it (folder ``build/runs/psrr_after``).
+Figures are the rejection in dB at the nominal draw, and the range over the 8
+mismatch samples in the lines below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - CM 100 kHz
+     - CM 1 MHz
+     - CM 10 MHz
+     - DM 100 kHz
+     - DM 1 MHz
+     - DM 10 MHz
+   * - tt
+     - before
+     - 52.4
+     - 16.7
+     - 10.9
+     - 114.9
+     - 94.4
+     - 79.3
+   * - 
+     - after
+     - 43.7
+     - 32.3
+     - 27.6
+     - 116.1
+     - 94.3
+     - 75.7
+   * - ss_cold
+     - before
+     - 48.1
+     - 13.9
+     - 9.7
+     - 114.5
+     - 94.2
+     - 79.3
+   * - 
+     - after
+     - 40.9
+     - 34.9
+     - 27.9
+     - 115.8
+     - 93.5
+     - 75.5
+   * - ss_hot
+     - before
+     - 48.0
+     - 13.5
+     - 9.3
+     - 115.2
+     - 94.7
+     - 79.1
+   * - 
+     - after
+     - 40.1
+     - 34.5
+     - 27.9
+     - 116.5
+     - 94.1
+     - 76.2
+   * - ff_cold
+     - before
+     - 57.1
+     - 19.4
+     - 11.7
+     - 114.8
+     - 94.5
+     - 79.1
+   * - 
+     - after
+     - 46.2
+     - 33.1
+     - 29.7
+     - 115.9
+     - 94.7
+     - 75.7
+   * - ff_hot
+     - before
+     - 57.8
+     - 19.3
+     - 11.8
+     - 115.2
+     - 94.7
+     - 79.1
+   * - 
+     - after
+     - 46.6
+     - 31.2
+     - 27.3
+     - 116.3
+     - 95.0
+     - 76.0
+
+Under mismatch, 8 samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - CM 100 kHz
+     - CM 1 MHz
+     - CM 10 MHz
+     - DM 100 kHz
+     - DM 1 MHz
+     - DM 10 MHz
+   * - tt
+     - before
+     - 48.1 to 66.8
+     - 16.4 to 16.8
+     - 10.7 to 11.0
+     - 69.6 to 79.0
+     - 54.5 to 72.7
+     - 46.5 to 67.2
+   * - 
+     - after
+     - 42.3 to 44.4
+     - 31.7 to 32.9
+     - 27.2 to 28.3
+     - 73.6 to 87.5
+     - 66.0 to 86.6
+     - 62.8 to 79.7
+   * - ss_cold
+     - before
+     - 44.9 to 56.0
+     - 13.7 to 14.2
+     - 9.6 to 10.0
+     - 67.4 to 78.5
+     - 51.8 to 73.1
+     - 44.5 to 67.2
+   * - 
+     - after
+     - 39.9 to 41.6
+     - 34.1 to 35.9
+     - 27.5 to 28.4
+     - 71.1 to 85.9
+     - 66.5 to 91.3
+     - 63.1 to 77.3
+   * - ss_hot
+     - before
+     - 43.9 to 53.1
+     - 13.3 to 13.9
+     - 9.2 to 9.7
+     - 67.9 to 78.2
+     - 52.9 to 68.7
+     - 46.9 to 65.4
+   * - 
+     - after
+     - 39.3 to 40.6
+     - 33.8 to 35.0
+     - 27.5 to 28.3
+     - 70.1 to 88.6
+     - 66.6 to 88.7
+     - 63.2 to 79.8
+   * - ff_cold
+     - before
+     - 51.0 to 68.1
+     - 19.2 to 19.7
+     - 11.5 to 12.0
+     - 67.9 to 78.4
+     - 54.6 to 76.0
+     - 45.0 to 68.7
+   * - 
+     - after
+     - 44.2 to 47.4
+     - 32.4 to 33.9
+     - 29.0 to 30.8
+     - 73.4 to 86.5
+     - 65.4 to 82.3
+     - 62.6 to 76.3
+   * - ff_hot
+     - before
+     - 51.4 to 66.8
+     - 19.1 to 19.4
+     - 11.7 to 12.0
+     - 70.7 to 80.1
+     - 56.6 to 72.2
+     - 48.0 to 67.9
+   * - 
+     - after
+     - 44.7 to 47.5
+     - 30.7 to 31.7
+     - 26.9 to 28.1
+     - 74.8 to 88.6
+     - 65.8 to 84.6
+     - 62.5 to 81.8
+
+Before, the output common mode missed both of its rows at every corner
+(13.5 dB at 1 MHz and 9.3 dB at 10 MHz at ss_hot), and the differential row
+held by 1.8 dB (51.8 dB, ss_cold, sample 2). After, the three rows are met at
+every corner and in every sample: the common mode reads 31.2 dB at 1 MHz
+(ff_hot, 30.7 dB in sample 4) and 27.3 dB at 10 MHz (ff_hot, 26.9 dB in
+sample 4), and the differential output 65.4 dB at 1 MHz (ff_cold, sample 1).
+The margin of the 1 MHz row is thin, 1.2 dB at ff_hot. The differential
+output lost its mismatch-driven floor of 52 dB because the same ripple no
+longer reaches the two sides' sources unevenly: the sinks, the top sources
+and M3 now each see one filtered line.
+
+The cure costs rejection at 100 kHz, which no row bounds: the common mode
+reads 39.3 dB to 47.5 dB there against 43.9 dB to 68.1 dB before. The gate
+filters of about 150 kHz to 400 kHz (section 17.4) pass the reference lines'
+own ripple below their corners, and at 100 kHz the PMOS sources and the NMOS
+sinks no longer cancel as exactly as they did when both followed the
+unfiltered lines.
