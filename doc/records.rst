@@ -4018,3 +4018,124 @@ filters of about 150 kHz to 400 kHz (section 17.4) pass the reference lines'
 own ripple below their corners, and at 100 kHz the PMOS sources and the NMOS
 sinks no longer cancel as exactly as they did when both followed the
 unfiltered lines.
+
+17.5 Loops, VOCM step and headroom
+----------------------------------
+
+``signoff sim signoff/vanlin.toml loop_cm loop_dm vocm_step op --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on commit 782c8e2
+(folder ``build/runs/loops_c``, every block extracted, merged fingers) gave
+the figures below, beside those of the offsets' redesign before the cure
+(section 16.4, folder ``build/att/a2_loops``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_cm (deg)
+     - Crossover cm (MHz)
+     - gm_cm (dB)
+     - VOCM step overshoot (%)
+     - Settling 1 % (ns)
+     - pm_dm (deg)
+     - gm_dm (dB)
+   * - tt
+     - 85.4 (79.5)
+     - 92.7
+     - 16.69
+     - 0.14
+     - 397 (134)
+     - 71.5
+     - 7.92
+   * - ss_cold
+     - 89.9 (83.9)
+     - 86.9
+     - 17.18
+     - 0.12
+     - 482 (258)
+     - 75.7
+     - 8.03
+   * - ss_hot
+     - 91.0 (84.9)
+     - 86.6
+     - 16.96
+     - 0.12
+     - 540 (324)
+     - 74.1
+     - 7.74
+   * - ff_cold
+     - 76.9 (71.2)
+     - 99.0
+     - 16.31
+     - 0.17
+     - 312 (97)
+     - 68.1
+     - 8.05
+   * - ff_hot
+     - 78.9 (73.2)
+     - 96.6
+     - 16.23
+     - 0.15
+     - 327 (107)
+     - 66.0
+     - 7.82
+
+pm_cm rose by about 6 deg and gm_cm by about 1.5 dB at every corner, and the
+20 mV VOCM step overshoots by 0.17 % or less, against the 60 deg and 10 % of
+the offsets' design targets. The step now settles to 1 % in 312 ns to 540 ns
+against 97 ns to 324 ns: its last percent follows the CMFB tails' filtered
+gate (XRFC, XCFC, about 150 kHz), which the step disturbs through the tails'
+gate capacitance. No row bounds this settling. The differential loop is
+unchanged.
+
+The op bench in the same run gave the headroom margins below, in mV, the
+minimum over a full-scale 10 MHz tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M3
+     - M5
+     - Top
+     - Sink
+     - Cascode
+     - CMFB tail
+   * - tt
+     - 1039
+     - 1363
+     - 693
+     - 163
+     - 258
+     - 637
+   * - ss_cold
+     - 578
+     - 1001
+     - 792
+     - 143
+     - 395
+     - 318
+   * - ss_hot
+     - 565
+     - 919
+     - 680
+     - 207
+     - 232
+     - 237
+   * - ff_cold
+     - 1517
+     - 1807
+     - 704
+     - 130
+     - 273
+     - 1055
+   * - ff_hot
+     - 1506
+     - 1727
+     - 596
+     - 168
+     - 135
+     - 969
+
+They are those of section 16.4 to within 1 mV: the filters carry no DC
+current.

@@ -15,3 +15,8 @@ Above its 300 kHz corner the filtered gate psumf of the PMOS output mirrors is h
 -----
 
 The spine of psumf now runs between those of IREFC and IREFP, which are held to VDD, and noutf beside IREFN and VOCM. The current ripple that remains reached the output common mode mostly through the OTA's folding sinks, whose gate is a VSS-referenced copy of IREFN, so the sinks and the other copies of the replica now take their gate through an RC of their own (XRFR, XCFR, about 300 kHz). On the first draw of the bias generator that filter alone gave 34.7 dB at ss_hot (an ideal 100 kOhm and 5 pF in a copy of the core's netlist), and with the moved spines and the drawn values 36.5 dB. With the filter and the line caps drawn in the core the rejection is 32.0 dB at 1 MHz and 25.4 dB at 10 MHz at ss_hot, the worst corner, and 35.8 dB to 39.2 dB at 1 MHz at the other corners (extracted).
+
+4 Later
+-------
+
+The third attempt of the supply-rejection cure (vanlin runs outside CI, section 17.4) took the filters psumf and noutf out of the bias generator again. The gates of M3 and the top sources (irefpf), of the CMFB's split tails and replica (irefcf) and of the sinks (replicaf) are now filtered in the core, each held to the rail of its own sources, so no filtered line of the bias generator runs beside another line, and the supply ripple that the reference currents carry reaches the PMOS and NMOS sides of the core alike.
