@@ -4083,10 +4083,14 @@ the figures below, beside those of the offsets' redesign before the cure
 pm_cm rose by about 6 deg and gm_cm by about 1.5 dB at every corner, and the
 20 mV VOCM step overshoots by 0.17 % or less, against the 60 deg and 10 % of
 the offsets' design targets. The step now settles to 1 % in 312 ns to 540 ns
-against 97 ns to 324 ns: its last percent follows the CMFB tails' filtered
-gate (XRFC, XCFC, about 150 kHz), which the step disturbs through the tails'
-gate capacitance. No row bounds this settling. The differential loop is
-unchanged.
+against 97 ns to 324 ns. Its last percent follows the CMFB tails' filtered
+gate (XRFC, XCFC, about 150 kHz): in copies of the ss_hot and ff_cold run
+folders whose extracted XRFC was shortened from 144 um to 0.5 um, and run with
+ngspice directly (folders ``build/check/vs_ss_hot`` and
+``build/check/vs_ff_cold``, not a configuration's run, since signoff refuses
+a netlist that differs from the schematic), the step settled in 261 ns and
+63 ns with 0.28 % and 0.30 % overshoot. No row bounds this settling. The
+differential loop is unchanged.
 
 The op bench in the same run gave the headroom margins below, in mV, the
 minimum over a full-scale 10 MHz tone.
