@@ -4019,6 +4019,57 @@ own ripple below their corners, and at 100 kHz the PMOS sources and the NMOS
 sinks no longer cancel as exactly as they did when both followed the
 unfiltered lines.
 
+17.4 Attempts
+-------------
+
+Three designs were drawn. The figures of attempts 1 and 2 were recorded when
+they were run, in the failure note on the filtered gate line that followed
+its wiring and in commit f282bdb; their run folders were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - CM 1 MHz, worst (dB)
+     - CM 10 MHz, worst (dB)
+     - Outcome
+   * - 1
+     - RC gate filters of about 300 kHz on the bias generator's PMOS output
+       mirrors (psumf) and NMOS outputs (noutf), each held to the rail of its
+       sources; MIM caps on IREFP, IREFC and IREFN in the core
+     - 28.6 (ss_hot)
+     - not recorded
+     - missed: the drawn psumf spine ran 3 um from noutf and followed it
+   * - 2 (commit f282bdb)
+     - the psumf spine moved between IREFC and IREFP; the sinks and every
+       other copy of the replica take their gate through an RC of their own
+       held to VSS (XRFR, XCFR); IREFN's cap cut to the MIM area limit
+       (XCBN, 8.3 pF)
+     - 32.0 (ss_hot); 30.18 after the offsets' redesign was merged
+       (commit 5fec30e)
+     - 25.4 (ss_hot); 25.3 after the merge
+     - met, with 0.18 dB of margin at 1 MHz after the merge
+   * - 3 (commit 726d7ba)
+     - the filters leave the bias generator; in the core, M3 and the top
+       sources take their gate through XRFP and XCFP held to VDD (about
+       400 kHz), the CMFB's split tails and its replica through XRFC and
+       XCFC held to VDD (about 150 kHz), as the sinks do to VSS; the line
+       caps XCBP and XCBC are taken out
+     - 31.2 (ff_hot), 30.7 in the worst of 8 samples
+     - 27.3 (ff_hot), 26.9 in the worst of 8 samples
+     - met at every corner and in every sample (section 17.2)
+
+Attempt 3 is kept. Its idea is that the reference currents carry the supply
+ripple whatever is done to one line, since each current source of the bias
+generator sees VDD across its own output resistance and junctions, so the
+core should see the same ripple on its PMOS sources and on its NMOS sinks.
+Filtering each side to its own rail with similar corners lets the two
+errors cancel in the output common mode, as the shares of section 17.3 show.
+Every added cap is the kit's cap_cmim, drawn in the core. The core grew from
+195.0 um x 497.0 um to 195.0 um x 667.2 um (measured on the GDS of
+``make layout`` with KLayout), for the filter caps.
+
 17.5 Loops, VOCM step and headroom
 ----------------------------------
 
