@@ -4194,3 +4194,251 @@ minimum over a full-scale 10 MHz tone.
 
 They are those of section 16.4 to within 1 mV: the filters carry no DC
 current.
+
+17.6 Supply step under the tone
+-------------------------------
+
+``benches/supply_step.sp`` runs the whole circuit with the full-scale 10 MHz
+tone from the 100 Ohm source and steps VDD by 100 mV with a 10 ns edge at
+1 us, behind the supply's 0.1 Ohm. Excursions of the output common mode are
+taken with the tone's ripple in them, against the mean of the two periods
+before the step; the period mean removes that ripple; the differential
+residual is what remains of OUTP less OUTN after the tone fitted before the
+step is subtracted. The runs were made by ``make disturb`` (10 us, folder
+``build/signoff/disturb/supply_step_CORNER``) on commit 782c8e2, and by the
+same command lines in a checkout of commit 439c3ae for before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Code
+     - CM rise (mV, at ns)
+     - CM fall (mV, at ns)
+     - Period mean, peak (mV)
+     - Settled to 1 mV (ns)
+     - Tail rise (%)
+     - DM residual (mV)
+   * - tt
+     - before
+     - 8
+     - 21.1 at 29
+     - -6.2 at 414
+     - 13.0
+     - 846
+     - 3.0
+     - 0.48
+   * - 
+     - after
+     - 8
+     - 2.5 at 452
+     - -5.0 at 19
+     - 1.7
+     - 841
+     - 1.2
+     - 0.23
+   * - ss_cold
+     - before
+     - 13
+     - 25.0 at 32
+     - -7.5 at 416
+     - 16.7
+     - 959
+     - 3.9
+     - 0.69
+   * - 
+     - after
+     - 13
+     - 3.2 at 6
+     - -4.0 at 22
+     - 1.4
+     - 928
+     - 1.6
+     - 0.30
+   * - ff_hot
+     - before
+     - 4
+     - 18.5 at 27
+     - -5.6 at 5
+     - 10.7
+     - 740
+     - 2.5
+     - 0.36
+   * - 
+     - after
+     - 4
+     - 2.4 at 450
+     - -5.8 at 16
+     - 1.8
+     - 752
+     - 1.1
+     - 0.19
+
+The step now moves the period mean of the output common mode by 1.8 mV at
+most, against 10.7 mV to 16.7 mV before, and never by 10 mV. The direct
+excursions after the cure, -4.0 mV to -5.8 mV within 22 ns, are the tone's
+own common-mode ripple of 1.7 mV to 2.0 mV peak to peak plus the edge, and
+the tone's amplitude changes by less than 0.0001 dB. The output common mode
+returns to within 1 mV of its final value in 752 ns to 928 ns, about as
+before.
+
+At ff_hot, the run of the production rule on commit 782c8e2
+(``supply_step_ff_hot``) picked code 3, not code 4: the trim scan's operating
+point at code 4 read 66.7 uA from IBTEST, where codes 3 and 5 read 48.6 uA
+and 51.4 uA, so the rule passed code 4 over. Its figures differ from those of
+code 4 by 0.1 mV or less. The table gives the run at code 4
+(``supply_step_ff_hot_code4``, ``--at trim_fixed=4``), whose tail of
+1.454 mA is that of the supply-rejection bench at ff_hot. The failure note on
+the trim scan's false operating point gives what was found.
+
+17.7 Trim code changed while running
+------------------------------------
+
+``benches/trim_change.sp`` runs the whole circuit with the source at VOCM
+and moves the trim code by one, down, through the drivers' 10 kOhm with
+10 ns edges at 200 ns (DR28). The runs were made by ``make disturb`` (10 us,
+folders ``build/signoff/disturb/trim_change_CORNER_code8`` from code 8 to 7
+and ``trim_change_CORNER_production`` from the production code down by
+one) on commit 782c8e2, and the code-8 runs by the same command lines in a
+checkout of commit 439c3ae for before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Codes
+     - CM rise (mV, at ns)
+     - CM fall (mV, at ns)
+     - Settled to 10 mV (ns)
+     - Settled to 1 mV (ns)
+     - Tail peak (%)
+     - Tail change (%)
+   * - tt
+     - before
+     - 8 to 7
+     - +198.4 at 44
+     - -71.9 at 132
+     - 447
+     - 981
+     - +16.7
+     - -2.47
+   * - 
+     - after
+     - 8 to 7
+     - +6.3 at 30
+     - -3.3 at 1646
+     - never outside
+     - 3703
+     - +1.2
+     - -2.47
+   * - ss_cold
+     - before
+     - 8 to 7
+     - +175.7 at 47
+     - -59.0 at 142
+     - 484
+     - 1067
+     - +18.0
+     - -2.48
+   * - 
+     - after
+     - 8 to 7
+     - +5.7 at 36
+     - -2.6 at 1884
+     - never outside
+     - 3855
+     - +1.3
+     - -2.48
+   * - 
+     - after
+     - 13 to 12
+     - +0.1 at 14
+     - -2.8 at 1132
+     - never outside
+     - 2917
+     - +0.0
+     - -2.20
+   * - ff_hot
+     - before
+     - 8 to 7
+     - +219.1 at 41
+     - -85.8 at 123
+     - 375
+     - 912
+     - +15.7
+     - -2.46
+   * - 
+     - after
+     - 8 to 7
+     - +7.1 at 25
+     - -3.9 at 1445
+     - never outside
+     - 3462
+     - +1.3
+     - -2.46
+   * - 
+     - after
+     - 4 to 3
+     - +3.2 at 21
+     - -3.6 at 1251
+     - never outside
+     - 3193
+     - +0.6
+     - -2.74
+
+Before, the output common mode jumped by +176 mV to +219 mV within 47 ns
+and the tail by 16 % to 18 %, because the code's edges reached the bias
+lines unfiltered and the CMFB could not follow the NMOS sinks and the PMOS
+sources moving at once. After, every bias line of the core is filtered and
+both sides move together, so the common mode stays within 7.1 mV and the tail
+within 1.3 % of its start; the code's change of current is reached smoothly
+over the filters' time constants, and the common mode is within 1 mV of its
+final value after 2.9 us to 3.9 us. The start-up circuit was not retriggered
+in any run. The production code at tt is 8, so its production run is the
+code-8 run.
+
+17.8 VOCM left open
+-------------------
+
+VOCM has no internal DC path (DR29). ``benches/vocm_open.sp`` applies the
+production code with VOCM driven, as on the tester, then opens the pin
+(its 1 kOhm raised to 1 TOhm with the driver at 0 V, so that it starts
+discharged), ramps the supply and the trim drivers from 0 V over 10 us and
+runs to 200 us. Two runs were made at tt by ``make disturb`` on commit
+782c8e2 (folders ``build/signoff/disturb/vocm_open_tt_open`` and
+``vocm_open_tt_100n``, the second with only a 100 nF capacitor on the pin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - VOCM, peak (V)
+     - VOCM at 200 us (V)
+     - Outputs at 200 us (V)
+     - Tail (mA)
+     - hold (mV)
+   * - open
+     - 2.371
+     - 2.314, falling 8.1 mV over the last 10 us
+     - 1.300 and 1.300
+     - 0.0000003
+     - 3164
+   * - 100 nF only
+     - 0.000005
+     - 0.000005
+     - 0.034 and 0.034
+     - 1.229
+     - 115
+
+Left open, the pin is charged through the CMFB pair's gate capacitance and
+junctions to 2.37 V as the supply ramps. The supply detector of the bias
+generator, whose threshold follows VOCM, then sees a supply below its
+threshold and holds hold high, which clamps the DAC and every output mirror:
+the tail carries 0.3 nA, the amplifier has no gain, and both outputs sit at
+the source's common mode of 1.3 V through the feedback network. With only a
+decoupling capacitor, the pin stays at 0 V, the amplifier runs, and the loop
+pulls both outputs to 34 mV, as close to VOCM as the output stage can go.
+Either way the output is unusable, so VOCM must be driven, as the ports
+tables of the README and the datasheet say.
