@@ -4277,9 +4277,10 @@ same command lines in a checkout of commit 439c3ae for before.
 
 The step now moves the period mean of the output common mode by 1.8 mV at
 most, against 10.7 mV to 16.7 mV before, and never by 10 mV. The direct
-excursions after the cure, -4.0 mV to -5.8 mV within 22 ns, are the tone's
-own common-mode ripple of 1.7 mV to 2.0 mV peak to peak plus the edge, and
-the tone's amplitude changes by less than 0.0001 dB. The output common mode
+excursions after the cure, -4.0 mV to -5.8 mV within 22 ns, hold the tone's
+own common-mode ripple, 1.7 mV to 2.0 mV peak to peak before the step
+(3.8 mV to 4.4 mV before the cure), and the tone's amplitude changes by less
+than 0.0001 dB. The output common mode
 returns to within 1 mV of its final value in 752 ns to 928 ns, about as
 before.
 
@@ -4389,13 +4390,12 @@ checkout of commit 439c3ae for before.
      - -2.74
 
 Before, the output common mode jumped by +176 mV to +219 mV within 47 ns
-and the tail by 16 % to 18 %, because the code's edges reached the bias
-lines unfiltered and the CMFB could not follow the NMOS sinks and the PMOS
-sources moving at once. After, every bias line of the core is filtered and
-both sides move together, so the common mode stays within 7.1 mV and the tail
-within 1.3 % of its start; the code's change of current is reached smoothly
-over the filters' time constants, and the common mode is within 1 mV of its
-final value after 2.9 us to 3.9 us. The start-up circuit was not retriggered
+and the tail by 16 % to 18 %, with the reference lines reaching the core's
+current sources unfiltered. After, the gates of the sources, the sinks and
+the CMFB tails sit behind their RC filters, the common mode stays within
+7.1 mV and the tail within 1.3 % of its start, and the new current is
+reached over the filters' time constants: the common mode is within 1 mV of
+its final value after 2.9 us to 3.9 us, against about 1 us before. The start-up circuit was not retriggered
 in any run. The production code at tt is 8, so its production run is the
 code-8 run.
 
@@ -4432,13 +4432,13 @@ runs to 200 us. Two runs were made at tt by ``make disturb`` on commit
      - 1.229
      - 115
 
-Left open, the pin is charged through the CMFB pair's gate capacitance and
-junctions to 2.37 V as the supply ramps. The supply detector of the bias
+Left open, the pin is pulled up to 2.37 V as the supply ramps, by what
+couples into it from the circuit (the paths were not separated). The supply detector of the bias
 generator, whose threshold follows VOCM, then sees a supply below its
 threshold and holds hold high, which clamps the DAC and every output mirror:
 the tail carries 0.3 nA, the amplifier has no gain, and both outputs sit at
 the source's common mode of 1.3 V through the feedback network. With only a
 decoupling capacitor, the pin stays at 0 V, the amplifier runs, and the loop
-pulls both outputs to 34 mV, as close to VOCM as the output stage can go.
+pulls both outputs to 34 mV above VSS.
 Either way the output is unusable, so VOCM must be driven, as the ports
 tables of the README and the datasheet say.
