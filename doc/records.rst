@@ -4008,16 +4008,503 @@ every corner and in every sample: the common mode reads 31.2 dB at 1 MHz
 (ff_hot, 30.7 dB in sample 4) and 27.3 dB at 10 MHz (ff_hot, 26.9 dB in
 sample 4), and the differential output 65.4 dB at 1 MHz (ff_cold, sample 1).
 The margin of the 1 MHz row is thin, 1.2 dB at ff_hot. The differential
-output lost its mismatch-driven floor of 52 dB because the same ripple no
-longer reaches the two sides' sources unevenly: the sinks, the top sources
-and M3 now each see one filtered line.
+output under mismatch rose from 51.8 dB to 65.4 dB at worst, as the ripple
+on the gates of the matched halves fell.
 
 The cure costs rejection at 100 kHz, which no row bounds: the common mode
-reads 39.3 dB to 47.5 dB there against 43.9 dB to 68.1 dB before. The gate
-filters of about 150 kHz to 400 kHz (section 17.4) pass the reference lines'
-own ripple below their corners, and at 100 kHz the PMOS sources and the NMOS
-sinks no longer cancel as exactly as they did when both followed the
-unfiltered lines.
+reads 39.3 dB to 47.5 dB there against 43.9 dB to 68.1 dB before (section
+17.3).
+
+17.3 Where the supply enters
+----------------------------
+
+``vanlin.psrr_shares`` writes a copy of the extracted netlists for each bias
+line of the core and the bias generator, in which that line alone is held to
+the rail of its sources by 10 nF, runs the supply-rejection bench on each
+copy and on the whole circuit, and tabulates, at each frequency, the line's
+own ripple against its rail per volt of VDD (line), its share of the output
+common mode, the complex difference between the whole circuit and the copy
+(share, with its phase at 1 MHz), and the rejection with the line held
+(held), all in dB. Where a design has a filtered gate, the filtered node is
+taken. The runs were ``python3 -m vanlin.psrr_shares write FOLDER``, then
+``run FOLDER --corner CORNER --jobs J`` and ``table FOLDER --corner CORNER``,
+in folder ``build/runs/shares_after`` on commit 782c8e2 and in
+``build/runs/shares_before`` in a checkout of commit 439c3ae, with every
+block extracted and merged fingers. The labels are the module's: irefp feeds
+M3 and the top sources, biasp5 the output sources M5, biaspc the top
+cascodes, irefn the NMOS cascodes and the replica, sinks the folding sinks,
+irefc the CMFB's split tails, cref its diode cascodes, and mirrors, outputs,
+pcasc and ncasc are the bias generator's PMOS output mirrors, NMOS outputs
+and output cascodes.
+
+ss_cold, before (commit 439c3ae), whole circuit 48.1 dB, 13.9 dB and 9.7 dB at 100 kHz, 1 MHz and 10 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Rail
+     - Line 100k
+     - Line 1M
+     - Line 10M
+     - Share 100k
+     - Share 1M
+     - Share 10M
+     - Phase 1M (deg)
+     - Held 100k
+     - Held 1M
+     - Held 10M
+   * - irefp
+     - VDD
+     - -46.0
+     - -30.6
+     - -28.1
+     - -45.4
+     - -12.2
+     - -6.4
+     - -103
+     - 40.7
+     - 7.0
+     - 2.6
+   * - biasp5
+     - VDD
+     - -45.2
+     - -30.0
+     - -30.7
+     - -71.3
+     - -38.3
+     - -34.6
+     - 75
+     - 48.7
+     - 14.4
+     - 10.1
+   * - biaspc
+     - VDD
+     - -20.5
+     - -16.9
+     - -16.3
+     - -71.8
+     - -48.4
+     - -29.5
+     - -86
+     - 48.0
+     - 13.7
+     - 9.7
+   * - irefn
+     - VSS
+     - -35.9
+     - -20.4
+     - -20.0
+     - -51.1
+     - -17.8
+     - -14.6
+     - 74
+     - 57.5
+     - 22.7
+     - 14.7
+   * - sinks
+     - VSS
+     - -51.7
+     - -36.3
+     - -35.8
+     - -53.4
+     - -20.0
+     - -16.9
+     - 74
+     - 54.7
+     - 19.7
+     - 14.0
+   * - irefc
+     - VDD
+     - -44.2
+     - -28.9
+     - -27.8
+     - -43.0
+     - -9.8
+     - -5.0
+     - 74
+     - 49.7
+     - 18.4
+     - 10.7
+   * - cref
+     - VSS
+     - -35.8
+     - -20.6
+     - -19.4
+     - -65.7
+     - -32.6
+     - -27.7
+     - -106
+     - 47.1
+     - 12.9
+     - 8.8
+   * - mirrors
+     - VDD
+     - -45.9
+     - -30.4
+     - -30.4
+     - -47.4
+     - -14.0
+     - -15.2
+     - 67
+     - 61.7
+     - 33.5
+     - 12.6
+   * - outputs
+     - VSS
+     - -46.5
+     - -31.0
+     - -30.4
+     - -56.0
+     - -22.6
+     - -15.5
+     - 59
+     - 52.4
+     - 17.6
+     - 9.4
+   * - pcasc
+     - VDD
+     - -26.4
+     - -18.1
+     - -20.3
+     - -86.9
+     - -44.9
+     - -43.6
+     - 96
+     - 48.2
+     - 14.1
+     - 9.9
+   * - ncasc
+     - VSS
+     - -32.5
+     - -16.5
+     - -14.6
+     - -84.3
+     - -31.3
+     - -25.2
+     - 138
+     - 48.1
+     - 14.3
+     - 10.6
+
+ss_cold, after (commit 782c8e2), whole circuit 40.9 dB, 34.9 dB and 27.9 dB at 100 kHz, 1 MHz and 10 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Rail
+     - Line 100k
+     - Line 1M
+     - Line 10M
+     - Share 100k
+     - Share 1M
+     - Share 10M
+     - Phase 1M (deg)
+     - Held 100k
+     - Held 1M
+     - Held 10M
+   * - irefp
+     - VDD
+     - -40.9
+     - -35.6
+     - -37.8
+     - -34.9
+     - -14.5
+     - -15.1
+     - -155
+     - 31.7
+     - 14.9
+     - 16.8
+   * - biasp5
+     - VDD
+     - -43.7
+     - -42.3
+     - -31.0
+     - -64.4
+     - -47.6
+     - -34.5
+     - 33
+     - 41.5
+     - 33.8
+     - 25.9
+   * - biaspc
+     - VDD
+     - -26.0
+     - -25.4
+     - -24.6
+     - -65.2
+     - -41.7
+     - -39.0
+     - -140
+     - 40.5
+     - 37.0
+     - 28.6
+   * - irefn
+     - VSS
+     - -36.4
+     - -22.5
+     - -36.0
+     - -47.0
+     - -27.1
+     - -40.1
+     - 4
+     - 45.3
+     - 26.2
+     - 26.0
+   * - sinks
+     - VSS
+     - -47.8
+     - -46.7
+     - -51.8
+     - -46.1
+     - -30.1
+     - -34.1
+     - -2
+     - 46.1
+     - 29.0
+     - 24.7
+   * - irefc
+     - VDD
+     - -38.8
+     - -37.8
+     - -39.4
+     - -33.0
+     - -16.5
+     - -16.3
+     - 25
+     - 37.1
+     - 16.1
+     - 14.4
+   * - cref
+     - VSS
+     - -30.5
+     - -29.7
+     - -29.3
+     - -55.3
+     - -39.2
+     - -37.1
+     - -153
+     - 39.5
+     - 35.8
+     - 29.1
+   * - mirrors
+     - VDD
+     - -45.9
+     - -30.4
+     - -30.4
+     - -46.5
+     - -41.5
+     - -46.5
+     - 45
+     - 47.2
+     - 32.2
+     - 27.0
+   * - outputs
+     - VSS
+     - -46.5
+     - -31.0
+     - -30.4
+     - -50.5
+     - -28.6
+     - -44.6
+     - 175
+     - 41.4
+     - 27.4
+     - 29.1
+   * - pcasc
+     - VDD
+     - -26.4
+     - -18.1
+     - -20.2
+     - -86.0
+     - -73.2
+     - -75.9
+     - 76
+     - 41.0
+     - 34.8
+     - 27.9
+   * - ncasc
+     - VSS
+     - -32.5
+     - -16.5
+     - -14.6
+     - -83.3
+     - -61.3
+     - -59.3
+     - 120
+     - 41.0
+     - 34.6
+     - 27.7
+
+ff_hot, after (commit 782c8e2), whole circuit 46.6 dB, 31.2 dB and 27.3 dB at 100 kHz, 1 MHz and 10 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Rail
+     - Line 100k
+     - Line 1M
+     - Line 10M
+     - Share 100k
+     - Share 1M
+     - Share 10M
+     - Phase 1M (deg)
+     - Held 100k
+     - Held 1M
+     - Held 10M
+   * - irefp
+     - VDD
+     - -42.7
+     - -34.7
+     - -36.6
+     - -41.1
+     - -16.4
+     - -15.5
+     - -139
+     - 37.6
+     - 17.4
+     - 18.0
+   * - biasp5
+     - VDD
+     - -45.1
+     - -40.9
+     - -30.5
+     - -69.7
+     - -48.6
+     - -35.2
+     - 46
+     - 47.2
+     - 30.4
+     - 24.9
+   * - biaspc
+     - VDD
+     - -28.9
+     - -27.0
+     - -26.5
+     - -71.8
+     - -44.5
+     - -40.6
+     - -128
+     - 46.1
+     - 32.8
+     - 28.8
+   * - irefn
+     - VSS
+     - -39.6
+     - -24.7
+     - -35.1
+     - -53.5
+     - -30.4
+     - -40.4
+     - 19
+     - 51.2
+     - 26.5
+     - 25.7
+   * - sinks
+     - VSS
+     - -49.6
+     - -45.2
+     - -50.6
+     - -52.4
+     - -31.7
+     - -34.8
+     - 15
+     - 51.8
+     - 27.4
+     - 24.3
+   * - irefc
+     - VDD
+     - -39.7
+     - -37.3
+     - -38.9
+     - -38.4
+     - -19.1
+     - -17.6
+     - 36
+     - 42.4
+     - 17.8
+     - 15.1
+   * - cref
+     - VSS
+     - -32.6
+     - -30.3
+     - -30.2
+     - -58.5
+     - -39.5
+     - -36.5
+     - -142
+     - 44.6
+     - 33.0
+     - 30.4
+   * - mirrors
+     - VDD
+     - -47.9
+     - -31.9
+     - -30.8
+     - -51.6
+     - -55.5
+     - -47.3
+     - 114
+     - 53.0
+     - 30.8
+     - 26.5
+   * - outputs
+     - VSS
+     - -48.9
+     - -33.1
+     - -31.2
+     - -56.4
+     - -30.5
+     - -43.9
+     - -163
+     - 47.5
+     - 29.3
+     - 28.1
+   * - pcasc
+     - VDD
+     - -26.5
+     - -18.2
+     - -20.2
+     - -89.9
+     - -85.9
+     - -75.1
+     - 168
+     - 46.6
+     - 31.2
+     - 27.3
+   * - ncasc
+     - VSS
+     - -33.7
+     - -17.8
+     - -16.5
+     - -86.4
+     - -67.0
+     - -61.9
+     - -112
+     - 46.6
+     - 31.4
+     - 27.3
+
+Before the cure, at ss_cold and 1 MHz, holding the gate of the bias
+generator's PMOS output mirrors (mirrors) alone lifted the rejection from
+13.9 dB to 33.5 dB: the supply entered mostly there, and reached the output
+common mode through every reference current, with the largest shares on
+irefc (-9.8 dB) and irefp (-12.2 dB). After the cure, no single held line
+improves the rejection by more than 2.1 dB at ss_cold (biaspc, 37.0 dB), and
+holding irefp or irefc alone makes it worse (14.9 dB and 16.1 dB): their
+shares, -14.5 dB and -16.5 dB at ss_cold, stand about 180 deg apart and
+cancel to -34.9 dB. The rejection at 1 MHz therefore rests on the match of
+two shares within about 10 %, which held at the five corners and in the 40
+mismatch samples of section 17.2 (30.7 dB to 35.9 dB).
+
+At 100 kHz the lines irefp and irefc carry about 5 dB more ripple than before
+and their shares are about 10 dB larger, so the whole circuit reads 40.9 dB
+against 48.1 dB at ss_cold. The offsets' redesign of section 16 and the
+three attempts all changed these lines between the two commits, and their
+effects at 100 kHz were not separated. No row bounds the rejection at
+100 kHz.
 
 17.4 Attempts
 -------------
@@ -4060,12 +4547,13 @@ its wiring and in commit f282bdb; their run folders were not kept.
      - 27.3 (ff_hot), 26.9 in the worst of 8 samples
      - met at every corner and in every sample (section 17.2)
 
-Attempt 3 is kept. Its idea is that the reference currents carry the supply
-ripple whatever is done to one line, since each current source of the bias
-generator sees VDD across its own output resistance and junctions, so the
-core should see the same ripple on its PMOS sources and on its NMOS sinks.
-Filtering each side to its own rail with similar corners lets the two
-errors cancel in the output common mode, as the shares of section 17.3 show.
+Attempt 3 is kept. Its idea was that the reference currents carry the
+supply ripple whatever is done to one line of the bias generator, so the
+core's current sources should each take their gate through a filter held to
+the rail of their own sources, and the ripple that remains should reach the
+core's sources and sinks alike. The shares of section 17.3 show that what
+remains at 1 MHz is the difference of two shares that oppose each other, that
+of M3 and the top sources and that of the CMFB's split tails.
 Every added cap is the kit's cap_cmim, drawn in the core. The core grew from
 195.0 um x 497.0 um to 195.0 um x 667.2 um (measured on the GDS of
 ``make layout`` with KLayout), for the filter caps.
