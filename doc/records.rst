@@ -4008,8 +4008,8 @@ every corner and in every sample: the common mode reads 31.2 dB at 1 MHz
 (ff_hot, 30.7 dB in sample 4) and 27.3 dB at 10 MHz (ff_hot, 26.9 dB in
 sample 4), and the differential output 65.4 dB at 1 MHz (ff_cold, sample 1).
 The margin of the 1 MHz row is thin, 1.2 dB at ff_hot. The differential
-output under mismatch rose from 51.8 dB to 65.4 dB at worst, as the ripple
-on the gates of the matched halves fell.
+output under mismatch rose from 51.8 dB to 65.4 dB at worst; its shares by
+line were not computed.
 
 The cure costs rejection at 100 kHz, which no row bounds: the common mode
 reads 39.3 dB to 47.5 dB there against 43.9 dB to 68.1 dB before (section
