@@ -56,7 +56,8 @@ The top cell ``vanlin`` has the ports below.
      - differential output, 1.6 Vppd full scale, 2 pF on each
    * - VOCM
      - input
-     - output common-mode reference, 1.2 V to 1.4 V
+     - output common-mode reference, 1.2 V to 1.4 V; must be driven, as it
+       has no internal DC path
    * - TRIM3 to TRIM0
      - input
      - static binary bias trim, VSS or VDD levels, pulled to VSS by about
@@ -72,6 +73,15 @@ The top cell ``vanlin`` has the ports below.
 TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so
 the trim levels and the tester come up with the supply or after it. An open
 trim pin reads as 0.
+
+VOCM must be driven by a source of 1.2 V to 1.4 V whenever VDD is up. It has
+no internal DC path, so a pin left open or with only a decoupling capacitor
+floats. In a run at tt with the pin open from the start (vanlin runs outside
+CI, section 17.8, extracted blocks), the pin rose to 2.37 V as the supply
+ramped, the bias generator's supply detector, whose threshold follows VOCM,
+held every bias current off, and both outputs sat at the source's common mode
+with no gain. With only 100 nF on the pin, it stayed at 0 V and the loop
+pulled both outputs to 34 mV. Neither state is flagged at any pin.
 
 3 Operating conditions
 ======================
@@ -524,6 +534,16 @@ error after trim stays below half a step. The bias current is not held over
 temperature. It falls by about 20 % at -40 C and rises by about 17.5 % at
 85 C, which the rows of the specification report and do not limit.
 
+The trim code is meant to be set before or with the supply and left alone.
+If it is changed while the circuit runs, by one code through 10 kOhm drivers
+with 10 ns edges, the output common mode moves by at most +7.1 mV and
+-3.9 mV and the tail by at most 1.3 %, and the new bias current is reached
+over the core's gate filters: the output common mode is within 1 mV of its
+final value 2.9 us to 3.9 us after the edge (``make disturb``, code 8 to 7
+at tt, ss_cold and ff_hot and the production code down by one at ss_cold and
+ff_hot, whole circuit with every block extracted, vanlin runs outside CI,
+section 17.7). The start-up circuit is not retriggered.
+
 8 Output noise
 ==============
 
@@ -674,3 +694,67 @@ the core, mirrored about its centre line.
 .. image:: plots/bias.png
 
 .. image:: plots/feedback.png
+
+11 Supply rejection
+===================
+
+The rejection of the supply is given as positive dB per volt of VDD, with
+1 V of AC on VDD behind the supply's 0.1 Ohm, the source at VOCM and VOCM
+quiet, at the production code (``benches/psrr.sp``). The curves below are the
+output common mode at the five corners, from ``make datasheet`` on commit
+782c8e2 with every block extracted (``signoff sim signoff/vanlin.toml psrr
+--corner CORNER --samples 0``).
+
+.. image:: plots/psrr.png
+
+The table below gives the three rows of the project's own on this bench and
+the rejection at 100 kHz, the worst over the five corners, from ``signoff sim
+signoff/vanlin.toml psrr`` with 8 mismatch samples at each corner on the same
+commit (vanlin runs outside CI, section 17.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Nominal, worst
+     - 8 samples, worst
+   * - Output common mode, 100 kHz
+     - not a row
+     - 40.1 dB (ss_hot)
+     - 39.3 dB (ss_hot)
+   * - Output common mode, 1 MHz
+     - 30 dB or more
+     - 31.2 dB (ff_hot)
+     - 30.7 dB (ff_hot)
+   * - Output common mode, 10 MHz
+     - 20 dB or more
+     - 27.3 dB (ff_hot)
+     - 26.9 dB (ff_hot)
+   * - Differential output, 100 kHz
+     - not a row
+     - 115.8 dB (ss_cold)
+     - 70.1 dB (ss_hot)
+   * - Differential output, 1 MHz
+     - 50 dB or more
+     - 93.5 dB (ss_cold)
+     - 65.4 dB (ff_cold)
+   * - Differential output, 10 MHz
+     - not a row
+     - 75.5 dB (ss_cold)
+     - 62.5 dB (ff_hot)
+
+Every current source of the core takes its gate through an RC filter held to
+the rail of its own source: M3 and the top sources at about 400 kHz, the
+CMFB's split tails at about 150 kHz and the folding sinks at about 300 kHz.
+What the reference currents still carry at 1 MHz reaches the output common
+mode through the top sources and the CMFB's tails in opposite senses, and
+the two cancel to within about 10 %.
+
+A 100 mV supply step with a 10 ns edge during the full-scale 10 MHz tone
+moves the period mean of the output common mode by 1.8 mV at most at tt,
+ss_cold and ff_hot, with direct excursions of +3.2 mV and -5.8 mV at most
+including the tone's common-mode ripple, and leaves the tone's amplitude
+within 0.0001 dB. The differential output departs from the tone by 0.30 mV
+at most (``make disturb``, vanlin runs outside CI, section 17.6).
+
