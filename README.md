@@ -41,12 +41,14 @@ The top cell `vanlin` has the ports below.
 |---|---|---|
 | INP, INN | input | differential input from a 100 Ohm source whose common mode is VOCM |
 | OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF on each |
-| VOCM | input | output common-mode reference, 1.2 V to 1.4 V |
+| VOCM | input | output common-mode reference, 1.2 V to 1.4 V; must be driven, as it has no internal DC path |
 | TRIM3 to TRIM0 | input | static binary bias trim, VSS or VDD levels, pulled to VSS by about 1 uA when open |
 | IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V through 2 kOhm, tied to VSS in use |
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 
 TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the trim levels and the tester come up with the supply or after it. An open trim pin reads as 0.
+
+VOCM must be driven by a source of 1.2 V to 1.4 V whenever VDD is up. Left open at tt, the pin rose to 2.37 V as the supply ramped, the bias generator's supply detector, whose threshold follows VOCM, held every bias current off, and both outputs sat at the source's common mode with no gain. With only 100 nF on the pin, it stayed at 0 V and the loop pulled both outputs to 34 mV (`make disturb`, every block extracted, vanlin runs outside CI, section 17.8). The trim code is meant to be set before or with the supply; changed by one code while running, it moves the output common mode by 7.1 mV at most (section 17.7).
 
 INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source at a common mode of 1.4 V pushes up to 1.10 mA into the inputs, which reaches the VDD rail through the output stage, and VOCM draws less than 1 nA. With VDD left open into 10 kOhm, the rail rises to 1.04 V and the source supplies up to 112 uA. A tester that holds IBTEST at 1.0 V against an unpowered part drives up to 180 uA through the 2 kOhm series resistor. These are the worst figures of tt, ff_hot and ss_cold from `make backpower`, with every block extracted (vanlin runs outside CI, section 14.3).
 
@@ -107,7 +109,8 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 | `make layout` | draws the core, the bias generator and the feedback network in Magic, extracts them, and writes the merged and split netlists of the core and the merged netlist of the bias generator |
 | `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on every drawn block, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
-| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares` | runs outside CI, recorded in vanlin runs outside CI |
+| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares`, `make disturb` | runs outside CI, recorded in vanlin runs outside CI |
+| `python3 -m vanlin.psrr_shares write FOLDER`, then `run FOLDER --corner C` and `table FOLDER --corner C` | each bias line's share of the output common mode per volt of supply, with that line held to its rail in a copy of the extracted netlists |
 | `make datasheet` | reruns the model, hd3, trim, noise and loop benches and draws the plots of the vanlin datasheet into `doc/plots/` |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
