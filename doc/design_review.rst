@@ -12,8 +12,9 @@ vanlin design review findings
 The plan was reviewed before design work by reading it against the
 specification and working concrete cases by hand. A second reading added
 DR11 to DR13. DR14 to DR20 were found by simulating and reading the first
-transistor cut, and DR21 to DR26 by reading and simulating the drawn core and
-the model. The table below keeps each failing case, its severity, the fix
+transistor cut, DR21 to DR26 by reading and simulating the drawn core and
+the model, and DR27 to DR31 by reading and simulating the three drawn blocks
+together. The table below keeps each failing case, its severity, the fix
 that the design carries, and the test or run that covers it.
 
 .. list-table::
@@ -289,4 +290,56 @@ that the design carries, and the test or run that covers it.
        they read HD3 2.4 dB, HD2 2.7 dB and the trim error 0.03 % worse.
      - The offsets configuration, and vanlin runs outside CI, sections 13
        and 15.
-
+   * - DR27
+     - The output common mode follows the supply above 100 kHz: -15.4 dB
+       to -18.6 dB per volt of VDD at 1 MHz and -10.1 dB to -11.7 dB at
+       10 MHz, and a 100 mV supply step under the tone moves it by about
+       20 mV.
+     - medium
+     - Every current source of the core takes its gate through an RC
+       filter held to the rail of its own source (M3 and the top sources,
+       the CMFB's split tails and replica, the folding sinks), with drawn
+       MIM caps. The output common mode rejects the supply by 30.7 dB or
+       more at 1 MHz and 26.9 dB or more at 10 MHz at the five corners
+       under 8 samples, and the differential output by 65.4 dB or more at
+       1 MHz; the supply step moves the period mean by 1.8 mV at most.
+     - Rows psrr_cm_1m, psrr_cm_10m and psrr_dm_1m (bench psrr), and
+       ``make disturb`` and the shares by bias line (vanlin runs outside
+       CI, section 17).
+   * - DR28
+     - A trim code changed while running moves the output common mode by
+       about +200 mV and -70 mV and the tail by 17 %.
+     - low
+     - The gate filters of DR27 also smooth a code change: by one code at
+       tt, ss_cold and ff_hot the common mode moves by 7.1 mV at most and
+       the tail by 1.3 %, and settles to 1 mV in 2.9 us to 3.9 us. The
+       datasheet states it (section 7).
+     - ``make disturb`` (vanlin runs outside CI, section 17.7).
+   * - DR29
+     - VOCM has no internal DC path, so a pin left open or with only a
+       decoupling capacitor floats.
+     - low
+     - The ports tables of the README and the datasheet say that VOCM must
+       be driven, and what an open pin does: at tt the pin rose to 2.37 V,
+       the supply detector held every bias current off and the outputs sat
+       at the source's common mode; with only 100 nF both outputs sat at
+       34 mV.
+     - ``make disturb`` (vanlin runs outside CI, section 17.8).
+   * - DR30
+     - A patch leftover of the core's script is committed, and the
+       datasheet's curves of sections 6 to 9 predate the present design.
+     - low
+     - The leftover is removed. The datasheet says that its curves of
+       sections 6 to 9 were not rerun; they are to be rerun on the whole
+       macro.
+     - Not covered by a run; the curves stay as the datasheet describes.
+   * - DR31
+     - The offset rows of 5 mV over 30 samples sat at their budget, so a
+       new draw of the same design could fail them.
+     - medium
+     - The folding sinks were lengthened and the CMFB scaled to 400 uA.
+       Over 90 samples (the default draw and seeds 7 and 11) both sigmas
+       are 3.64 mV or less at tt, ss_cold, ff_cold and ff_hot on the
+       present design, against 4.39 mV to 5.17 mV before.
+     - vanlin runs outside CI, sections 16 and 18, and the rows
+       vcm_error_sigma and offset_sigma (offsets configuration).
