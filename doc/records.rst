@@ -4930,3 +4930,197 @@ decoupling capacitor, the pin stays at 0 V, the amplifier runs, and the loop
 pulls both outputs to 34 mV above VSS.
 Either way the output is unusable, so VOCM must be driven, as the ports
 tables of the README and the datasheet say.
+
+18 Offsets over 90 samples of the present design
+================================================
+
+The supply-rejection cure of section 17 added gate filters to the core and
+took those of the bias generator out, so the offsets of section 16 were run
+again on the design of commit 782c8e2, in the same way: ``signoff sim
+signoff/offsets.toml offset --corner CORNER --samples 30 [--seed N] -j 3``
+with ``-D core_netlist`` and ``-D blocks`` pointing at a frozen copy of the
+split netlist of the extracted core and the block netlists (folder
+``build/off90/c_design``), at tt, ss_cold, ff_cold and ff_hot, for the
+default draw and the draws of ``--seed 7`` and ``--seed 11`` (folders
+``build/off90/c_CORNER_seedN``, N being ``default``, 7 or 11). Figures are in
+mV; a pooled sigma is the sample standard deviation of the 90 figures about
+their common mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - Codes
+     - vcm_error_mv mean
+     - sigma
+     - range
+     - offset_mv mean
+     - sigma
+     - range
+   * - tt
+     - default
+     - 7 to 9
+     - 2.59
+     - 3.12
+     - -3.07 to 7.80
+     - -0.82
+     - 2.95
+     - -5.60 to 6.66
+   * - 
+     - seed 7
+     - 8 to 10
+     - 1.33
+     - 3.73
+     - -8.18 to 9.60
+     - 0.57
+     - 3.24
+     - -6.95 to 6.41
+   * - 
+     - seed 11
+     - 7 to 9
+     - 1.33
+     - 3.54
+     - -6.67 to 7.60
+     - -0.26
+     - 3.18
+     - -5.75 to 7.66
+   * - 
+     - pooled, 90
+     - 7 to 10
+     - 1.75
+     - 3.49
+     - -8.18 to 9.60
+     - -0.17
+     - 3.14
+     - -6.95 to 7.66
+   * - ss_cold
+     - default
+     - 12 to 13
+     - 1.99
+     - 3.32
+     - -3.92 to 7.91
+     - -0.79
+     - 2.91
+     - -5.57 to 6.64
+   * - 
+     - seed 7
+     - 12 to 14
+     - 0.67
+     - 3.87
+     - -8.83 to 9.28
+     - 0.55
+     - 3.21
+     - -7.01 to 6.25
+   * - 
+     - seed 11
+     - 12 to 14
+     - 0.74
+     - 3.66
+     - -7.72 to 7.41
+     - -0.20
+     - 3.13
+     - -5.65 to 7.49
+   * - 
+     - pooled, 90
+     - 12 to 14
+     - 1.13
+     - 3.64
+     - -8.83 to 9.28
+     - -0.15
+     - 3.10
+     - -7.01 to 7.49
+   * - ff_cold
+     - default
+     - 3 to 5
+     - 2.42
+     - 2.70
+     - -2.08 to 7.14
+     - -0.86
+     - 3.01
+     - -5.87 to 6.92
+   * - 
+     - seed 7
+     - 3 to 5
+     - 1.38
+     - 3.40
+     - -7.22 to 9.05
+     - 0.60
+     - 3.32
+     - -7.01 to 6.69
+   * - 
+     - seed 11
+     - 3 to 5
+     - 1.31
+     - 3.23
+     - -5.85 to 6.91
+     - -0.29
+     - 3.28
+     - -5.93 to 8.07
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 1.70
+     - 3.13
+     - -7.22 to 9.05
+     - -0.18
+     - 3.23
+     - -7.01 to 8.07
+   * - ff_hot
+     - default
+     - 3 to 5
+     - 3.45
+     - 2.83
+     - -1.73 to 8.08
+     - -0.86
+     - 2.98
+     - -5.85 to 6.74
+   * - 
+     - seed 7
+     - 3 to 5
+     - 2.29
+     - 3.47
+     - -6.76 to 9.92
+     - 0.58
+     - 3.27
+     - -6.86 to 6.60
+   * - 
+     - seed 11
+     - 3 to 5
+     - 2.21
+     - 3.31
+     - -4.95 to 7.77
+     - -0.32
+     - 3.24
+     - -5.82 to 7.82
+   * - 
+     - pooled, 90
+     - 3 to 5
+     - 2.65
+     - 3.23
+     - -6.76 to 9.92
+     - -0.20
+     - 3.19
+     - -6.86 to 7.82
+
+Over 90 samples, the common-mode sigma is 3.13 mV to 3.64 mV and the
+differential one 3.10 mV to 3.23 mV at the four corners, within the 4 mV
+design target, and no draw of 30 exceeds 3.87 mV (ss_cold, seed 7). The
+common mode is again worst at ss_cold, and the differential offset now at
+ff_cold by 0.04 mV over ff_hot. The default draws are those of the rows of
+the offsets configuration, which run the same netlists.
+
+These sigmas are higher than those of section 16.5 (2.45 mV to 2.76 mV and
+2.68 mV to 2.74 mV), although the two designs differ only in filters that
+carry no DC current. The draws depend on the order of the netlists' devices:
+the same design with the bias generator's schematic of commit 5fec30e, which
+has four more devices and the same DC circuit, read 2.90 mV and 3.11 mV at
+tt on the default draw against 3.12 mV and 2.95 mV (folder
+``build/off90/c_bias2_tt_seeddefault``), each sample having moved. Whether
+the rest of the difference between the two designs is the draw or a change
+in the circuit was not found; the shares by device group were not rerun on
+this design.
+
+The loops, the VOCM step and the headroom of this design are in section 17.5:
+pm_cm is 76.9 deg or more and a 20 mV VOCM step overshoots by 0.17 % or less
+at the five corners, against the 60 deg and 10 % of the design target.
