@@ -16,10 +16,13 @@ feedback network were drawn, and have not been rerun since, except where
 section 14 gives a run of the present design. Section 9 keeps the records of
 the first cut, which are schematic with estimated wire loads and predate the
 changes of DR14 to DR20. Section 11 compares the phasor model with the
-transistors, and its model figures are marked as such. Sections 12 to 16 name
+transistors, and its model figures are marked as such. Sections 12 to 18 name
 their design and views. Section 16 redrew the core for the offsets' margin
 after sections 13 to 15 were made, and gives the rows of the specification on
-the redrawn core. Each whole-circuit run applies the production trim code of
+the redrawn core. Section 17 records the supply-rejection cure, which added
+gate filters to the core, and section 18 the offsets of that design. The
+rows of the specification on the present design are those of the last CI run
+that the README names. Each whole-circuit run applies the production trim code of
 its corner first.
 
 1 Operating point over the corners
