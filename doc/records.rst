@@ -4340,6 +4340,156 @@ ss_cold, after (commit 782c8e2), whole circuit 40.9 dB, 34.9 dB and 27.9 dB at 1
      - 34.6
      - 27.7
 
+ff_hot, before (commit 439c3ae), whole circuit 57.8 dB, 19.3 dB and 11.8 dB at 100 kHz, 1 MHz and 10 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Rail
+     - Line 100k
+     - Line 1M
+     - Line 10M
+     - Share 100k
+     - Share 1M
+     - Share 10M
+     - Phase 1M (deg)
+     - Held 100k
+     - Held 1M
+     - Held 10M
+   * - irefp
+     - VDD
+     - -48.3
+     - -32.6
+     - -29.0
+     - -51.6
+     - -17.1
+     - -8.1
+     - -89
+     - 48.3
+     - 12.1
+     - 4.6
+   * - biasp5
+     - VDD
+     - -46.7
+     - -31.8
+     - -30.2
+     - -76.1
+     - -42.5
+     - -34.2
+     - 90
+     - 58.6
+     - 19.9
+     - 12.2
+   * - biaspc
+     - VDD
+     - -22.1
+     - -18.6
+     - -17.6
+     - -74.1
+     - -50.9
+     - -31.5
+     - -85
+     - 57.7
+     - 19.1
+     - 11.8
+   * - irefn
+     - VSS
+     - -39.1
+     - -23.2
+     - -21.7
+     - -57.4
+     - -22.9
+     - -16.6
+     - 87
+     - 63.6
+     - 28.7
+     - 16.3
+   * - sinks
+     - VSS
+     - -53.3
+     - -37.5
+     - -36.0
+     - -59.6
+     - -25.0
+     - -18.7
+     - 87
+     - 64.8
+     - 25.6
+     - 15.8
+   * - irefc
+     - VDD
+     - -46.0
+     - -30.2
+     - -28.1
+     - -49.3
+     - -14.8
+     - -7.0
+     - 87
+     - 52.5
+     - 22.7
+     - 12.2
+   * - cref
+     - VSS
+     - -38.5
+     - -23.0
+     - -20.8
+     - -69.3
+     - -35.3
+     - -27.6
+     - -94
+     - 56.2
+     - 18.0
+     - 10.7
+   * - mirrors
+     - VDD
+     - -47.9
+     - -31.9
+     - -30.8
+     - -53.9
+     - -19.3
+     - -17.6
+     - 79
+     - 59.5
+     - 37.2
+     - 14.7
+   * - outputs
+     - VSS
+     - -48.9
+     - -33.1
+     - -31.2
+     - -62.6
+     - -27.9
+     - -16.7
+     - 71
+     - 63.2
+     - 23.0
+     - 11.5
+   * - pcasc
+     - VDD
+     - -26.5
+     - -18.2
+     - -20.3
+     - -92.3
+     - -49.2
+     - -44.0
+     - 111
+     - 58.0
+     - 19.5
+     - 12.0
+   * - ncasc
+     - VSS
+     - -33.7
+     - -17.8
+     - -16.5
+     - -88.4
+     - -36.1
+     - -26.8
+     - 142
+     - 58.0
+     - 19.9
+     - 12.8
+
 ff_hot, after (commit 782c8e2), whole circuit 46.6 dB, 31.2 dB and 27.3 dB at 100 kHz, 1 MHz and 10 MHz:
 
 .. list-table::
@@ -4498,7 +4648,8 @@ irefc (-9.8 dB) and irefp (-12.2 dB). After the cure, no single held line
 improves the rejection by more than 2.1 dB at ss_cold (biaspc, 37.0 dB), and
 holding irefp or irefc alone makes it worse (14.9 dB and 16.1 dB): their
 shares, -14.5 dB and -16.5 dB at ss_cold, stand about 180 deg apart and
-cancel to -34.9 dB. The rejection at 1 MHz therefore rests on the match of
+cancel to -34.9 dB; at ff_hot the same two read -16.4 dB and -19.1 dB and
+leave -31.2 dB. The rejection at 1 MHz therefore rests on the match of
 two shares within about 10 %, which held at the five corners and in the 40
 mismatch samples of section 17.2 (30.7 dB to 35.9 dB).
 
