@@ -273,11 +273,12 @@ samples at tt.
 The DC accuracy of the outputs is given below, from 30 mismatch samples of the
 whole circuit with no signal, the source at VOCM and the production trim code
 of each sample, at the four corners where it is budgeted (offset bench,
-``signoff sim signoff/offsets.toml offset --corner CORNER --samples 30``). The
-core is simulated from its split extraction, which keeps every finger of
-Magic's netlist and so its mismatch statistics, with the bias and feedback
-schematics. The output common-mode error is the output common mode less
-VOCM, and the differential offset is OUTP less OUTN, both in mV.
+``signoff sim signoff/offsets.toml offset --corner CORNER --samples 30``, the
+default draw, on commit 782c8e2). The core is simulated from its split
+extraction, which keeps every finger of Magic's netlist and so its mismatch
+statistics, with the bias and feedback schematics. The output common-mode
+error is the output common mode less VOCM, and the differential offset is
+OUTP less OUTN, both in mV.
 
 .. list-table::
    :header-rows: 1
@@ -292,45 +293,45 @@ VOCM, and the differential offset is OUTP less OUTN, both in mV.
      - Range
    * - tt
      - 7 to 9
-     - 1.70
-     - 2.78
-     - -5.05 to 6.63
-     - 0.10
      - 2.59
-     - -6.44 to 4.80
+     - 3.12
+     - -3.07 to 7.80
+     - -0.82
+     - 2.95
+     - -5.60 to 6.66
    * - ss_cold
      - 12 to 13
-     - 1.13
-     - 2.89
-     - -5.81 to 6.21
-     - 0.04
-     - 2.61
-     - -6.35 to 4.93
+     - 1.99
+     - 3.32
+     - -3.92 to 7.91
+     - -0.79
+     - 2.91
+     - -5.57 to 6.64
    * - ff_cold
      - 3 to 5
-     - 1.62
-     - 2.47
-     - -4.80 to 6.02
-     - 0.15
-     - 2.63
-     - -6.58 to 5.01
+     - 2.42
+     - 2.70
+     - -2.08 to 7.14
+     - -0.86
+     - 3.01
+     - -5.87 to 6.92
    * - ff_hot
      - 3 to 5
-     - 2.56
-     - 2.60
-     - -3.79 to 7.31
-     - 0.17
-     - 2.56
-     - -6.47 to 4.68
+     - 3.45
+     - 2.83
+     - -1.73 to 8.08
+     - -0.86
+     - 2.98
+     - -5.85 to 6.74
 
-Both sigmas are 3 mV or less at every corner, and the offsets configuration
-holds them to 5 mV at the corner where each is worst (30 samples at ss_cold
-for the common mode, ff_cold for the differential offset). Over 90 samples,
-from three draws of 30, the common-mode sigma is 2.76 mV or less and the
-differential one 2.74 mV or less at the four corners (vanlin runs outside CI,
-section 16). Three sigma about the mean comes to about 8.3 mV for either
-figure, which for the differential offset is 0.5 % of the 1.6 Vppd full
-scale.
+Both sigmas are 3.32 mV or less at every corner, and the offsets
+configuration holds them to 5 mV at the corner where each is worst (30
+samples at ss_cold for the common mode, ff_cold for the differential offset).
+Over 90 samples, from three draws of 30, the common-mode sigma is 3.64 mV or
+less and the differential one 3.23 mV or less at the four corners (vanlin
+runs outside CI, section 18). Three sigma about the mean comes to about
+11 mV for the common-mode error and 9.7 mV for the differential offset, which
+is 0.6 % of the 1.6 Vppd full scale.
 
 6 Distortion against frequency and amplitude
 ============================================
