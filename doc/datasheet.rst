@@ -157,9 +157,9 @@ the top of the VOCM range and the fast corners its bottom.
 =========
 
 The table below gives every row of the specification with its limit and the
-worst figure over the five corners, from ``signoff run -j 3`` on each
-configuration at commit 8f4bae3, after the core was redrawn for the margin of
-the DC offsets, the run whose figures section 3 of the README gives. The source column names the blocks
+worst figure over the five corners, from the clean-clone run of ``.ci/run``
+on commit 40b074e (the circuit of commit 782c8e2, after the supply-rejection
+cure), the run whose figures section 3 of the README gives. The source column names the blocks
 that each row simulates from their extraction. The mismatch rows take 8
 samples at tt.
 
@@ -188,17 +188,17 @@ samples at tt.
      - core, bias and feedback extracted
    * - HD3 at 10 MHz, 1.6 Vppd
      - -66 dBc or less
-     - -97.1 dBc
+     - -97.0 dBc
      - ss_cold
      - core, bias and feedback extracted
    * - HD3 under mismatch, 8 samples
      - -66 dBc or less
-     - -108.7 dBc
-     - tt, sample 7
+     - -108.3 dBc
+     - tt, sample 4
      - core, bias and feedback extracted, merged netlists
    * - HD3, stretch
      - -74 dBc or less
-     - -109.9 dBc
+     - -109.5 dBc
      - tt
      - core, bias and feedback extracted
    * - Differential phase margin
@@ -218,13 +218,13 @@ samples at tt.
      - core, bias and feedback extracted
    * - Common-mode phase margin
      - 45 deg or more
-     - 71.2 deg
+     - 76.9 deg
      - ff_cold
      - core, bias and feedback extracted
    * - Common-mode gain margin
      - 6 dB or more
-     - 14.7 dB
-     - ff_cold
+     - 16.2 dB
+     - ff_hot
      - core, bias and feedback extracted
    * - Output noise, 1 kHz to 20 MHz
      - 90 uVrms or less
@@ -258,14 +258,30 @@ samples at tt.
      - core, bias and feedback extracted
    * - Start-up from a 10 us ramp
      - 20 us or less
-     - 11.2 us
-     - ss_cold
+     - 16.3 us
+     - ss_hot
      - core, bias and feedback extracted
    * - Model HD3 against transistors at 10 MHz
      - 3 dB or less
-     - 1.14 dB
+     - 1.25 dB
      - tt
      - model against core, bias and feedback extracted
+   * - Supply rejection of the output common mode at 1 MHz (project's own)
+     - 30 dB or more
+     - 31.2 dB
+     - ff_hot
+     - core, bias and feedback extracted
+   * - Supply rejection of the output common mode at 10 MHz (project's own)
+     - 20 dB or more
+     - 27.3 dB
+     - ff_hot
+     - core, bias and feedback extracted
+   * - Supply rejection of the differential output at 1 MHz, 8 samples
+       (project's own)
+     - 50 dB or more
+     - 65.4 dB
+     - ff_cold, sample 1
+     - core, bias and feedback extracted, merged netlists
 
 5 DC characteristics
 ====================
@@ -649,9 +665,7 @@ Each block is drawn by one Magic script from the PDK's device generators
 (``make layout``), and the figures below are drawn from its GDS with the rows
 that the script names. The table below gives the bounding boxes, and the
 areas and wiring capacitance that ``signoff run`` reports for each block's
-own configuration, in ``make test`` on a clean clone for the bias generator
-and the feedback network and with ``-j 3`` at commit 8f4bae3 for the
-redrawn core.
+own configuration, in the clean-clone run of ``.ci/run`` on commit 40b074e.
 
 .. list-table::
    :header-rows: 1
@@ -663,9 +677,9 @@ redrawn core.
      - Extracted wiring (fF)
    * - core (ota and cmfb)
      - ``layout/core.tcl``
-     - 195.0 x 497.0
-     - 96915
-     - 4554
+     - 195.0 x 667.2
+     - 130104
+     - 5020
    * - bias generator
      - ``layout/bias.tcl``
      - 171.0 x 574.6
@@ -681,7 +695,9 @@ The input pair, the CMFB pair and its output diodes are interdigitated in
 common centroid with dummies, the CMFB's split tails and both kinds of folding
 sink in common centroid, the top sources interleaved between the two sides,
 and M4 and M5 of the two sides mirrored about the centre line. Every resistor of the
-core is one device. In the bias generator the pair XM1 : XM2 is cross-coupled
+core is one device. The gate filter caps of the sources, the CMFB's tails and
+the sinks, and the IREFN cap, are four MIM devices in two rows at the top of
+the core, each under the kit's area limit of one device. In the bias generator the pair XM1 : XM2 is cross-coupled
 over two rows in units of 5 fingers, XRHT lies as one strip between two
 dummy strips, the 51 trim DAC units stand in three
 rows point-symmetric about the bit 0 unit, and the output mirror units are
