@@ -5085,6 +5085,29 @@ pulls both outputs to 34 mV above VSS.
 Either way the output is unusable, so VOCM must be driven, as the ports
 tables of the README and the datasheet say.
 
+17.9 Rows of the specification
+------------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on commit 40b074e, whose
+circuit is that of commit 782c8e2, ran 348 Python tests and ``signoff run``
+on every configuration: core, bias, feedback, offsets and vanlin ended in
+SIGNOFF PASS with their planted faults caught, and the macro configuration in
+SIGNOFF OPEN on the rows of ``signoff/pending``. README section 3 gives its
+figures. Against section 16.6, start-up from a 10 us ramp rose from 11.2 us to
+16.0 us at ss_cold and 16.3 us at ss_hot (limit 20 us), and from 9.5 us to
+13.7 us at tt; pm_cm rose to 76.9 deg or more; HD3, noise, power and the
+differential loop moved by 0.6 dB, 0.1 uVrms, 0.1 mW and 0.2 deg or less.
+The rise of the start-up came with the cure, which changed only the gate
+filters and the line caps; which filter delays it was not separated.
+
+Signoff noted that an operating point of the trim scan fell back to
+ngspice's transient operating point in loop_dm at tt (in the vanlin and the
+core configurations), in the psrr runs of sample 5 at ss_cold and ss_hot and
+of sample 6 at tt, and in the trim run of offset sample 1 at ss_cold. Each of
+those runs picked the code that its corner or sample picks elsewhere.
+Section 12 gives the earlier counts of such fallbacks in the trim search;
+they were not rerun on this design.
+
 18 Offsets over 90 samples of the present design
 ================================================
 

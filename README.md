@@ -91,7 +91,7 @@ The figures at each corner are given in the table below, from the same run.
 | ff_cold | 4 | -108.1 | 68.1 | 76.9 | 316 | 50.7 | 11.8 | 28.7 | 33.1 / 29.7 |
 | ff_hot | 4 | -102.2 | 66.0 | 78.9 | 332 | 62.7 | 11.9 | 42.0 | 31.2 / 27.3 |
 
-Power is a row at tt only. Its 42.0 mW at ff_hot is reported here and gates nothing. Start-up rose from 11.2 us to 16.3 us at the slow corners with the supply-rejection cure, 3.7 us inside the 20 us limit; the cure changed only the gate filters, so the start-up now waits for the filtered gates to charge (not separated further). The supply-rejection margin at 1 MHz is thin, 1.2 dB at ff_hot. Signoff noted that some operating points of the trim scan converged only by ngspice's transient fallback: in loop_dm at tt (also in the core configuration), in psrr samples 5 at ss_cold and ss_hot and sample 6 at tt, and in the trim run of offset sample 1 at ss_cold; each of those runs picked the code of its corner or sample as the others did. The failure note on the trim scan's false operating point gives a case where a scan took a wrong point.
+Power is a row at tt only. Its 42.0 mW at ff_hot is reported here and gates nothing. Start-up rose from 11.2 us to 16.3 us at the slow corners with the supply-rejection cure, 3.7 us inside the 20 us limit; the cure changed only the gate filters and the line caps, and which filter delays the start-up was not separated. The supply-rejection margin at 1 MHz is thin, 1.2 dB at ff_hot. Signoff noted that some operating points of the trim scan converged only by ngspice's transient fallback: in loop_dm at tt (also in the core configuration), in psrr samples 5 at ss_cold and ss_hot and sample 6 at tt, and in the trim run of offset sample 1 at ss_cold; each of those runs picked the code of its corner or sample as the others did. The failure note on the trim scan's false operating point gives a case where a scan took a wrong point.
 
 The DC accuracy of the outputs is held by two rows of the project's own, in `signoff/offsets.toml`, at 30 mismatch samples of the whole circuit with the split netlist of the core and the bias and feedback schematics, each at the corner where it is worst. The table below gives them from the same run, and the vanlin datasheet (section 5) gives the mean, sigma and range at tt, ss_cold, ff_cold and ff_hot. Over 90 samples (three draws of 30) the common-mode sigma is 3.64 mV or less and the differential one 3.23 mV or less at those four corners (vanlin runs outside CI, section 18), so the rows hold on any draw.
 
