@@ -5096,7 +5096,7 @@ SIGNOFF OPEN on the rows of ``signoff/pending``. README section 3 gives its
 figures. Against section 16.6, start-up from a 10 us ramp rose from 11.2 us to
 16.0 us at ss_cold and 16.3 us at ss_hot (limit 20 us), and from 9.5 us to
 13.7 us at tt; pm_cm rose to 76.9 deg or more; HD3, noise, power and the
-differential loop moved by 0.6 dB, 0.1 uVrms, 0.1 mW and 0.2 deg or less.
+differential loop moved by 0.4 dB, 0.1 uVrms, 0.1 mW and 0.1 deg or less.
 The rise of the start-up came with the cure, which changed only the gate
 filters and the line caps; which filter delays it was not separated.
 
