@@ -15,8 +15,9 @@ XMBP   IREFP  IREFP  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 
 * Source gate filter, about 400 kHz
 * M3 and the top sources take their gate through an RC held to VDD, as the
-* sinks do below, so that what ripple the reference currents carry reaches
-* the PMOS and NMOS sides alike and cancels in the common mode.
+* sinks do below. What ripple the reference currents still carry at 1 MHz
+* reaches the output common mode here and through the CMFB's tails in
+* opposite senses, and the two cancel to within about 10 %.
 XRFP   IREFP  irefpf VSS           rppd         w=0.5u   l=144u
 XCFP   irefpf VDD                  cap_cmim     w=74u    l=46u
 
