@@ -158,7 +158,7 @@ the top of the VOCM range and the fast corners its bottom.
 
 The table below gives every row of the specification with its limit and the
 worst figure over the five corners, from the clean-clone run of ``.ci/run``
-on commit 40b074e (the circuit of commit 782c8e2, after the supply-rejection
+on commit 01b8fa9 (the circuit of commit 782c8e2, after the supply-rejection
 cure), the run whose figures section 3 of the README gives. The source column names the blocks
 that each row simulates from their extraction. The mismatch rows take 8
 samples at tt.
@@ -665,7 +665,7 @@ Each block is drawn by one Magic script from the PDK's device generators
 (``make layout``), and the figures below are drawn from its GDS with the rows
 that the script names. The table below gives the bounding boxes, and the
 areas and wiring capacitance that ``signoff run`` reports for each block's
-own configuration, in the clean-clone run of ``.ci/run`` on commit 40b074e.
+own configuration, in the clean-clone run of ``.ci/run`` on commit 01b8fa9.
 
 .. list-table::
    :header-rows: 1

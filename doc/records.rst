@@ -5088,8 +5088,9 @@ tables of the README and the datasheet say.
 17.9 Rows of the specification
 ------------------------------
 
-The clean-clone run of ``.ci/run`` with an empty HOME on commit 40b074e, whose
-circuit is that of commit 782c8e2, ran 348 Python tests and ``signoff run``
+The clean-clone run of ``.ci/run`` with an empty HOME, beside a copy of the
+locked files, on commit 01b8fa9, whose circuit is that of commit 782c8e2
+(its last change a netlist comment), ran 348 Python tests and ``signoff run``
 on every configuration: core, bias, feedback, offsets and vanlin ended in
 SIGNOFF PASS with their planted faults caught, and the macro configuration in
 SIGNOFF OPEN on the rows of ``signoff/pending``. README section 3 gives its
@@ -5107,6 +5108,13 @@ of sample 6 at tt, and in the trim run of offset sample 1 at ss_cold. Each of
 those runs picked the code that its corner or sample picks elsewhere.
 Section 12 gives the earlier counts of such fallbacks in the trim search;
 they were not rerun on this design.
+
+``make stress`` on commit 01b8fa9 (+14 dB overload at 10 MHz, and VOCM at
+0 V, at ff_cold and ff_hot, every block extracted, folders
+``build/signoff/stress/RUN_CORNER``) gave a largest gate voltage of 3.28 V,
+the gate to drain of M4N in the overload at ff_hot at VDD = 3.6 V, under the
+3.3 V rule; the largest in the VOCM-at-0-V runs was 3.11 V (XPD2 of the bias
+generator, gate to drain, ff_hot).
 
 18 Offsets over 90 samples of the present design
 ================================================

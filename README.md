@@ -54,7 +54,7 @@ INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the five corners, and of the project's own rows, as printed by the clean-clone run of `.ci/run` (`make test`, with an empty HOME) on commit 40b074e, whose circuit is that of commit 782c8e2, after the supply-rejection cure (vanlin runs outside CI, section 17). Every block is drawn, and the source column names the blocks that each row simulates from their extraction (capacitance only). The whole-circuit rows run in `signoff/vanlin.toml` with the core, the bias generator and the feedback network extracted, and the core and the bias generator with their parallel fingers merged. The trim rows run on the extracted bias generator alone. Three rows are held again in the drawn blocks' own configurations, on the same netlists. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 13 at ss, 4 at ff). All five configurations ended in SIGNOFF PASS except the macro's, which ends SIGNOFF OPEN on the rows of `signoff/pending`; that run had no copy of the locked files beside the clone, so its lock check was not applicable, and `signoff lock` in the working tree passed.
+The table below gives the worst figure of each row of the specification over the five corners, and of the project's own rows, as printed by the clean-clone run of `.ci/run` (`make test`, with an empty HOME, beside a copy of the locked files) on commit 01b8fa9, whose circuit is that of commit 782c8e2, after the supply-rejection cure (vanlin runs outside CI, section 17). Every block is drawn, and the source column names the blocks that each row simulates from their extraction (capacitance only). The whole-circuit rows run in `signoff/vanlin.toml` with the core, the bias generator and the feedback network extracted, and the core and the bias generator with their parallel fingers merged. The trim rows run on the extracted bias generator alone. Three rows are held again in the drawn blocks' own configurations, on the same netlists. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 13 at ss, 4 at ff). All five configurations ended in SIGNOFF PASS, their lock checks included, except the macro's, which ends SIGNOFF OPEN on the rows of `signoff/pending`. An earlier clean-clone run on commit 40b074e, without the locked files beside it, printed the same figures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
