@@ -33,7 +33,7 @@ RTRIM2  trim2   0       10k
 RTRIM1  trim1   0       10k
 RTRIM0  trim0   0       10k
 
-Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
+Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 pd ibtest vdd 0 vanlin
 
 CLP  outp  0     {cload}
 CLN  outn  0     {cload}

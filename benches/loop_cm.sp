@@ -23,8 +23,8 @@ RSN     srccm  inn    50
 * Circuit, wired as in vanlin
 * ------------------------------------------------------------------------------
 
-Xbias     trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vocm vdd 0 bias
-Xcore     vip vin outp outn vocm vcmo vcmi irefp irefn irefc vdd 0 core
+Xbias     trim3 trim2 trim1 trim0 pd ibtest irefp irefn irefc pdh pdl pds wkn vocm vdd 0 bias
+Xcore     vip vin outp outn vocm vcmo vcmi irefp irefn irefc pdh pdl pds wkn vdd 0 core
 Xfeedback inp inn vip vin outp outn 0 feedback
 
 Xwireinp   inp    0 cparasitic c=20f
@@ -38,6 +38,10 @@ Xwirevcmc  vcmi   0 cparasitic c=5f
 Xwireirefp irefp  0 cparasitic c=15f
 Xwireirefn irefn  0 cparasitic c=15f
 Xwireirefc irefc  0 cparasitic c=15f
+Xwirepdh   pdh    0 cparasitic c=15f
+Xwirepdl   pdl    0 cparasitic c=15f
+Xwirepds   pds    0 cparasitic c=15f
+Xwirewkn   wkn    0 cparasitic c=15f
 
 CLP     outp   0      {cload}
 CLN     outn   0      {cload}

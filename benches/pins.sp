@@ -9,7 +9,7 @@ vanlin pins: open trim pins and trim pin current, bias block
 .param vocm = 1.3
 .param code = 15
 
-Xbias trim3 trim2 trim1 trim0 ibtest irefp irefn irefc vocm vdd 0 bias
+Xbias trim3 trim2 trim1 trim0 pd ibtest irefp irefn irefc pdh pdl pds wkn vocm vdd 0 bias
 
 * ota and cmfb ends of the reference lines
 VLOADP  irefp  0  {vdd-1.0}

@@ -46,7 +46,7 @@ RSUP vdd   vddpin 0.1
 * ngspice's transient fallback during the trim scan. A start at the pin's
 * trim supply keeps them on Newton's path.
 .nodeset v(vddpin)=3.3
-Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vddpin 0 vanlin
+Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 pd ibtest vddpin 0 vanlin
 
 CLP  outp  0     {cload}
 CLN  outn  0     {cload}

@@ -30,7 +30,7 @@ RSN  srcn  inn   50
 * Circuit and ADC load
 * ------------------------------------------------------------------------------
 
-Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0 vanlin
+Xdut inp inn outp outn vocm trim3 trim2 trim1 trim0 pd ibtest vdd 0 vanlin
 
 CLP  outp  0     {cload}
 CLN  outn  0     {cload}

@@ -2,7 +2,7 @@
 * bias.sp    trimmed weak-inversion bias generator
 * ------------------------------------------------------------------------------
 
-.subckt bias TRIM3 TRIM2 TRIM1 TRIM0 IBTEST IREFP IREFN IREFC VOCM VDD VSS
+.subckt bias TRIM3 TRIM2 TRIM1 TRIM0 PD IBTEST IREFP IREFN IREFC PDH PDL PDS WKN VOCM VDD VSS
 
 * ------------------------------------------------------------------------------
 * Core
@@ -29,13 +29,14 @@ XR1   rtop   VSS    VSS    rppd w=1u l=59u
 * ------------------------------------------------------------------------------
 * While the core is off, MS1 and MS2 pull kick up and MS4 draws current from
 * pcore into M1. Once the core runs, MS3 holds kick near VSS and MS4 is cut
-* off with a negative gate-source voltage. The gate of MS2 is tied to VSS,
-* but its source sits one diode drop below VDD, so its gate-source voltage
-* stays near 2.1 V at VDD = 3.6 V.
+* off with a negative gate-source voltage. The gate of MS2 sits on PDH, at
+* VSS while running, and its source one diode drop below VDD, so its
+* gate-source voltage stays near 2.1 V at VDD = 3.6 V. While powered down PDH
+* lifts the gate to within 0.6 V of VDD, which stops the standing current.
 
 * long L limits the standing current to about 0.2 uA
 XMS1  kickm  kickm  VDD    VDD  sg13_hv_pmos w=1u   l=40u
-XMS2  kick   VSS    kickm  VDD  sg13_hv_pmos w=1u   l=40u
+XMS2  kick   PDH    kickm  VDD  sg13_hv_pmos w=1u   l=40u
 * half of M1, still several times stronger than MS1 and MS2
 XMS3  kick   ncore  VSS    VSS  sg13_hv_nmos w=50u  l=2u  ng=5
 * injects into M1 rather than the stack, where body effect starved it at ss_cold
@@ -165,5 +166,68 @@ XMOPC IREFP  ncasc  mopd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 * IREFC, sunk, 1:1 with the master
 XMOC  mocd   nout   VSS    VSS  sg13_hv_nmos w=45u  l=4u  ng=5
 XMOCC IREFC  ncasc  mocd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* PD reaches no gate. An rhigh divider, which also pulls an open pin to VSS
+* with every current off, gives PDH at 0.85 PD for the NMOS clamps (3.06 V at
+* PD = 3.6 V) and pdlo at 0.25 PD. PDL drives the PMOS clamps: VDD while
+* running, pulled to pdlo while down. That puts 2.25 V to 2.7 V on the PMOS
+* clamps and never more than 3.3 V on any gate, without a rail-to-rail swing.
+
+* 1 MOhm in 50 kOhm units, 3.6 uA from a pin at 3.6 V
+XRPA  PD     PDH    VSS         rhigh w=0.5u  l=55.2u
+XRPB  PDH    pdlo   VSS         rhigh w=0.5u  l=220.8u
+XRPC  pdlo   VSS    VSS         rhigh w=0.5u  l=92u
+
+* About 0.8 VDD for the cascode gate of the PDL pull-down, a few nA. The body
+* effect of the lower diodes lifts the tap above 3/4 VDD.
+XPT3  ptap   ptap   VDD    VDD  sg13_hv_pmos w=1u   l=50u
+XPT2  ptap2  ptap2  ptap   VDD  sg13_hv_pmos w=1u   l=50u
+XPT1  ptap1  ptap1  ptap2  VDD  sg13_hv_pmos w=1u   l=50u
+XPT0  VSS    VSS    ptap1  VDD  sg13_hv_pmos w=1u   l=50u
+
+* PDL pulled up by a 1 uA copy of the core once it runs, pulled down to pdlo
+* while PDH is high; the cascode keeps XPN's gate-drain voltage near 2 V
+* while PDL sits at VDD
+XPU   PDL    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
+XPC   PDL    ptap   pdm    VSS  sg13_hv_nmos w=2u   l=1u
+XPN   pdm    PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
+
+* Wake-up bypasses of the core's gate filters. PDS follows PDL, but is
+* charged by 0.2 uA into 0.6 pF, so the PMOS bypasses stay on for about 2 us
+* after the core restarts and the filters' caps charge at the diodes' pace.
+XPU2  PDS    pcore  VDD    VDD  sg13_hv_pmos w=1u   l=6u
+XCPS  PDS    VSS                cap_cmim     w=20u  l=20u
+XPC2  PDS    ptap   pdm2   VSS  sg13_hv_nmos w=2u   l=1u
+XPN2  pdm2   PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
+
+* WKN, the NMOS bypass gate, one diode below VDD while PDS is low. A wide
+* diode puts XWS's threshold about 0.3 V above that of the PMOS bypasses, so
+* the NMOS bypasses open a little later. Pulled down by 0.2 uA once PDS has
+* risen, and off while down.
+XWC   wks    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
+XWD   wkd    wkd    wks    VDD  sg13_hv_pmos w=4u   l=1u
+XWS   WKN    PDS    wkd    VDD  sg13_hv_pmos w=2u   l=0.5u
+XWK   WKN    ncore  VSS    VSS  sg13_hv_nmos w=5u   l=2u
+XWP   WKN    PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+
+* NMOS clamps, L 1u because PDH swings 3.06 V: core and start-up held, DAC
+* and NMOS master off, and hold kept from floating up under XMHU's leakage
+XKC   ncore  PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+XKK   kick   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+XKD   ndac   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+XKN   nout   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+XKH   hold   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+* The output mirrors' gate would drift down behind the cut-off cascode XMTC
+XKS   psum   PDL    VDD    VDD  sg13_hv_pmos w=4u   l=0.5u
+
+* Open trim pins while down: the running pull-downs sit on ncore, so these
+* take over, weakly, from pdlo
+XPE3  TRIM3  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
+XPE2  TRIM2  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
+XPE1  TRIM1  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
+XPE0  TRIM0  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
 
 .ends bias

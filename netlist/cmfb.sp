@@ -2,7 +2,7 @@
 * cmfb.sp    common-mode feedback amplifier, resistive sense
 * ------------------------------------------------------------------------------
 
-.subckt cmfb VOP VON VOCM VCMC IREFC VDD VSS
+.subckt cmfb VOP VON VOCM VCMC IREFC PDL PDS WKN VDD VSS
 
 * ------------------------------------------------------------------------------
 * Sense
@@ -32,6 +32,9 @@ XMTB   srcb   irefcf VDD    VDD    sg13_hv_pmos w=528u   l=3u    ng=24
 * tail gate filter, about 150 kHz with the tails' own gates, as in the ota
 XRFC   IREFC  irefcf VSS           rppd         w=0.5u   l=144u
 XCFC   irefcf VDD                  cap_cmim     w=74u    l=46u
+* power-down clamp
+XKFC   irefcf PDL    VDD    VDD    sg13_hv_pmos w=4u     l=0.5u
+XBFC   IREFC  PDS    irefcf IREFC  sg13_hv_pmos w=4u     l=0.5u
 
 * The degeneration carries no bias current. It sets the loop gain, because
 * the mirror into the folding sinks would otherwise put the common-mode
@@ -80,5 +83,8 @@ XMDB   diob   dummy  VSS    VSS    sg13_hv_nmos w=212.8u l=3.6u  ng=16
 * the doubled diodes, and at 45 um square it cost 6 deg at ff_cold.
 XCDA   VCMC   gatea                cap_cmim     w=58u    l=58u
 XRDA   dummy  gatea  VSS           rppd         w=0.5u   l=96u
+* The lag of gatea behind dummy sets the output common-mode error while the
+* tails settle, so XRDA is bypassed through the wake-up as well.
+XBDA   dummy  WKN    gatea  VSS    sg13_hv_nmos w=4u     l=1u
 
 .ends cmfb

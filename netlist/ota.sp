@@ -2,7 +2,7 @@
 * ota.sp    folded-cascode two-stage Miller OTA, PMOS input
 * ------------------------------------------------------------------------------
 
-.subckt ota VIP VIN VOP VON VCMC IREFP IREFN VDD VSS
+.subckt ota VIP VIN VOP VON VCMC IREFP IREFN PDH PDL PDS WKN VDD VSS
 
 * ------------------------------------------------------------------------------
 * PMOS bias
@@ -124,5 +124,25 @@ XRLN   gaten  gatecm VSS           rppd         w=0.5u   l=96u
 * Cc 1.6 pF to the cascode source, bottom plate on the output
 XCCP   foldp  VOP                  cap_cmim     w=32.7u  l=32.7u
 XCCN   foldn  VON                  cap_cmim     w=32.7u  l=32.7u
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+* Each filtered source gate is clamped to its own rail, because the filter
+* caps would otherwise hold the sources on for microseconds through their
+* diodes' subthreshold tail. PDL swings at most 2.7 V and PDH 3.06 V.
+XKFP   irefpf PDL    VDD    VDD    sg13_hv_pmos w=4u     l=0.5u
+XK5    biasp5 PDL    VDD    VDD    sg13_hv_pmos w=4u     l=0.5u
+XKR    replicaf PDH  VSS    VSS    sg13_hv_nmos w=4u     l=1u
+XKV    VCMC   PDH    VSS    VSS    sg13_hv_nmos w=2u     l=1u
+* M4 off at once, so the outputs rest at the source's common mode through the
+* feedback network instead of sagging under M4's subthreshold tail
+XKGP   gatep  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=1u
+XKGN   gaten  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=1u
+* Wake-up bypasses across the filter resistors, on for about 2 us after the
+* clamps release. The PMOS sits in a well of its own on IREFP, because with
+* its bulk on VDD the body effect all but turned it off.
+XBFP   IREFP  PDS    irefpf IREFP  sg13_hv_pmos w=4u     l=0.5u
+XBFR   replica WKN   replicaf VSS  sg13_hv_nmos w=4u     l=1u
 
 .ends ota

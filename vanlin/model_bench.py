@@ -58,7 +58,7 @@ TAIL_TOLERANCE = 0.30
 
 MOS_QUANTITIES = ("w", "l", "delvto", "factuo", "ids", "gm", "gds", "gmb",
                   "vds", "vdss", "cjd", "cjs", "sid", "sfl", "fknee")
-TOP_NODES      = "inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0".split()
+TOP_NODES      = "inp inn outp outn vocm trim3 trim2 trim1 trim0 pd ibtest vdd 0".split()
 OTA_INPUTS     = ("xdut.vip", "xdut.vin")
 TAIL           = "xdut.xcore.xota.xm3"
 

@@ -26,7 +26,7 @@ from vanlin.command_bench import BenchError, environment_path, simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
 
-TOP_NODES = "inp inn outp outn vocm trim3 trim2 trim1 trim0 ibtest vdd 0".split()
+TOP_NODES = "inp inn outp outn vocm trim3 trim2 trim1 trim0 pd ibtest vdd 0".split()
 TAIL      = "xdut.xcore.xota.xm3"
 TAIL_NETS = ("xdut.xcore.xota_tail", "xdut.irefp", "vdd")
 

@@ -23,6 +23,11 @@ RTRIM2  trimsrc2 trim2  10k
 RTRIM1  trimsrc1 trim1  10k
 RTRIM0  trimsrc0 trim0  10k
 
+* PD through 10 kOhm, low (running) unless a bench lifts it
+.param pd_level = 0
+VPD     pdsrc   0       {pd_level*vdd}
+RPD     pdsrc   pd      10k
+
 * IBTEST is tied to VSS in use and held at 1.0 V by the tester
 VTEST   ibtest  0       0
 
