@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 # Rows are stacked from the resistors upward, as in the core: every terminal
 # rises in Metal3 to its net's Metal4 track above its row, and the Metal5
-# spines join the tracks. The trim pins and IBTEST leave at the bottom edge,
-# the reference lines and VOCM at the top edge, towards the core.
+# spines join the tracks. The trim pins, PD and IBTEST leave at the bottom
+# edge, the reference lines, VOCM and the power-down lines at the top edge,
+# towards the core.
 
 set top   bias
 set heavy {VDD VSS}
@@ -23,13 +24,13 @@ array set spine {
     VDD {-84 3 84 3}
     VSS {-79 3 79 3}
 }
-set x -69
+set x -75
 foreach net {
-    TRIM3 TRIM2 TRIM1 TRIM0 IBTEST ibout rtop hsrc hmid
+    pdlo PD TRIM3 TRIM2 TRIM1 TRIM0 IBTEST ibout rtop hsrc hmid
     c3 c2 c1 c0 u9 u3 u2 u1 u0 mdd ndac psum ncasc hdet hold
     ncore m2d nstack pcore kick pcasc m5d
     mnmd mopd mocd nout mtd mobd mond momd
-    IREFP IREFC IREFN VOCM
+    IREFP IREFC IREFN VOCM PDH PDL PDS WKN ptap ptap2
 } {
     set spine($net) [list $x 0.6]
     set x [expr {$x + 3}]
@@ -41,9 +42,14 @@ foreach net {
 
 load bias
 
-# XRTEST and XR1 in segments, dummy segments at the ends
+# XRTEST and XR1 in segments, dummy segments at the ends, the PD divider in
+# rhigh segments and the PDS cap. The divider hangs between the PD pin and
+# VSS, so its inner nodes never float. The cap's Metal5 plate is clear of the
+# spines, which start at the first bundle, and of the bottom pins.
 row n VSS [list \
-    [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS]]
+    [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS] \
+    [rhigh 0.5 55.2 2 PD PDH] [rhigh 0.5 220.8 8 PDH pdlo] \
+    [rhigh 0.5 92 4 pdlo VSS] [cap 20 PDS VSS]]
 
 # XRHT one device between dummy strips, because pieces in series left nodes
 # that only resistors reach, which float at the start of an operating point
@@ -53,14 +59,16 @@ row n VSS [list [strips {
     {0.5 144 VSS  VSS  -70 2}
 }]]
 
-# open-pin pull-downs beside their switches, hold detector
+# open-pin pull-downs, running and powered down, beside their switches, hold
+# detector and the clamps of hold and ndac
 row n VSS [list \
-    [nmos 12.5 2 2 TRIM3 ncore VSS] [nmos 4 0.6 1 psum TRIM3 c3] \
-    [nmos 12.5 2 2 TRIM2 ncore VSS] [nmos 2 0.6 1 psum TRIM2 c2] \
-    [nmos 12.5 2 2 TRIM1 ncore VSS] [nmos 2 0.6 1 psum TRIM1 c1] \
-    [nmos 12.5 2 2 TRIM0 ncore VSS] [nmos 2 0.6 1 psum TRIM0 c0] \
+    [nmos 12.5 2 2 TRIM3 ncore VSS] [nmos 1 4 1 TRIM3 pdlo VSS] [nmos 4 0.6 1 psum TRIM3 c3] \
+    [nmos 12.5 2 2 TRIM2 ncore VSS] [nmos 1 4 1 TRIM2 pdlo VSS] [nmos 2 0.6 1 psum TRIM2 c2] \
+    [nmos 12.5 2 2 TRIM1 ncore VSS] [nmos 1 4 1 TRIM1 pdlo VSS] [nmos 2 0.6 1 psum TRIM1 c1] \
+    [nmos 12.5 2 2 TRIM0 ncore VSS] [nmos 1 4 1 TRIM0 pdlo VSS] [nmos 2 0.6 1 psum TRIM0 c0] \
     [nmos 1 18 1 ncasc ncasc VSS] [nmos 4 2 1 hdet hdet VSS] \
-    [nmos 4 2 1 hold hdet VSS] [nmos 2 1 1 ndac hold VSS]]
+    [nmos 4 2 1 hold hdet VSS] [nmos 2 1 1 ndac hold VSS] \
+    [nmos 2 1 1 hold PDH VSS] [nmos 2 1 1 ndac PDH VSS]]
 
 # Trim DAC: 51 units in three rows, point-symmetric about the bit 0 unit at
 # the centre (F fixed part, D reference). Each unit row has its cascodes in
@@ -94,6 +102,13 @@ row n VSS [list \
     [nmos 10 1 1 pcore kick ncore] [nmos 10 2 5 kick ncore VSS] \
     [nmos 12.5 2 2 pcasc ncore VSS]]
 
+# clamps of ncore, kick and nout, WKN pull-downs, PDL and PDS pull-downs
+row n VSS [list \
+    [nmos 2 1 1 ncore PDH VSS] [nmos 2 1 1 kick PDH VSS] [nmos 2 1 1 nout PDH VSS] \
+    [nmos 2.5 2 2 WKN ncore VSS] [nmos 2 1 1 WKN PDH VSS] \
+    [nmos 2 1 1 PDL ptap pdm] [nmos 2 1 1 pdm PDH pdlo] \
+    [nmos 2 1 1 PDS ptap pdm2] [nmos 2 1 1 pdm2 PDH pdlo]]
+
 # NMOS master (M) and its outputs IREFP (P) and IREFC (C) interdigitated,
 # cascodes above in the same order
 set outputs PCMPMCMPCMCPCPM
@@ -116,7 +131,17 @@ row p VDD [concat [list $dummy_p [pmos 10 6 1 ncasc pcore VDD]] \
 # DAC feed cascode, start-up pull-up, pcasc diode
 row p VDD [list \
     [pmos 10 1 2 ndac pcasc m5d] [pmos 1 40 1 kickm kickm VDD] \
-    [pmos 1 40 1 kick VSS kickm] [pmos 1 12 1 pcasc pcasc VDD]]
+    [pmos 1 40 1 kick PDH kickm] [pmos 1 12 1 pcasc pcasc VDD]]
+
+# PDL and PDS pull-ups, psum clamp, WKN generator, upper ptap diodes
+row p VDD [list \
+    [pmos 2.5 6 2 PDL pcore VDD] [pmos 2 0.5 2 psum PDL VDD] \
+    [pmos 1 6 1 PDS pcore VDD] [pmos 2.5 6 2 wks pcore VDD] \
+    [pmos 2 1 2 wkd wkd wks] [pmos 2 0.5 1 WKN PDS wkd] \
+    [pmos 1 50 1 ptap ptap VDD] [pmos 1 50 1 ptap2 ptap2 ptap]]
+
+# lower ptap diodes
+row p VDD [list [pmos 1 50 1 ptap1 ptap1 ptap2] [pmos 1 50 1 VSS VSS ptap1]]
 
 # supply-release replica of the ota's input pair, in its own well
 row p hmid [list [pmos 2 0.4 1 hdet VOCM hmid]]
@@ -138,14 +163,14 @@ spines
 # Ports
 # ------------------------------------------------------------------------------
 
-edge_pins bottom 0 {TRIM3 TRIM2 TRIM1 TRIM0 IBTEST}
-edge_pins top $ytop {IREFP IREFN IREFC VOCM}
+edge_pins bottom 0 {PD TRIM3 TRIM2 TRIM1 TRIM0 IBTEST}
+edge_pins top $ytop {IREFP IREFN IREFC VOCM PDH PDL PDS WKN}
 ports {VDD VSS}
 
 write_rows {
-    "XRTEST, XR1, dummy segments"
+    "XRTEST, XR1, dummy segments, PD divider, XCPS"
     "XRHT between dummy strips"
-    "trim pull-downs and switches, hold detector"
+    "trim pull-downs and switches, hold detector, hold and ndac clamps"
     "trim DAC units 1"
     "trim DAC cascodes 1"
     "trim DAC units 2"
@@ -155,10 +180,13 @@ write_rows {
     "XM1 : XM2 1"
     "XM1 : XM2 2"
     "stack, start-up, pcasc bias"
+    "clamps, WKN, PDL and PDS pull-downs"
     "NMOS master and outputs"
     "NMOS output cascodes"
     "XM3, XM4, XM5, XMB1, XMHT, XMHU"
     "DAC feed cascode, start-up pull-up, pcasc diode"
+    "PDL and PDS pull-ups, psum clamp, WKN generator, ptap diodes 1"
+    "ptap diodes 2"
     "supply-release replica XMHP"
     "PMOS output mirror"
     "PMOS output cascodes"

@@ -47,6 +47,8 @@ array set spine {
     srcb    {35 0.6}
     biasp5  {-40 0.6}
     gatecm  {40 0.6}
+    PDL     {-45 0.6}
+    PDS     {-15 0.6}
 }
 
 # ------------------------------------------------------------------------------
@@ -94,22 +96,33 @@ row n VSS [concat \
     [interleave ABBAABBAABBA [nmos 11 0.9 4 foldp replicaf VSS] [nmos 11 0.9 4 foldn replicaf VSS]] \
     [list [nmos 4.7 0.45 64 VON gaten VSS]]]
 
-# cascodes, M4 common-mode load, NMOS bias, CMFB sinks in common centroid
+# cascodes, M4 common-mode load, NMOS bias, CMFB sinks in common centroid,
+# the clamps of the M4 gates mirrored at the ends
 row n VSS [concat \
-    [list [nmos 10 0.45 30 gatep IREFN foldp] [nmos 4.7 0.45 2 gatep gatecm VSS] \
+    [list [nmos 1 1 1 gatep PDH VSS] \
+        [nmos 10 0.45 30 gatep IREFN foldp] [nmos 4.7 0.45 2 gatep gatecm VSS] \
         [nmos 9.4 0.9 2 biaspc replicaf VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 9.4 0.9 2 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 9.4 0.9 2 n5src replicaf VSS]] \
+        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 9.4 0.9 2 n5src replicaf VSS] \
+        [nmos 4 1 1 replicaf PDH VSS] [nmos 2 1 1 VCMI PDH VSS]] \
     [interleave ABBAABBAABBAABBAABBAABBAABBA [nmos 9.4 0.7 2 foldp VCMI VSS] [nmos 9.4 0.7 2 foldn VCMI VSS]] \
-    [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 10 0.45 30 gaten IREFN foldn]]]
+    [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 10 0.45 30 gaten IREFN foldn] \
+        [nmos 1 1 1 gaten PDH VSS]]]
 
-# CMFB output diodes in common centroid, their cascodes and replica
+# CMFB output diodes in common centroid, their cascodes and replica, and the
+# wake-up bypasses of XRDA and the sink gate filter
 set dummy_n [nmos 13.3 3.6 2 VSS VSS VSS]
 row n VSS [concat \
     [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
         [nmos 15 0.45 8 VCMO cref dioa] $dummy_n] \
     [interleave ABBAABBA [nmos 13.3 3.6 4 dioa gatea VSS] [nmos 13.3 3.6 4 diob dummy VSS]] \
-    [list $dummy_n [nmos 15 0.45 8 dummy cref diob]]]
+    [list $dummy_n [nmos 15 0.45 8 dummy cref diob] \
+        [nmos 4 1 1 dummy WKN gatea] [nmos 4 1 1 replica WKN replicaf]]]
+
+# wake-up bypasses of the source and tail gate filters, each in a well of its
+# own on its reference
+row p IREFP [list [pmos 4 0.5 1 IREFP PDS irefpf]]
+row p IREFC [list [pmos 4 0.5 1 IREFC PDS irefcf]]
 
 # top cascodes, top sources interleaved
 row p VDD [concat \
@@ -124,18 +137,20 @@ row p VDD [list \
     [pmos 5.5 0.5 3 stack stack VDD] [pmos 5.5 0.5 3 biaspc biaspc stack] \
     [pmos 5.5 0.5 76 VON biasp5 VDD]]
 
+# clamps of the M5 and tail gates beside the CMFB diode
 row p VDD [list \
     [pmos 5.5 0.5 74 VOP biasp5 VDD] \
     [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref irefcf VDD] \
+    [pmos 4 0.5 1 biasp5 PDL VDD] [pmos 4 0.5 1 irefcf PDL VDD] \
     [pmos 5.5 0.5 74 VON biasp5 VDD]]
 
 # CMFB tails in common centroid
 row p VDD [interleave ABBAABBAABBA [pmos 22 3 4 srca irefcf VDD] [pmos 22 3 4 srcb irefcf VDD]]
 
-# M3, CMFB pair in common centroid
+# M3 and its gate clamp, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 5.5 0.5 72 tail irefpf VDD] $dummy_p] \
+    [list [pmos 4 0.5 1 irefpf PDL VDD] [pmos 5.5 0.5 72 tail irefpf VDD] $dummy_p] \
     [interleave ABBAABBAABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
     [list $dummy_p]]
 
@@ -155,20 +170,22 @@ spines
 # Ports
 # ------------------------------------------------------------------------------
 
-ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS}
+ports {VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC PDH PDL PDS WKN VDD VSS}
 
 write_rows {
     "Cc, sense caps, M5 gate cap"
     "cascode-gate resistors, CMFB caps"
     "degeneration, load, sense and gate filter resistors"
     "M4, fixed sinks"
-    "cascodes, common-mode load, NMOS bias, CMFB sinks"
-    "CMFB output diodes, cascodes, replica"
+    "cascodes, common-mode load, NMOS bias, CMFB sinks, M4 gate clamps"
+    "CMFB output diodes, cascodes, replica, wake-up bypasses"
+    "source gate bypass"
+    "tail gate bypass"
     "top cascodes, top sources"
     "M5, PMOS bias"
-    "M5, CMFB diode and replica"
+    "M5, CMFB diode and replica, gate clamps"
     "CMFB tails"
-    "M3, CMFB pair"
+    "M3, gate clamp, CMFB pair"
     "input pair"
     "source and tail gate filter caps"
     "IREFN and sink gate filter caps"

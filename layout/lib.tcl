@@ -58,12 +58,14 @@ proc mos_cell {kind w l nf} {
     return $name
 }
 
-proc res_cell {w l} {
-    set name [devname rppd $w $l]
+# kind is rppd or rhigh. Magic writes both without EXTBlock and rhigh without
+# nSD. layout/extblock.py adds them, and tells rhigh by its cell name.
+proc res_cell {w l {kind rppd}} {
+    set name [devname $kind $w $l]
     if {$name ni [cellname list allcells]} {
         load $name
-        set params [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 doports 0]]
-        sg13g2::rppd_draw $params
+        set params [dict merge [sg13g2::${kind}_defaults] [list w $w l $l bar 0 guard 0 doports 0]]
+        sg13g2::${kind}_draw $params
     }
     return $name
 }
@@ -97,6 +99,7 @@ proc place {cell x y} {
 proc nmos {w l nf d g s} { list mos nmos $w $l $nf $d $g $s }
 proc pmos {w l nf d g s} { list mos pmos $w $l $nf $d $g $s }
 proc res  {w l n a b {dummy ""}} { list res $w $l $n $a $b $dummy }
+proc rhigh {w l n a b {dummy ""}} { list res $w $l $n $a $b $dummy rhigh }
 proc cap  {w top bottom {slot 0} {l ""}} { list cap $w $top $bottom $slot [expr {$l eq "" ? $w : $l}] }
 
 # empty slot of a row, where spines pass
@@ -219,9 +222,9 @@ proc draw_mos {spec cx cy sw} {
 # head to head in Metal2 with both ends at the bottom. With a dummy net, one
 # more segment at each end has both heads on that net.
 proc draw_res {spec xl cy} {
-    lassign $spec - w l n a b dummy
+    lassign $spec - w l n a b dummy kind
     set seg [expr {double($l) / $n}]
-    set cell [res_cell $w $seg]
+    set cell [res_cell $w $seg {*}$kind]
     set head [expr {$seg / 2.0 + 0.24}]
     if {$dummy ne ""} {
         foreach x [list [expr {$xl + 1.5}] [expr {$xl + 1.5 + 3.0 * ($n + 1)}]] {

@@ -86,8 +86,8 @@ XMHD  ndac   hold   VSS    VSS  sg13_hv_nmos w=2u   l=1u
 * (W 2u, L 6u, about 0.25 V overdrive, so they match far better than the core
 * devices would). The DAC sums 32 + code units into psum. Each switch is an
 * NMOS driven from its pin. With the pin high its source sits just below
-* psum, about 1.2 V under VDD, so its gate-source voltage stays near 1.2 V.
-* With the pin low the leg collapses to VSS and the switch sees none.
+* psw, so its gate-source voltage stays near 1.2 V. With the pin low the leg
+* collapses to VSS and the switch sees none.
 
 * copy of M4, cascoded against supply
 XM5   m5d    pcore  VDD    VDD  sg13_hv_pmos w=20u  l=6u  ng=2
@@ -96,38 +96,47 @@ XM5C  ndac   pcasc  m5d    VDD  sg13_hv_pmos w=20u  l=1u  ng=2
 XMDC  ndac   ncasc  mdd    VSS  sg13_hv_nmos w=8u   l=1u  ng=4
 XMD   mdd    ndac   VSS    VSS  sg13_hv_nmos w=8u   l=6u  ng=4
 
+* Cascode of the four switches. While powered down psum rises to VDD, and a
+* switch whose pin is low would see all of it across its gate.
+XSWC  psum   pcore  psw    VSS  sg13_hv_nmos w=8u   l=0.6u
+
 * fixed part, 32 units, so code 0 gives 0.8 of code 8; cascodes at L 1u
 * only need a low gate-source voltage, they play no part in matching
 XMU9  u9     ndac   VSS    VSS  sg13_hv_nmos w=64u  l=6u  ng=32
 XMC9  psum   ncasc  u9     VSS  sg13_hv_nmos w=64u  l=1u  ng=32
 
 * Open-pin pull-downs, 1 uA copies of M1, so that an open pin reads as 0.
-* Their gate sits at ncore, so none sees the pin's full swing.
-XPD3  TRIM3  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
-XPD2  TRIM2  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
-XPD1  TRIM1  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
-XPD0  TRIM0  ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+* Each sits below a cascode on pcore, because ncore falls to VSS while
+* powered down and a pin held high would then lie across its gate.
+XPD3  pdc3   ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPG3  TRIM3  pcore  pdc3   VSS  sg13_hv_nmos w=4u   l=0.6u
+XPD2  pdc2   ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPG2  TRIM2  pcore  pdc2   VSS  sg13_hv_nmos w=4u   l=0.6u
+XPD1  pdc1   ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPG1  TRIM1  pcore  pdc1   VSS  sg13_hv_nmos w=4u   l=0.6u
+XPD0  pdc0   ncore  VSS    VSS  sg13_hv_nmos w=25u  l=2u  ng=2
+XPG0  TRIM0  pcore  pdc0   VSS  sg13_hv_nmos w=4u   l=0.6u
 
 * bit 3, 8 units; switch L 0.6u because its gate swings rail to rail, and
 * W 4u keeps its triode drop small at 8 uA
 XMU3  u3     ndac   VSS    VSS  sg13_hv_nmos w=16u  l=6u  ng=8
 XMC3  c3     ncasc  u3     VSS  sg13_hv_nmos w=16u  l=1u  ng=8
-XSW3  psum   TRIM3  c3     VSS  sg13_hv_nmos w=4u   l=0.6u
+XSW3  psw    TRIM3  c3     VSS  sg13_hv_nmos w=4u   l=0.6u
 
 * bit 2, 4 units
 XMU2  u2     ndac   VSS    VSS  sg13_hv_nmos w=8u   l=6u  ng=4
 XMC2  c2     ncasc  u2     VSS  sg13_hv_nmos w=8u   l=1u  ng=4
-XSW2  psum   TRIM2  c2     VSS  sg13_hv_nmos w=2u   l=0.6u
+XSW2  psw    TRIM2  c2     VSS  sg13_hv_nmos w=2u   l=0.6u
 
 * bit 1, 2 units
 XMU1  u1     ndac   VSS    VSS  sg13_hv_nmos w=4u   l=6u  ng=2
 XMC1  c1     ncasc  u1     VSS  sg13_hv_nmos w=4u   l=1u  ng=2
-XSW1  psum   TRIM1  c1     VSS  sg13_hv_nmos w=2u   l=0.6u
+XSW1  psw    TRIM1  c1     VSS  sg13_hv_nmos w=2u   l=0.6u
 
 * bit 0, 1 unit
 XMU0  u0     ndac   VSS    VSS  sg13_hv_nmos w=2u   l=6u
 XMC0  c0     ncasc  u0     VSS  sg13_hv_nmos w=2u   l=1u
-XSW0  psum   TRIM0  c0     VSS  sg13_hv_nmos w=2u   l=0.6u
+XSW0  psw    TRIM0  c0     VSS  sg13_hv_nmos w=2u   l=0.6u
 
 * ------------------------------------------------------------------------------
 * Output mirrors
@@ -171,47 +180,51 @@ XMOCC IREFC  ncasc  mocd   VSS  sg13_hv_nmos w=45u  l=1u  ng=5
 * Power-down
 * ------------------------------------------------------------------------------
 * PD reaches no gate. An rhigh divider, which also pulls an open pin to VSS
-* with every current off, gives PDH at 0.85 PD for the NMOS clamps (3.06 V at
-* PD = 3.6 V) and pdlo at 0.25 PD. PDL drives the PMOS clamps: VDD while
-* running, pulled to pdlo while down. That puts 2.25 V to 2.7 V on the PMOS
-* clamps and never more than 3.3 V on any gate, without a rail-to-rail swing.
+* with every current off, gives PDH at 0.8 PD for the NMOS clamps (2.9 V at
+* PD = 3.6 V), pdlo at 0.25 PD and pdbot at 0.15 PD. PDL drives the PMOS
+* clamps: VDD while running, pulled to pdlo while down, which puts about
+* 2.7 V on them at 3.6 V without a rail-to-rail swing. The rhigh heads make a
+* short piece read high, so the lengths give 0.8 as simulated, not as drawn.
 
 * 1 MOhm in 50 kOhm units, 3.6 uA from a pin at 3.6 V
-XRPA  PD     PDH    VSS         rhigh w=0.5u  l=55.2u
-XRPB  PDH    pdlo   VSS         rhigh w=0.5u  l=220.8u
-XRPC  pdlo   VSS    VSS         rhigh w=0.5u  l=92u
+XRPA  PD     PDH    VSS         rhigh w=0.5u  l=73.6u
+XRPB  PDH    pdlo   VSS         rhigh w=0.5u  l=202.4u
+XRPC  pdlo   pdbot  VSS         rhigh w=0.5u  l=36.8u
+XRPD  pdbot  VSS    VSS         rhigh w=0.5u  l=55.2u
 
-* About 0.8 VDD for the cascode gate of the PDL pull-down, a few nA. The body
-* effect of the lower diodes lifts the tap above 3/4 VDD.
-XPT3  ptap   ptap   VDD    VDD  sg13_hv_pmos w=1u   l=50u
-XPT2  ptap2  ptap2  ptap   VDD  sg13_hv_pmos w=1u   l=50u
-XPT1  ptap1  ptap1  ptap2  VDD  sg13_hv_pmos w=1u   l=50u
-XPT0  VSS    VSS    ptap1  VDD  sg13_hv_pmos w=1u   l=50u
+* Trickle sinks, tens of nA while down, so that pcore and pcasc sit 0.3 V or
+* more below VDD. A diode line left at VDD put 3.4 V across XMS4, XMHU and the
+* cascodes whose drains fall to VSS.
+XTK   pcore  pdlo   VSS    VSS  sg13_hv_nmos w=0.5u l=50u
+XTQ   pcasc  pdlo   VSS    VSS  sg13_hv_nmos w=0.5u l=50u
 
 * PDL pulled up by a 1 uA copy of the core once it runs, pulled down to pdlo
-* while PDH is high; the cascode keeps XPN's gate-drain voltage near 2 V
-* while PDL sits at VDD
+* while PDH is high; the cascode on pcore keeps XPN's gate-drain voltage
+* under 2 V while PDL sits at VDD
 XPU   PDL    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
-XPC   PDL    ptap   pdm    VSS  sg13_hv_nmos w=2u   l=1u
+XPC   PDL    pcore  pdm    VSS  sg13_hv_nmos w=2u   l=1u
 XPN   pdm    PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
 
 * Wake-up bypasses of the core's gate filters. PDS follows PDL, but is
-* charged by 0.2 uA into 0.6 pF, so the PMOS bypasses stay on for about 2 us
-* after the core restarts and the filters' caps charge at the diodes' pace.
+* charged by 0.2 uA into 0.6 pF from pdbot, so the PMOS bypasses stay on for
+* 1 us to 3 us after the core restarts and the filters' caps charge at the
+* diodes' pace. From pdlo the window was 0.4 us at ss_cold.
 XPU2  PDS    pcore  VDD    VDD  sg13_hv_pmos w=1u   l=6u
 XCPS  PDS    VSS                cap_cmim     w=20u  l=20u
-XPC2  PDS    ptap   pdm2   VSS  sg13_hv_nmos w=2u   l=1u
-XPN2  pdm2   PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
+XPC2  PDS    pcore  pdm2   VSS  sg13_hv_nmos w=2u   l=1u
+XPN2  pdm2   PDH    pdbot  VSS  sg13_hv_nmos w=2u   l=1u
 
 * WKN, the NMOS bypass gate, one diode below VDD while PDS is low. A wide
 * diode puts XWS's threshold about 0.3 V above that of the PMOS bypasses, so
-* the NMOS bypasses open a little later. Pulled down by 0.2 uA once PDS has
-* risen, and off while down.
+* the NMOS bypasses open a little later. Once PDS has risen, 0.2 uA pulls it
+* down to one diode above VSS, which keeps XWS's gate-drain voltage under
+* 3 V. Held at pdbot while down.
 XWC   wks    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
 XWD   wkd    wkd    wks    VDD  sg13_hv_pmos w=4u   l=1u
 XWS   WKN    PDS    wkd    VDD  sg13_hv_pmos w=2u   l=0.5u
-XWK   WKN    ncore  VSS    VSS  sg13_hv_nmos w=5u   l=2u
-XWP   WKN    PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
+XWN   WKN    WKN    wkl    VSS  sg13_hv_nmos w=1u   l=2u
+XWK   wkl    ncore  VSS    VSS  sg13_hv_nmos w=5u   l=2u
+XWP   WKN    PDH    pdbot  VSS  sg13_hv_nmos w=2u   l=1u
 
 * NMOS clamps, L 1u because PDH swings 3.06 V: core and start-up held, DAC
 * and NMOS master off, and hold kept from floating up under XMHU's leakage
@@ -220,14 +233,5 @@ XKK   kick   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
 XKD   ndac   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
 XKN   nout   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
 XKH   hold   PDH    VSS    VSS  sg13_hv_nmos w=2u   l=1u
-* The output mirrors' gate would drift down behind the cut-off cascode XMTC
-XKS   psum   PDL    VDD    VDD  sg13_hv_pmos w=4u   l=0.5u
-
-* Open trim pins while down: the running pull-downs sit on ncore, so these
-* take over, weakly, from pdlo
-XPE3  TRIM3  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
-XPE2  TRIM2  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
-XPE1  TRIM1  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
-XPE0  TRIM0  pdlo   VSS    VSS  sg13_hv_nmos w=1u   l=4u
 
 .ends bias

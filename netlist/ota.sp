@@ -26,7 +26,9 @@ XCFP   irefpf VDD                  cap_cmim     w=74u    l=46u
 * gates see the output common mode through Cgd, and on the IREFP line that
 * swing reached the top sources and the tail. The 3 pF cap holds the line.
 XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-XMN5C  biasp5 IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
+* XMN5P keeps XMN5C's drain off biasp5, which sits at VDD while powered down
+XMN5P  biasp5 irefpf n5c    VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
+XMN5C  n5c    IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMN5   n5src  replicaf VSS   VSS   sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 
@@ -34,6 +36,11 @@ XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
 XMSA   stack  stack  VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMSB   biaspc biaspc stack  VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
 XMSN   biaspc replicaf VSS   VSS   sg13_hv_nmos w=18.8u  l=0.9u  ng=2
+* trickle of tens of nA, so that biaspc stays 0.3 V or more below VDD while
+* powered down, with XMCP and XMCN's drains at VSS
+XTP2   tp2    tp2    biaspc VDD    sg13_hv_pmos w=1u     l=50u
+XTP1   tp1    tp1    tp2    VDD    sg13_hv_pmos w=1u     l=50u
+XTP0   VSS    VSS    tp1    VDD    sg13_hv_pmos w=1u     l=50u
 
 * ------------------------------------------------------------------------------
 * NMOS bias
@@ -130,7 +137,7 @@ XCCN   foldn  VON                  cap_cmim     w=32.7u  l=32.7u
 * ------------------------------------------------------------------------------
 * Each filtered source gate is clamped to its own rail, because the filter
 * caps would otherwise hold the sources on for microseconds through their
-* diodes' subthreshold tail. PDL swings at most 2.7 V and PDH 3.06 V.
+* diodes' subthreshold tail. PDL swings at most 2.7 V and PDH 2.9 V.
 XKFP   irefpf PDL    VDD    VDD    sg13_hv_pmos w=4u     l=0.5u
 XK5    biasp5 PDL    VDD    VDD    sg13_hv_pmos w=4u     l=0.5u
 XKR    replicaf PDH  VSS    VSS    sg13_hv_nmos w=4u     l=1u
@@ -139,6 +146,9 @@ XKV    VCMC   PDH    VSS    VSS    sg13_hv_nmos w=2u     l=1u
 * feedback network instead of sagging under M4's subthreshold tail
 XKGP   gatep  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=1u
 XKGN   gaten  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=1u
+* the folding nodes, which the tail's leakage would lift to VDD
+XKFA   foldp  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=4u
+XKFB   foldn  PDH    VSS    VSS    sg13_hv_nmos w=1u     l=4u
 * Wake-up bypasses across the filter resistors, on for about 2 us after the
 * clamps release. The PMOS sits in a well of its own on IREFP, because with
 * its bulk on VDD the body effect all but turned it off.
