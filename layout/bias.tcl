@@ -30,7 +30,7 @@ foreach net {
     c3 c2 c1 c0 u9 u3 u2 u1 u0 mdd ndac psum ncasc hdet hold
     ncore m2d nstack pcore kick pcasc m5d
     mnmd mopd mocd nout mtd mobd mond momd
-    IREFP IREFC IREFN VOCM PDH PDL PDS WKN ptap ptap2
+    IREFP IREFC IREFN VOCM PDH PDL PDS WKN pdbot
 } {
     set spine($net) [list $x 0.6]
     set x [expr {$x + 3}]
@@ -48,8 +48,8 @@ load bias
 # spines, which start at the first bundle, and of the bottom pins.
 row n VSS [list \
     [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS] \
-    [rhigh 0.5 55.2 2 PD PDH] [rhigh 0.5 220.8 8 PDH pdlo] \
-    [rhigh 0.5 92 4 pdlo VSS] [cap 20 PDS VSS]]
+    [rhigh 0.5 73.6 4 PD PDH] [rhigh 0.5 202.4 8 PDH pdlo] \
+    [rhigh 0.5 36.8 2 pdlo pdbot] [rhigh 0.5 55.2 2 pdbot VSS] [cap 20 PDS VSS]]
 
 # XRHT one device between dummy strips, because pieces in series left nodes
 # that only resistors reach, which float at the start of an operating point
@@ -59,14 +59,14 @@ row n VSS [list [strips {
     {0.5 144 VSS  VSS  -70 2}
 }]]
 
-# open-pin pull-downs, running and powered down, beside their switches, hold
-# detector and the clamps of hold and ndac
+# open-pin pull-downs under their cascodes beside their switches, the
+# switches' shared cascode, hold detector and the clamps of hold and ndac
 row n VSS [list \
-    [nmos 12.5 2 2 TRIM3 ncore VSS] [nmos 1 4 1 TRIM3 pdlo VSS] [nmos 4 0.6 1 psum TRIM3 c3] \
-    [nmos 12.5 2 2 TRIM2 ncore VSS] [nmos 1 4 1 TRIM2 pdlo VSS] [nmos 2 0.6 1 psum TRIM2 c2] \
-    [nmos 12.5 2 2 TRIM1 ncore VSS] [nmos 1 4 1 TRIM1 pdlo VSS] [nmos 2 0.6 1 psum TRIM1 c1] \
-    [nmos 12.5 2 2 TRIM0 ncore VSS] [nmos 1 4 1 TRIM0 pdlo VSS] [nmos 2 0.6 1 psum TRIM0 c0] \
-    [nmos 1 18 1 ncasc ncasc VSS] [nmos 4 2 1 hdet hdet VSS] \
+    [nmos 12.5 2 2 pdc3 ncore VSS] [nmos 4 0.6 1 TRIM3 pcore pdc3] [nmos 4 0.6 1 psw TRIM3 c3] \
+    [nmos 12.5 2 2 pdc2 ncore VSS] [nmos 4 0.6 1 TRIM2 pcore pdc2] [nmos 2 0.6 1 psw TRIM2 c2] \
+    [nmos 12.5 2 2 pdc1 ncore VSS] [nmos 4 0.6 1 TRIM1 pcore pdc1] [nmos 2 0.6 1 psw TRIM1 c1] \
+    [nmos 12.5 2 2 pdc0 ncore VSS] [nmos 4 0.6 1 TRIM0 pcore pdc0] [nmos 2 0.6 1 psw TRIM0 c0] \
+    [nmos 8 0.6 1 psum pcore psw] [nmos 1 18 1 ncasc ncasc VSS] [nmos 4 2 1 hdet hdet VSS] \
     [nmos 4 2 1 hold hdet VSS] [nmos 2 1 1 ndac hold VSS] \
     [nmos 2 1 1 hold PDH VSS] [nmos 2 1 1 ndac PDH VSS]]
 
@@ -102,12 +102,14 @@ row n VSS [list \
     [nmos 10 1 1 pcore kick ncore] [nmos 10 2 5 kick ncore VSS] \
     [nmos 12.5 2 2 pcasc ncore VSS]]
 
-# clamps of ncore, kick and nout, WKN pull-downs, PDL and PDS pull-downs
-row n VSS [list \
+# clamps of ncore, kick and nout, WKN pull-downs, PDL and PDS pull-downs,
+# trickle sinks of pcore and pcasc
+row_narrow n VSS [list \
     [nmos 2 1 1 ncore PDH VSS] [nmos 2 1 1 kick PDH VSS] [nmos 2 1 1 nout PDH VSS] \
-    [nmos 2.5 2 2 WKN ncore VSS] [nmos 2 1 1 WKN PDH VSS] \
-    [nmos 2 1 1 PDL ptap pdm] [nmos 2 1 1 pdm PDH pdlo] \
-    [nmos 2 1 1 PDS ptap pdm2] [nmos 2 1 1 pdm2 PDH pdlo]]
+    [nmos 2.5 2 2 wkl ncore VSS] [nmos 1 2 1 WKN WKN wkl] [nmos 2 1 1 WKN PDH pdbot] \
+    [nmos 2 1 1 PDL pcore pdm] [nmos 2 1 1 pdm PDH pdlo] \
+    [nmos 2 1 1 PDS pcore pdm2] [nmos 2 1 1 pdm2 PDH pdbot] \
+    [nmos 0.5 50 1 pcore pdlo VSS] [nmos 0.5 50 1 pcasc pdlo VSS]]
 
 # NMOS master (M) and its outputs IREFP (P) and IREFC (C) interdigitated,
 # cascodes above in the same order
@@ -133,15 +135,10 @@ row p VDD [list \
     [pmos 10 1 2 ndac pcasc m5d] [pmos 1 40 1 kickm kickm VDD] \
     [pmos 1 40 1 kick PDH kickm] [pmos 1 12 1 pcasc pcasc VDD]]
 
-# PDL and PDS pull-ups, psum clamp, WKN generator, upper ptap diodes
+# PDL and PDS pull-ups, WKN generator
 row p VDD [list \
-    [pmos 2.5 6 2 PDL pcore VDD] [pmos 2 0.5 2 psum PDL VDD] \
-    [pmos 1 6 1 PDS pcore VDD] [pmos 2.5 6 2 wks pcore VDD] \
-    [pmos 2 1 2 wkd wkd wks] [pmos 2 0.5 1 WKN PDS wkd] \
-    [pmos 1 50 1 ptap ptap VDD] [pmos 1 50 1 ptap2 ptap2 ptap]]
-
-# lower ptap diodes
-row p VDD [list [pmos 1 50 1 ptap1 ptap1 ptap2] [pmos 1 50 1 VSS VSS ptap1]]
+    [pmos 2.5 6 2 PDL pcore VDD] [pmos 1 6 1 PDS pcore VDD] \
+    [pmos 2.5 6 2 wks pcore VDD] [pmos 2 1 2 wkd wkd wks] [pmos 2 0.5 1 WKN PDS wkd]]
 
 # supply-release replica of the ota's input pair, in its own well
 row p hmid [list [pmos 2 0.4 1 hdet VOCM hmid]]
@@ -170,7 +167,7 @@ ports {VDD VSS}
 write_rows {
     "XRTEST, XR1, dummy segments, PD divider, XCPS"
     "XRHT between dummy strips"
-    "trim pull-downs and switches, hold detector, hold and ndac clamps"
+    "trim pull-downs, switches and cascodes, hold detector, hold and ndac clamps"
     "trim DAC units 1"
     "trim DAC cascodes 1"
     "trim DAC units 2"
@@ -180,13 +177,12 @@ write_rows {
     "XM1 : XM2 1"
     "XM1 : XM2 2"
     "stack, start-up, pcasc bias"
-    "clamps, WKN, PDL and PDS pull-downs"
+    "clamps, WKN, PDL and PDS pull-downs, trickle sinks"
     "NMOS master and outputs"
     "NMOS output cascodes"
     "XM3, XM4, XM5, XMB1, XMHT, XMHU"
     "DAC feed cascode, start-up pull-up, pcasc diode"
-    "PDL and PDS pull-ups, psum clamp, WKN generator, ptap diodes 1"
-    "ptap diodes 2"
+    "PDL and PDS pull-ups, WKN generator"
     "supply-release replica XMHP"
     "PMOS output mirror"
     "PMOS output cascodes"

@@ -49,6 +49,9 @@ array set spine {
     gatecm  {40 0.6}
     PDL     {-45 0.6}
     PDS     {-15 0.6}
+    PDH     {-55 0.6}
+    VCMI    {60 0.6}
+    tc1     {55 0.6}
 }
 
 # ------------------------------------------------------------------------------
@@ -90,34 +93,36 @@ row "" "" [list [strips {
     {0.5 144   IREFC  irefcf  -64    8}
 }]]
 
-# M4 mirrored, fixed sinks in common centroid between
+# M4 mirrored, fixed sinks in common centroid between, the clamps of the M4
+# gates mirrored at the ends
 row n VSS [concat \
-    [list [nmos 4.7 0.45 64 VOP gatep VSS]] \
+    [list [nmos 1 1 1 gatep PDH VSS] [nmos 4.7 0.45 64 VOP gatep VSS]] \
     [interleave ABBAABBAABBA [nmos 11 0.9 4 foldp replicaf VSS] [nmos 11 0.9 4 foldn replicaf VSS]] \
-    [list [nmos 4.7 0.45 64 VON gaten VSS]]]
+    [list [nmos 4.7 0.45 64 VON gaten VSS] [nmos 1 1 1 gaten PDH VSS]]]
 
 # cascodes, M4 common-mode load, NMOS bias, CMFB sinks in common centroid,
-# the clamps of the M4 gates mirrored at the ends
+# the clamps of the folding nodes mirrored at the ends
 row n VSS [concat \
-    [list [nmos 1 1 1 gatep PDH VSS] \
+    [list [nmos 1 4 1 foldp PDH VSS] \
         [nmos 10 0.45 30 gatep IREFN foldp] [nmos 4.7 0.45 2 gatep gatecm VSS] \
         [nmos 9.4 0.9 2 biaspc replicaf VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 9.4 0.9 2 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 IREFN n5src] [nmos 9.4 0.9 2 n5src replicaf VSS] \
-        [nmos 4 1 1 replicaf PDH VSS] [nmos 2 1 1 VCMI PDH VSS]] \
+        [nmos 15 0.45 1 biasp5 irefpf n5c] [nmos 15 0.45 1 n5c IREFN n5src] \
+        [nmos 9.4 0.9 2 n5src replicaf VSS]] \
     [interleave ABBAABBAABBAABBAABBAABBAABBA [nmos 9.4 0.7 2 foldp VCMI VSS] [nmos 9.4 0.7 2 foldn VCMI VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 10 0.45 30 gaten IREFN foldn] \
-        [nmos 1 1 1 gaten PDH VSS]]]
+        [nmos 1 4 1 foldn PDH VSS]]]
 
-# CMFB output diodes in common centroid, their cascodes and replica, and the
-# wake-up bypasses of XRDA and the sink gate filter
+# CMFB output diodes in common centroid, their cascodes and replica, the
+# wake-up bypasses of XRDA and the sink gate filter, and the sink gate clamps
 set dummy_n [nmos 13.3 3.6 2 VSS VSS VSS]
 row n VSS [concat \
     [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
         [nmos 15 0.45 8 VCMO cref dioa] $dummy_n] \
     [interleave ABBAABBA [nmos 13.3 3.6 4 dioa gatea VSS] [nmos 13.3 3.6 4 diob dummy VSS]] \
     [list $dummy_n [nmos 15 0.45 8 dummy cref diob] \
-        [nmos 4 1 1 dummy WKN gatea] [nmos 4 1 1 replica WKN replicaf]]]
+        [nmos 4 1 1 dummy WKN gatea] [nmos 4 1 1 replica WKN replicaf] \
+        [nmos 4 1 1 replicaf PDH VSS] [nmos 2 1 1 VCMI PDH VSS]]]
 
 # wake-up bypasses of the source and tail gate filters, each in a well of its
 # own on its reference
@@ -130,27 +135,29 @@ row p VDD [concat \
     [interleave ABBAABBAABBAABBAABBAABBAABBAABBA [pmos 5.5 0.5 4 topp irefpf VDD] [pmos 5.5 0.5 4 topn irefpf VDD]] \
     [list [pmos 10 0.4 20 gaten biaspc topn]]]
 
-# M5 mirrored in two rows, PMOS bias between
+# M5 mirrored in two rows, the cref trickle diodes between. A 50 um diode
+# takes over a quarter of a row, so the five of them fill the middle of these
+# two rows and of the bias row above instead of widening the core.
 row p VDD [list \
-    [pmos 5.5 0.5 76 VOP biasp5 VDD] \
+    [pmos 5.5 0.5 76 VOP biasp5 VDD] [pmos 1 50 1 tc1 tc1 VDD] [pmos 5.5 0.5 76 VON biasp5 VDD]]
+row p VDD [list \
+    [pmos 5.5 0.5 74 VOP biasp5 VDD] [pmos 1 50 1 cref cref tc1] [pmos 5.5 0.5 74 VON biasp5 VDD]]
+
+# PMOS bias, biaspc trickle diodes, clamps of the M5 and tail gates
+row p VDD [list \
     [pmos 5.5 0.5 3 IREFP IREFP VDD] [pmos 5.5 0.5 3 biasp5 biasp5 VDD] \
     [pmos 5.5 0.5 3 stack stack VDD] [pmos 5.5 0.5 3 biaspc biaspc stack] \
-    [pmos 5.5 0.5 76 VON biasp5 VDD]]
-
-# clamps of the M5 and tail gates beside the CMFB diode
-row p VDD [list \
-    [pmos 5.5 0.5 74 VOP biasp5 VDD] \
-    [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref irefcf VDD] \
-    [pmos 4 0.5 1 biasp5 PDL VDD] [pmos 4 0.5 1 irefcf PDL VDD] \
-    [pmos 5.5 0.5 74 VON biasp5 VDD]]
+    [pmos 1 50 1 tp2 tp2 biaspc] [pmos 1 50 1 tp1 tp1 tp2] [pmos 1 50 1 VSS VSS tp1] \
+    [pmos 4 0.5 1 biasp5 PDL VDD] [pmos 4 0.5 1 irefcf PDL VDD]]
 
 # CMFB tails in common centroid
 row p VDD [interleave ABBAABBAABBA [pmos 22 3 4 srca irefcf VDD] [pmos 22 3 4 srcb irefcf VDD]]
 
-# M3 and its gate clamp, CMFB pair in common centroid
+# M3 and its gate clamp, CMFB diode and replica, CMFB pair in common centroid
 set dummy_p [pmos 10 0.4 2 VDD VDD VDD]
 row p VDD [concat \
-    [list [pmos 4 0.5 1 irefpf PDL VDD] [pmos 5.5 0.5 72 tail irefpf VDD] $dummy_p] \
+    [list [pmos 4 0.5 1 irefpf PDL VDD] [pmos 5.5 0.5 72 tail irefpf VDD] \
+        [pmos 11 3 6 IREFC IREFC VDD] [pmos 11 3 6 cref irefcf VDD] $dummy_p] \
     [interleave ABBAABBAABBAABBA [pmos 10 0.4 4 VCMO sense srca] [pmos 10 0.4 4 dummy VOCM srcb]] \
     [list $dummy_p]]
 
@@ -176,16 +183,17 @@ write_rows {
     "Cc, sense caps, M5 gate cap"
     "cascode-gate resistors, CMFB caps"
     "degeneration, load, sense and gate filter resistors"
-    "M4, fixed sinks"
-    "cascodes, common-mode load, NMOS bias, CMFB sinks, M4 gate clamps"
-    "CMFB output diodes, cascodes, replica, wake-up bypasses"
+    "M4, fixed sinks, M4 gate clamps"
+    "cascodes, common-mode load, NMOS bias, CMFB sinks, folding node clamps"
+    "CMFB output diodes, cascodes, replica, wake-up bypasses, sink gate clamps"
     "source gate bypass"
     "tail gate bypass"
     "top cascodes, top sources"
-    "M5, PMOS bias"
-    "M5, CMFB diode and replica, gate clamps"
+    "M5, first cref trickle diode"
+    "M5, second cref trickle diode"
+    "PMOS bias, biaspc trickle diodes, gate clamps"
     "CMFB tails"
-    "M3, gate clamp, CMFB pair"
+    "M3, gate clamp, CMFB diode and replica, CMFB pair"
     "input pair"
     "source and tail gate filter caps"
     "IREFN and sink gate filter caps"

@@ -547,3 +547,70 @@ proc arrange {pattern map} {
     }
     return $specs
 }
+
+# ------------------------------------------------------------------------------
+# Narrow devices
+# ------------------------------------------------------------------------------
+# draw_mos has no room for its straps on a device under 1 um wide. row_narrow
+# leaves such a device a gap in its row and draws it there once the row is
+# done. Each terminal rises from a pad on its own contact column to the net's
+# track in the row's bundle, and a net with no track there gets one above.
+
+proc narrow {spec} { expr {[lindex $spec 0] eq "mos" && [lindex $spec 2] < 1} }
+
+# one finger, drain on the left column and source on the right
+proc draw_narrow {spec cx cy} {
+    lassign $spec - kind w l nf d g s
+    if {$nf != 1} { error "draw_narrow: $nf fingers, one only" }
+    place [mos_cell $kind $w $l 1] $cx $cy
+    load $::top
+    set p [pitch $l]
+    foreach {net x} [list $d [expr {$cx - $p / 2.0}] $s [expr {$cx + $p / 2.0}]] {
+        stack13 $x $cy
+        rise $net $x [expr {$cy - 0.25}]
+    }
+    set yb [expr {$cy + $w / 2.0 + 0.14}]
+    rect m1 [expr {$cx - $l / 2.0}] $yb [expr {$cx + $l / 2.0}] [expr {$yb + 0.5}]
+    stack13 $cx [expr {$yb + 0.25}]
+    rise $g $cx $yb m3 0.4
+}
+
+proc row_narrow {well tie specs} {
+    set plain {}
+    foreach spec $specs {
+        if {[narrow $spec]} { set spec [gap [slot $spec]] }
+        lappend plain $spec
+    }
+    set first [llength $::tracks]
+    row $well $tie $plain
+
+    # narrow devices in their gaps
+    lassign [lindex $::rows end] y0 y1
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set x [expr {-[tcl::mathop::+ {*}[lmap spec $plain {slot $spec}]] / 2.0}]
+    set ::risers {}
+    foreach spec $specs {
+        set sw [slot $spec]
+        if {[narrow $spec]} { draw_narrow $spec [expr {$x + $sw / 2.0}] $cy }
+        set x [expr {$x + $sw}]
+    }
+
+    # risers to the row's tracks, each track stretched to reach its riser
+    set rest {}
+    foreach r $::risers {
+        lassign $r net x y layer rw
+        set t [lsearch -inline -index 0 [lrange $::tracks $first end] $net]
+        if {$t eq ""} {
+            lappend rest $r
+            continue
+        }
+        lassign $t - yc tw x0
+        set xl [expr {$x - $rw / 2.0}]
+        set xr [expr {$x + $rw / 2.0}]
+        rect m3 $xl $y $xr [expr {$yc + $tw / 2.0}]
+        cut via3 $xl [expr {$yc - $tw / 2.0}] $xr [expr {$yc + $tw / 2.0}]
+        rect m4 [expr {min($x0, $xl)}] [expr {$yc - $tw / 2.0}] [expr {max($x0, $xr)}] [expr {$yc + $tw / 2.0}]
+    }
+    set ::risers $rest
+    if {$rest ne ""} { bundle $::ytop }
+}

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 
 MOS_MODELS      = ("sg13_hv_nmos", "sg13_hv_pmos")
-RESISTOR_MODELS = ("rppd",)
+RESISTOR_MODELS = ("rppd", "rhigh")
 LINEAR_MODELS   = ("cap_cmim", "cparasitic")
 GROUND          = ("0", "gnd")
 
@@ -146,7 +146,7 @@ def elements(cells, top, instance, top_nodes):
                 found.append(Element(f"{path}.{name}", model, global_nodes, params))
             elif model in RESISTOR_MODELS:
                 if len(nodes) != 3:
-                    raise NetlistError(f"{name}: an rppd needs three nodes")
+                    raise NetlistError(f"{name}: a resistor needs three nodes")
                 found.append(Element(f"{path}.{name}", model, global_nodes, params))
             elif model in cells:
                 walk(model, f"{path}.{name}", list(global_nodes))
