@@ -88,7 +88,16 @@ meas tran common_at_pulse find common_off at=30u
 meas tran supply_at_pulse find supply_off at=30u
 let last = length(time) - 1
 
-if abs(vcm_error_mv) < 20 & abs(tail_ma / 1.2 - 1) < 0.3 & common_off[last] < 0.02 & supply_off[last] < 0.05 & common_at_pulse < 0.02 & supply_at_pulse < 0.05
+* A fixed code of a crossing run scales the tail by the DAC's 32 + code
+* units against code 8, so the tail is held to that.
+let tail_expected = 1.2
+let fixed_code = @vfixed[dc]
+if fixed_code >= 0
+  let tail_expected = 1.2 * (32 + fixed_code) / 40
+end
+let state_ok = 0
+if abs(vcm_error_mv) < 20 & abs(tail_ma / tail_expected - 1) < 0.3 & common_off[last] < 0.02 & supply_off[last] < 0.05 & common_at_pulse < 0.02 & supply_at_pulse < 0.05
+  let state_ok = 1
   let release_us = 1e6 * (release_common - 20.005e-6)
   if release_supply > release_common
     let release_us = 1e6 * (release_supply - 20.005e-6)
@@ -99,10 +108,10 @@ if abs(vcm_error_mv) < 20 & abs(tail_ma / 1.2 - 1) < 0.3 & common_off[last] < 0.
   end
   print release_us
   print pulse_us
-  echo "state_ok=1"
 else
-  echo "state_ok=0, operating state out of range at the pulse or at the end"
+  echo "operating state out of range at the pulse or at the end, no wake-up figures"
 end
+print state_ok
 .endc
 
 .include benches/lib/stress_gates.inc

@@ -49,7 +49,7 @@ load bias
 row n VSS [list \
     [res 2 15 2 ibout IBTEST VSS] [res 1 59 2 rtop VSS VSS] \
     [rhigh 0.5 73.6 4 PD PDH] [rhigh 0.5 202.4 8 PDH pdlo] \
-    [rhigh 0.5 36.8 2 pdlo pdbot] [rhigh 0.5 55.2 2 pdbot VSS] [cap 20 PDS VSS]]
+    [rhigh 0.5 36.8 2 pdlo pdbot] [rhigh 0.5 55.2 2 pdbot VSS] [cap 14 PDS VSS]]
 
 # XRHT one device between dummy strips, because pieces in series left nodes
 # that only resistors reach, which float at the start of an operating point
@@ -137,7 +137,7 @@ row p VDD [list \
 
 # PDL and PDS pull-ups, WKN generator
 row p VDD [list \
-    [pmos 2.5 6 2 PDL pcore VDD] [pmos 1 6 1 PDS pcore VDD] \
+    [pmos 2.5 6 2 PDL pcore VDD] [pmos 1 12 1 PDS pcore VDD] \
     [pmos 2.5 6 2 wks pcore VDD] [pmos 2 1 2 wkd wkd wks] [pmos 2 0.5 1 WKN PDS wkd]]
 
 # supply-release replica of the ota's input pair, in its own well

@@ -51,7 +51,6 @@ array set spine {
     PDS     {-15 0.6}
     PDH     {-55 0.6}
     VCMI    {60 0.6}
-    tc1     {55 0.6}
 }
 
 # ------------------------------------------------------------------------------
@@ -107,17 +106,18 @@ row n VSS [concat \
         [nmos 10 0.45 30 gatep IREFN foldp] [nmos 4.7 0.45 2 gatep gatecm VSS] \
         [nmos 9.4 0.9 2 biaspc replicaf VSS] [nmos 15 0.45 1 replica IREFN rsrc] \
         [nmos 9.4 0.9 2 rsrc replica VSS] \
-        [nmos 15 0.45 1 biasp5 irefpf n5c] [nmos 15 0.45 1 n5c IREFN n5src] \
+        [nmos 15 0.45 1 biasp5 VDD n5c] [nmos 15 0.45 1 n5c IREFN n5src] \
         [nmos 9.4 0.9 2 n5src replicaf VSS]] \
     [interleave ABBAABBAABBAABBAABBAABBAABBA [nmos 9.4 0.7 2 foldp VCMI VSS] [nmos 9.4 0.7 2 foldn VCMI VSS]] \
     [list [nmos 4.7 0.45 2 gaten gatecm VSS] [nmos 10 0.45 30 gaten IREFN foldn] \
         [nmos 1 4 1 foldn PDH VSS]]]
 
-# CMFB output diodes in common centroid, their cascodes and replica, the
-# wake-up bypasses of XRDA and the sink gate filter, and the sink gate clamps
+# CMFB output diodes in common centroid, their cascodes and replica, the cref
+# clamp, the wake-up bypasses of XRDA and the sink gate filter, and the sink
+# gate clamps
 set dummy_n [nmos 13.3 3.6 2 VSS VSS VSS]
 row n VSS [concat \
-    [list [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
+    [list [nmos 1 1 1 cref PDH WKN] [nmos 15 0.45 1 crep cref csrc] [nmos 4.7 0.45 1 csrc crep VSS] \
         [nmos 15 0.45 8 VCMO cref dioa] $dummy_n] \
     [interleave ABBAABBA [nmos 13.3 3.6 4 dioa gatea VSS] [nmos 13.3 3.6 4 diob dummy VSS]] \
     [list $dummy_n [nmos 15 0.45 8 dummy cref diob] \
@@ -135,13 +135,9 @@ row p VDD [concat \
     [interleave ABBAABBAABBAABBAABBAABBAABBAABBA [pmos 5.5 0.5 4 topp irefpf VDD] [pmos 5.5 0.5 4 topn irefpf VDD]] \
     [list [pmos 10 0.4 20 gaten biaspc topn]]]
 
-# M5 mirrored in two rows, the cref trickle diodes between. A 50 um diode
-# takes over a quarter of a row, so the five of them fill the middle of these
-# two rows and of the bias row above instead of widening the core.
-row p VDD [list \
-    [pmos 5.5 0.5 76 VOP biasp5 VDD] [pmos 1 50 1 tc1 tc1 VDD] [pmos 5.5 0.5 76 VON biasp5 VDD]]
-row p VDD [list \
-    [pmos 5.5 0.5 74 VOP biasp5 VDD] [pmos 1 50 1 cref cref tc1] [pmos 5.5 0.5 74 VON biasp5 VDD]]
+# M5 mirrored in two rows
+row p VDD [list [pmos 5.5 0.5 76 VOP biasp5 VDD] [pmos 5.5 0.5 76 VON biasp5 VDD]]
+row p VDD [list [pmos 5.5 0.5 74 VOP biasp5 VDD] [pmos 5.5 0.5 74 VON biasp5 VDD]]
 
 # PMOS bias, biaspc trickle diodes, clamps of the M5 and tail gates
 row p VDD [list \
@@ -185,12 +181,12 @@ write_rows {
     "degeneration, load, sense and gate filter resistors"
     "M4, fixed sinks, M4 gate clamps"
     "cascodes, common-mode load, NMOS bias, CMFB sinks, folding node clamps"
-    "CMFB output diodes, cascodes, replica, wake-up bypasses, sink gate clamps"
+    "CMFB output diodes, cascodes, replica, cref clamp, wake-up bypasses, sink gate clamps"
     "source gate bypass"
     "tail gate bypass"
     "top cascodes, top sources"
-    "M5, first cref trickle diode"
-    "M5, second cref trickle diode"
+    "M5"
+    "M5"
     "PMOS bias, biaspc trickle diodes, gate clamps"
     "CMFB tails"
     "M3, gate clamp, CMFB diode and replica, CMFB pair"

@@ -206,11 +206,12 @@ XPC   PDL    pcore  pdm    VSS  sg13_hv_nmos w=2u   l=1u
 XPN   pdm    PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
 
 * Wake-up bypasses of the core's gate filters. PDS follows PDL, but is
-* charged by 0.2 uA into 0.6 pF from pdbot, so the PMOS bypasses stay on for
+* charged by 0.1 uA into 0.3 pF from pdbot, so the PMOS bypasses stay on for
 * 1 us to 3 us after the core restarts and the filters' caps charge at the
-* diodes' pace. From pdlo the window was 0.4 us at ss_cold.
-XPU2  PDS    pcore  VDD    VDD  sg13_hv_pmos w=1u   l=6u
-XCPS  PDS    VSS                cap_cmim     w=20u  l=20u
+* diodes' pace. From pdlo the window was 0.4 us at ss_cold, and the charge
+* of a larger cap, dumped into the divider, slowed PDL's fall.
+XPU2  PDS    pcore  VDD    VDD  sg13_hv_pmos w=1u   l=12u
+XCPS  PDS    VSS                cap_cmim     w=14u  l=14u
 XPC2  PDS    pcore  pdm2   VSS  sg13_hv_nmos w=2u   l=1u
 XPN2  pdm2   PDH    pdbot  VSS  sg13_hv_nmos w=2u   l=1u
 

@@ -2,7 +2,7 @@
 * cmfb.sp    common-mode feedback amplifier, resistive sense
 * ------------------------------------------------------------------------------
 
-.subckt cmfb VOP VON VOCM VCMC IREFC PDL PDS WKN VDD VSS
+.subckt cmfb VOP VON VOCM VCMC IREFC PDH PDL PDS WKN VDD VSS
 
 * ------------------------------------------------------------------------------
 * Sense
@@ -62,9 +62,10 @@ XMPB   dummy  VOCM   srcb   VDD    sg13_hv_pmos w=320u   l=0.4u  ng=32
 * matches XMDB at DC, and the common-mode offset stays small.
 
 XMTR   cref   irefcf VDD    VDD    sg13_hv_pmos w=66u    l=3u    ng=6
-* trickle into cref while powered down, so that XMTR's drain stays off VSS
-XTC1   tc1    tc1    VDD    VDD    sg13_hv_pmos w=1u     l=50u
-XTC0   cref   cref   tc1    VDD    sg13_hv_pmos w=1u     l=50u
+* cref held at WKN's level while powered down (pdbot, about 0.5 V), so that
+* XMTR's drain stays off VSS. A diode stack from VDD did the same but cost
+* 2.9 dB of common-mode supply rejection at 10 MHz.
+XKCR   cref   PDH    WKN    VSS    sg13_hv_nmos w=1u     l=1u
 XRCR   cref   crep   VSS           rppd         w=1u     l=28.0u
 XMRC   crep   cref   csrc   VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMR    csrc   crep   VSS    VSS    sg13_hv_nmos w=4.7u   l=0.45u ng=1

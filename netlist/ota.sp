@@ -26,8 +26,10 @@ XCFP   irefpf VDD                  cap_cmim     w=74u    l=46u
 * gates see the output common mode through Cgd, and on the IREFP line that
 * swing reached the top sources and the tail. The 3 pF cap holds the line.
 XMB5   biasp5 biasp5 VDD    VDD    sg13_hv_pmos w=16.5u  l=0.5u  ng=3
-* XMN5P keeps XMN5C's drain off biasp5, which sits at VDD while powered down
-XMN5P  biasp5 irefpf n5c    VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
+* XMN5P keeps XMN5C's drain off biasp5, which sits at VDD while powered down.
+* Its gate is on VDD, so that XMN5C's drain follows the supply as biasp5
+* does; on irefpf it cost 1.3 dB of common-mode supply rejection at 1 MHz.
+XMN5P  biasp5 VDD    n5c    VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMN5C  n5c    IREFN  n5src  VSS    sg13_hv_nmos w=15u    l=0.45u ng=1
 XMN5   n5src  replicaf VSS   VSS   sg13_hv_nmos w=18.8u  l=0.9u  ng=2
 XCDP   VDD    biasp5               cap_cmim     w=45u    l=45u
