@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress disturb offset-shares datasheet clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress disturb pd-cases offset-shares datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -189,6 +189,40 @@ disturb: layout
 	status=$$?; \
 	for run in $(DISTURB_RUNS); do \
 	    set -- $$run; echo "--- $$3"; head -n 1 $(DISTURB_OUT)/$$3.log; \
+	done; \
+	exit $$status
+
+# PD held through the supply ramp and released, then a 1 us PD pulse, with
+# the largest gate voltages of every transistor over the run; production code
+# at the five corners and codes 0 and 15 at 3.6 V, two runs at a time. Every
+# run must report its operating state as met.
+PD_OUT  := build/signoff/pd_cases
+PD_RUNS := \
+	"tt      pd_cases_tt" \
+	"ss_cold pd_cases_ss_cold" \
+	"ss_hot  pd_cases_ss_hot" \
+	"ff_cold pd_cases_ff_cold" \
+	"ff_hot  pd_cases_ff_hot" \
+	"ff_cold pd_cases_ff_cold_code0 trim_fixed=0" \
+	"ff_cold pd_cases_ff_cold_code15 trim_fixed=15" \
+	"ff_hot  pd_cases_ff_hot_code0 trim_fixed=0" \
+	"ff_hot  pd_cases_ff_hot_code15 trim_fixed=15"
+
+pd-cases: layout $(STRESS_INC)
+	@mkdir -p $(PD_OUT)
+	@printf '%s\n' $(PD_RUNS) | xargs -P 2 -I RUN sh -c 'set -- RUN; \
+	    corner=$$1; run=$$2; shift 2; \
+	    at=""; for value in "$$@"; do at="$$at --at $$value"; done; \
+	    signoff sim $(DISTURB) pd_cases --corner $$corner --samples 0 $$at \
+	        -j 1 --out $(PD_OUT)/$$run > $(PD_OUT)/$$run.log 2>&1; \
+	    status=$$?; \
+	    if [ $$status -eq 0 ] && ! grep -q "state_ok=1" $(PD_OUT)/$$run.log; then status=1; fi; \
+	    echo "$$run: exit $$status"; exit $$status'; \
+	status=$$?; \
+	for run in $(PD_RUNS); do \
+	    set -- $$run; echo "--- $$2"; \
+	    grep -h "largest gate voltage\|release_us\|pulse_us\|held_ua\|state_ok" \
+	        $$(find $(PD_OUT)/$$2 -name run.log) | tr "\n" " "; echo; \
 	done; \
 	exit $$status
 

@@ -107,8 +107,8 @@ row n VSS [list \
 row_narrow n VSS [list \
     [nmos 2 1 1 ncore PDH VSS] [nmos 2 1 1 kick PDH VSS] [nmos 2 1 1 nout PDH VSS] \
     [nmos 2.5 2 2 wkl ncore VSS] [nmos 1 2 1 WKN WKN wkl] [nmos 2 1 1 WKN PDH pdbot] \
-    [nmos 2 1 1 PDL pcore pdm] [nmos 2 1 1 pdm PDH pdlo] \
-    [nmos 2 1 1 PDS pcore pdm2] [nmos 2 1 1 pdm2 PDH pdbot] \
+    [nmos 2 1 1 PDL VDD pdm] [nmos 2 1 1 pdm PDH pdlo] \
+    [nmos 2 1 1 PDS VDD pdm2] [nmos 2 1 1 pdm2 PDH pdbot] \
     [nmos 0.5 50 1 pcore pdlo VSS] [nmos 0.5 50 1 pcasc pdlo VSS]]
 
 # NMOS master (M) and its outputs IREFP (P) and IREFC (C) interdigitated,

@@ -199,10 +199,11 @@ XTK   pcore  pdlo   VSS    VSS  sg13_hv_nmos w=0.5u l=50u
 XTQ   pcasc  pdlo   VSS    VSS  sg13_hv_nmos w=0.5u l=50u
 
 * PDL pulled up by a 1 uA copy of the core once it runs, pulled down to pdlo
-* while PDH is high; the cascode on pcore keeps XPN's gate-drain voltage
-* under 2 V while PDL sits at VDD
+* while PDH is high. The cascode's gate is on VDD, which keeps XPN's drain
+* one threshold below VDD while running; on pcore it left PDL high for 0.8 us
+* after PD rose at ss_cold.
 XPU   PDL    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
-XPC   PDL    pcore  pdm    VSS  sg13_hv_nmos w=2u   l=1u
+XPC   PDL    VDD    pdm    VSS  sg13_hv_nmos w=2u   l=1u
 XPN   pdm    PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
 
 * Wake-up bypasses of the core's gate filters. PDS follows PDL, but is
@@ -212,7 +213,7 @@ XPN   pdm    PDH    pdlo   VSS  sg13_hv_nmos w=2u   l=1u
 * of a larger cap, dumped into the divider, slowed PDL's fall.
 XPU2  PDS    pcore  VDD    VDD  sg13_hv_pmos w=1u   l=12u
 XCPS  PDS    VSS                cap_cmim     w=14u  l=14u
-XPC2  PDS    pcore  pdm2   VSS  sg13_hv_nmos w=2u   l=1u
+XPC2  PDS    VDD    pdm2   VSS  sg13_hv_nmos w=2u   l=1u
 XPN2  pdm2   PDH    pdbot  VSS  sg13_hv_nmos w=2u   l=1u
 
 * WKN, the NMOS bypass gate, one diode below VDD while PDS is low. A wide

@@ -1,4 +1,4 @@
-.subckt core VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC VDD VSS
+.subckt core VIP VIN VOP VON VOCM VCMO VCMI IREFP IREFN IREFC PDH PDL PDS WKN VDD VSS
 Xota VIP VIN VOP VON VCMI IREFP IREFN VDD VSS ota
 .ends core
 .subckt ota VIP VIN VOP VON VCMC IREFP IREFN VDD VSS
