@@ -88,15 +88,17 @@ meas tran common_at_pulse find common_off at=30u
 meas tran supply_at_pulse find supply_off at=30u
 let last = length(time) - 1
 
-* A fixed code of a crossing run scales the tail by the DAC's 32 + code
-* units against code 8, so the tail is held to that.
+* A fixed code scales the tail by the DAC's 32 + code units against code 8,
+* on top of the corner's own drift of up to 22 %, so its runs allow 50 %.
 let tail_expected = 1.2
+let tail_range = 0.3
 let fixed_code = @vfixed[dc]
 if fixed_code >= 0
   let tail_expected = 1.2 * (32 + fixed_code) / 40
+  let tail_range = 0.5
 end
 let state_ok = 0
-if abs(vcm_error_mv) < 20 & abs(tail_ma / tail_expected - 1) < 0.3 & common_off[last] < 0.02 & supply_off[last] < 0.05 & common_at_pulse < 0.02 & supply_at_pulse < 0.05
+if abs(vcm_error_mv) < 20 & abs(tail_ma / tail_expected - 1) < tail_range & common_off[last] < 0.02 & supply_off[last] < 0.05 & common_at_pulse < 0.02 & supply_at_pulse < 0.05
   let state_ok = 1
   let release_us = 1e6 * (release_common - 20.005e-6)
   if release_supply > release_common

@@ -1,6 +1,6 @@
 # vanlin
 
-vanlin is a fully differential ADC driver with a gain of -1 for the IF chain of a radio receiver, built in IHP SG13G2 with sg13_hv MOS on a 3.0 V to 3.6 V supply from -40 C to 85 C. It drives 1.6 Vppd at 10 MHz into 2 pF on each output from a 100 Ohm differential source, and holds the output common mode at the VOCM pin. The amplifier is a cascoded two-stage Miller OTA with a PMOS input pair, closed by an rppd feedback network. A resistive-sense CMFB sets the common mode, and a weak-inversion bias generator with start-up and a 4-bit trim from pins sets every current.
+vanlin is a fully differential ADC driver with a gain of -1 for the IF chain of a radio receiver, built in IHP SG13G2 with sg13_hv MOS on a 3.0 V to 3.6 V supply from -40 C to 85 C. It drives 1.6 Vppd at 10 MHz into 2 pF on each output from a 100 Ohm differential source, and holds the output common mode at the VOCM pin. The amplifier is a cascoded two-stage Miller OTA with a PMOS input pair, closed by an rppd feedback network. A resistive-sense CMFB sets the common mode, and a weak-inversion bias generator with start-up and a 4-bit trim from pins sets every current. A PD pin turns every current off.
 
 ## 1 Block diagram
 
@@ -15,9 +15,9 @@ INP --R1--+------------------ R2 || Cf ------------------+
           |      | VCMO, VCMI   joined in vanlin    |      |
           |      +-------------^--------------------+      |
 INN --R1--+------------------ R2 || Cf ------------------+
-                               | IREFP, IREFN, IREFC
-                 bias  weak-inversion core, start-up, trim
-                       <-- TRIM3..TRIM0       --> IBTEST
+                               | IREFP, IREFN, IREFC, PDH, PDL, PDS, WKN
+                 bias  weak-inversion core, start-up, trim, power-down
+                       <-- TRIM3..TRIM0, PD   --> IBTEST
 ```
 
 The blocks are listed in the table below.
@@ -26,8 +26,9 @@ The blocks are listed in the table below.
 |---|---|---|---|
 | ota | `netlist/ota.sp` | in the core | PMOS pair M1, M2 and tail M3, NMOS folded cascode, PMOS cascoded top sources, output M4 with source M5, Cc to the cascode source |
 | cmfb | `netlist/cmfb.sp` | in the core | 2 x 20 kOhm rppd sense with feed-forward caps, degenerated PMOS pair, cascoded output diodes |
+| ota and cmfb, power-down | same files | in the core | clamps of the filtered source gates to their rails, wake-up bypasses across the gate filters, clamps of the folding nodes |
 | core | `netlist/core.sp` | `layout/core.tcl` | ota and cmfb, with the CMFB output (VCMO) and the sink input (VCMI) on separate pins |
-| bias | `netlist/bias.sp` | `layout/bias.tcl` | beta multiplier (K = 8) in weak inversion, start-up, binary trim DAC, cascoded output mirrors |
+| bias | `netlist/bias.sp` | `layout/bias.tcl` | beta multiplier (K = 8) in weak inversion, start-up, binary trim DAC, cascoded output mirrors, and the power-down section: rhigh divider on PD, PDH and PDL for the clamps, PDS and WKN for the wake-up bypasses, trickle sinks |
 | feedback | `netlist/feedback.sp` | `layout/feedback.tcl` | R1 = 950 Ohm and R2 = 1000 Ohm from equal 250 Ohm rppd units, Cf across R2 |
 | vanlin | `netlist/vanlin.sp` | not drawn | the top level |
 
@@ -43,6 +44,7 @@ The top cell `vanlin` has the ports below.
 | OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF on each |
 | VOCM | input | output common-mode reference, 1.2 V to 1.4 V; must be driven, as it has no internal DC path |
 | TRIM3 to TRIM0 | input | static binary bias trim, VSS or VDD levels, pulled to VSS by about 1 uA when open |
+| PD | input | power-down, active high: at VDD level every current is off, at VSS or open vanlin runs; pulled to VSS by 1 MOhm of rhigh, which works with every current off |
 | IBTEST | output | mirrored bias current, 50 uA at the target into a tester at 1.0 V through 2 kOhm, tied to VSS in use |
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 
@@ -112,7 +114,7 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 | `make layout` | draws the core, the bias generator and the feedback network in Magic, extracts them, and writes the merged and split netlists of the core and the merged netlist of the bias generator |
 | `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on every drawn block, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
-| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares`, `make disturb` | runs outside CI, recorded in vanlin runs outside CI |
+| `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares`, `make disturb`, `make pd-cases` | runs outside CI, recorded in vanlin runs outside CI |
 | `python3 -m vanlin.psrr_shares write FOLDER`, then `run FOLDER --corner C` and `table FOLDER --corner C` | each bias line's share of the output common mode per volt of supply, with that line held to its rail in a copy of the extracted netlists |
 | `make datasheet` | reruns the model, hd3, trim, noise and loop benches and draws the plots of the vanlin datasheet into `doc/plots/` |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
@@ -124,7 +126,7 @@ There are five sign-off configurations, listed in the table below. Each block th
 | `signoff/core.toml` | analog | the drawn core (DRC in the kit's deck, LVS in Netgen, extraction), its layout fault, and pm_dm at the five corners |
 | `signoff/bias.toml` | analog | the drawn bias generator and bias_trim at the five corners |
 | `signoff/feedback.toml` | analog | the drawn feedback network and the gain at the five corners |
-| `signoff/vanlin.toml` | models | every row of the specification on the whole circuit, the model, and the two circuit faults |
+| `signoff/vanlin.toml` | models | every row of the specification on the whole circuit, the model, the project's own supply-rejection and power-down rows, and the three circuit faults |
 | `signoff/offsets.toml` | models | the project's own rows on the DC offsets of the outputs, 30 mismatch samples of the whole circuit |
 
 The extracted core and bias generator are simulated with their parallel fingers merged (`vanlin/merge_fingers.py`): fingers between the same nets become one transistor of m equal fingers, named after the schematic transistor, and every extracted capacitor is kept. Benches probe the same device names in the merged netlist and in the schematic, and the feedback network, which has no transistor, is simulated as Magic extracts it. The kit draws the length and width offsets of a MOS instance once, without scaling them by its size, so a merged device carries one such draw where Magic's netlist carries one a finger. The offset rows therefore run on the split netlist of the core, which keeps every finger of Magic's extraction in its order and names it after its schematic transistor, so that its samples equal Magic's own to the printed digit. The rows hd3_mismatch and bias_trim_mismatch stay on the merged netlists, which read their worst samples more pessimistically than Magic's own netlists with the same 8 seeds (HD3 2.4 dB and HD2 2.7 dB worse at tt, the trim error 0.03 % higher, vanlin runs outside CI, section 15). The bias and feedback blocks enter the offset rows as schematics, so signoff prints those rows as met "on the schematic". Their devices carried 0.01 mV or less of the common-mode sigma and 0.16 mV or less of the differential one in the share runs of vanlin runs outside CI, section 13.4.
