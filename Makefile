@@ -5,7 +5,7 @@
 CONFIG  := signoff/vanlin.toml
 PYTHON  ?= python3
 
-.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress disturb pd-cases offset-shares datasheet clean
+.PHONY: all hd3 layout test pytest rules signoff pending ramps pins backpower crossings stress disturb pd-cases wake-hd3 offset-shares datasheet clean
 
 # main job: HD3, gain and power at the typical corner
 all: hd3
@@ -224,6 +224,20 @@ pd-cases: layout $(STRESS_INC)
 	    grep -h "largest gate voltage\|release_us\|pulse_us\|held_ua\|state_ok" \
 	        $$(find $(PD_OUT)/$$2 -name run.log) | tr "\n" " "; echo; \
 	done; \
+	exit $$status
+
+# full-scale tone through a wake-up, HD3 in the record that starts 5 us after
+# PD falls, at the five corners, two runs at a time
+WAKE_OUT := build/signoff/wake_hd3
+
+wake-hd3: layout
+	@mkdir -p $(WAKE_OUT)
+	@printf '%s\n' tt ss_cold ss_hot ff_cold ff_hot | xargs -P 2 -I CORNER sh -c ' \
+	    signoff sim $(DISTURB) wake_hd3 --corner CORNER --samples 0 -j 1 \
+	        --out $(WAKE_OUT)/CORNER > $(WAKE_OUT)/CORNER.log 2>&1; \
+	    status=$$?; echo "CORNER: exit $$status"; exit $$status'; \
+	status=$$?; \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do head -n 1 $(WAKE_OUT)/$$corner.log; done; \
 	exit $$status
 
 # share of each device group in the two offsets under mismatch, 30 samples at

@@ -62,6 +62,10 @@ The top cell ``vanlin`` has the ports below.
      - input
      - static binary bias trim, VSS or VDD levels, pulled to VSS by about
        1 uA when open
+   * - PD
+     - input
+     - power-down, active high: at VDD level every current is off, at VSS
+       or open vanlin runs (section 12)
    * - IBTEST
      - output
      - mirrored bias current, 50 uA at the target into a tester at 1.0 V

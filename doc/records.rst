@@ -5309,3 +5309,140 @@ this design.
 The loops, the VOCM step and the headroom of this design are in section 17.5:
 pm_cm is 76.9 deg or more and a 20 mV VOCM step overshoots by 0.17 % or less
 at the five corners, against the 60 deg and 10 % of the design target.
+
+19 Power-down
+=============
+
+This section records the power-down mode: its circuit, its rows, the PD
+cases outside CI and the gate voltages. The first cut and the steps between
+it and the present design are described in the failure notes on the
+wake-up held back by the gate filters and on the gates of the powered-down
+circuit above 3.3 V. The runs of those steps used copies of the netlists
+under ``build/scratch`` that were not kept.
+
+19.1 Circuit
+------------
+
+PD reaches no gate. An rhigh divider of about 1 MOhm from PD to VSS, which
+also pulls an open pin low with every current off, gives PDH at 0.8 PD,
+pdlo at 0.25 PD and pdbot at 0.15 PD. PDH drives NMOS clamps that hold the
+bias core (ncore), the start-up (kick, and the gate of MS2, which stops its
+standing current), the DAC (ndac), the NMOS master (nout), the supply
+detector's output (hold), and in the core the sink gates (replicaf, VCMC),
+the M4 gates and the folding nodes. PDL is VDD while running and is pulled to
+pdlo while down, and drives PMOS clamps of the filtered gates of M3 and the
+top sources (irefpf), M5 (biasp5) and the CMFB tails (irefcf) to VDD.
+
+Two wake-up signals shorten the settling of the gate filters. PDS follows
+PDL but is charged by 0.1 uA into 0.3 pF from pdbot, and turns on PMOS
+bypasses across the filter resistors of irefpf and irefcf for 1 us to 3 us
+after the bias core restarts. WKN is high while PDS is low and turns on NMOS
+bypasses across the sink gate filter and across XRDA in the CMFB.
+
+While powered down, trickle sinks gated from pdlo (tens of nA) keep pcore and
+pcasc 0.3 V or more below VDD, a PMOS diode stack does the same for biaspc,
+and cref is held at WKN's level, pdbot. The trim switches share a cascode on
+pcore, each open-pin pull-down has a cascode on pcore at its pin, and XMN5P,
+with its gate on VDD, keeps XMN5C's drain off biasp5. These parts keep every
+gate of the powered-down circuit under 3.3 V.
+
+19.2 PD levels
+--------------
+
+A slow ramp of PD, 40 us from VSS to VDD and back (``build/scratch/pd_levels.sp``
+on commit 616ec74, schematic, not kept), turned the supply current under
+10 uA at PD = 1.27 V (tt), 1.41 V (ss_cold) and 1.04 V (ff_hot), and woke the
+circuit (supply current above 1 mA) at PD = 0.55 V, 0.52 V and 0.48 V.
+
+19.3 PD cases
+-------------
+
+``make pd-cases`` ramps the supply and the trim pins in 10 us with PD held at
+the supply, releases PD at 20 us, and pulses it high for 1 us at 30 us. It
+prints the supply current held down after the ramp (mean over 15 us to
+20 us), the wake-up after the release and after the pulse (last excursion of
+the output common mode past 20 mV or of the supply current past 5 %), and
+the largest gate-source and gate-drain voltage of every transistor over the
+whole run. The table below gives the runs on commit 616ec74, every block
+extracted, folders ``build/signoff/pd_cases/RUN``. The two fixed-code runs
+at ff_hot were repeated with the deck of commit 25cc081, which allows a
+fixed code the corner's drift of the tail; the first runs had ended with
+their state out of range and no wake-up figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Held down (uA)
+     - Wake after release (us)
+     - Wake after pulse (us)
+     - Largest gate voltage
+   * - tt
+     - 0.052
+     - 1.99
+     - 1.88
+     - 3.25 V, M5P
+   * - ss_cold
+     - 0.009
+     - 3.52
+     - 3.14
+     - 2.95 V, M5N
+   * - ss_hot
+     - 0.035
+     - 2.83
+     - 2.85
+     - 2.94 V, M5N
+   * - ff_cold
+     - 0.116
+     - 1.46
+     - 1.33
+     - 3.55 V, M5N
+   * - ff_hot
+     - 0.348
+     - 1.37
+     - 1.39
+     - 3.54 V, M5P
+   * - ff_cold, code 0
+     - 0.141
+     - 1.50
+     - 1.37
+     - 3.55 V, M5N
+   * - ff_cold, code 15
+     - 0.077
+     - 1.40
+     - 1.27
+     - 3.55 V, M5P
+   * - ff_hot, code 0
+     - 0.348
+     - 1.39
+     - 1.41
+     - 3.54 V, M5P
+   * - ff_hot, code 15
+     - 0.345
+     - 1.33
+     - 1.36
+     - 3.54 V, M5P
+
+Every run ended in the running state. The largest gate voltage of every run
+at 3.6 V is that of M5 during a wake-up, and lies above the 3.3 V of the
+design rules, as section 19.4 explains.
+
+19.4 Gate voltages
+------------------
+
+In the powered-down state, a 10 us transient that starts powered down with PD
+and VDD at 3.6 V (deck ``build/scratch/down_stress_final.sp`` with the
+generated probes of ``benches/lib/stress_gates.inc``, schematics of commit
+25cc081, ff_cold and ff_hot, codes 0 and 15, not kept) put 3.21 V or less
+across any gate: 3.21 V on XMSN at ff_hot, whose gate sits on replicaf at
+VSS and whose drain sits on biaspc, 0.4 V below VDD, and 3.08 V on XMN5C at
+ff_cold.
+
+During a wake-up the tail and the top sources come up before the sinks, and
+for some tens of nanoseconds the outputs fall towards VSS while M5's gate is
+still near VDD. At 3.6 V this puts up to 3.55 V across M5's gate (section
+19.3). The failure note on the gates of the powered-down circuit above 3.3 V
+gives the three designs tried. One of them, which released M3, the top
+sources and M5 0.5 us after the CMFB, kept the wake-up under 2.7 V, but its
+turn-off took 1.0 us to 1.4 us and it put 3.5 V across the CMFB pair at
+turn-off. The wake-up transient is listed in ``signoff/pending``.
