@@ -517,8 +517,10 @@ def fit_devices(folder, plan, values):
             channel = taylor.fit(offsets, current, FIT_DEGREE, scale)
             if not has_bulk:
                 channel = {term + (0,) if term else term: value for term, value in channel.items()}
+            # The power-down clamps carry picoamperes while running, where the
+            # fit's constant term is set by its residual, so 1 nA is allowed.
             operating = abs(quantity(values, element, "ids"))
-            if abs(abs(channel[()]) - operating) > 1e-4 * operating:
+            if abs(abs(channel[()]) - operating) > max(1e-4 * operating, 1e-9):
                 raise BenchError(f"the copy of {element.name} carries {abs(channel[()]):.6e} A,"
                                  f" the circuit {operating:.6e} A")
 
