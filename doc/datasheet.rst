@@ -779,3 +779,89 @@ including the tone's common-mode ripple, and leaves the tone's amplitude
 within 0.0001 dB. The differential output departs from the tone by 0.30 mV
 at most (``make disturb``, vanlin runs outside CI, section 17.6).
 
+
+12 Power-down
+=============
+
+PD at VDD level turns every current of vanlin off: the bias core, the
+start-up, which is held so that it cannot restart the core, the trim DAC, the
+output mirrors, and so every current of the core and the CMFB. No gate is
+driven from PD directly. An rhigh divider from PD to VSS makes the clamp
+lines, and its 1 MOhm pulls an open pin to VSS with every current off, so an
+open PD reads as "run". While down, the outputs rest at the source's common
+mode through the feedback network, with M4 and M5 off, and an open trim pin
+is held low. Wake-up bypasses across the gate filters of the core let their
+caps charge at the diodes' pace for 1 us to 3 us after PD falls.
+
+The table below gives the power-down figures at the five corners, from the
+powerdown bench of the clean-clone CI run on commit 6fb3cf9 (every block
+extracted). The supply current while down is the mean over the last 4 us of
+an 8 us pulse of PD, the wake-up ends when the output common mode is within
+20 mV of VOCM and the supply current within 5 % of its final value, and each
+figure is the worst of the production code and codes 0 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current while down
+     - Turn-off
+     - Wake-up
+   * - tt
+     - 0.30 uA
+     - 0.38 us
+     - 1.95 us
+   * - ss_cold
+     - 0.16 uA
+     - 0.60 us
+     - 3.38 us
+   * - ss_hot
+     - 0.29 uA
+     - 0.54 us
+     - 2.82 us
+   * - ff_cold
+     - 0.35 uA
+     - 0.29 us
+     - 1.45 us
+   * - ff_hot
+     - 0.50 uA
+     - 0.38 us
+     - 1.41 us
+
+The rows of the project's own hold the supply current while down to 1 uA at
+tt and 10 uA at ff_hot, the wake-up to 5 us and the turn-off to 1 us at every
+corner. The pin and the other cases are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Source
+   * - PD level that turns the circuit off (supply under 10 uA)
+     - 1.04 V (ff_hot) to 1.41 V (ss_cold)
+     - schematic, slow ramp, runs outside CI, section 19.2
+   * - PD level that wakes it (supply above 1 mA)
+     - 0.48 V (ff_hot) to 0.55 V (tt)
+     - schematic, slow ramp, section 19.2
+   * - PD pull-down
+     - 1 MOhm of rhigh, about 3 uA from a pin at 3.3 V
+     - schematic
+   * - PD held high through a 10 us supply ramp, then released
+     - running, wake-up 1.40 us to 3.52 us
+     - extracted, ``make pd-cases``, section 19.3
+   * - PD pulse of 1 us while running
+     - running, wake-up 1.27 us to 3.14 us
+     - extracted, ``make pd-cases``, section 19.3
+   * - HD3 of a full-scale tone, record from 5 us after PD falls
+     - -96.6 dBc (ss_cold) to -109.9 dBc (tt)
+     - schematic, tt, ss_cold and ff_hot, section 19.5
+   * - Largest gate voltage while powered down, 3.6 V
+     - 3.21 V
+     - schematic, section 19.4
+   * - Largest gate voltage during a wake-up, 3.6 V
+     - 3.55 V, M5, above the 3.3 V of the design rules (open)
+     - extracted, ``make pd-cases``, section 19.3
+
+PD should be driven to within 0.3 V of a rail. It may be high while the
+supply ramps up, and the part comes up powered down.

@@ -58,7 +58,7 @@ INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the five corners, and of the project's own rows, as printed by the clean-clone run of `.ci/run` (`make test`, with an empty HOME, beside a copy of the locked files) on commit 01b8fa9, whose circuit is that of commit 782c8e2, after the supply-rejection cure (vanlin runs outside CI, section 17). Every block is drawn, and the source column names the blocks that each row simulates from their extraction (capacitance only). The whole-circuit rows run in `signoff/vanlin.toml` with the core, the bias generator and the feedback network extracted, and the core and the bias generator with their parallel fingers merged. The trim rows run on the extracted bias generator alone. Three rows are held again in the drawn blocks' own configurations, on the same netlists. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 13 at ss, 4 at ff). All five configurations ended in SIGNOFF PASS, their lock checks included, except the macro's, which ends SIGNOFF OPEN on the rows of `signoff/pending`. An earlier clean-clone run on commit 40b074e, without the locked files beside it, printed the same figures.
+The table below gives the worst figure of each row of the specification over the five corners, and of the project's own rows, as printed by the clean-clone run of `.ci/run` (`make test`, with an empty HOME, beside a copy of the locked files) on commit 6fb3cf9, the design with the power-down mode. Every block is drawn, and the source column names the blocks that each row simulates from their extraction (capacitance only). The whole-circuit rows run in `signoff/vanlin.toml` with the core, the bias generator and the feedback network extracted, and the core and the bias generator with their parallel fingers merged. The trim rows run on the extracted bias generator alone. Each corner runs at the trim code that the production procedure picks for it at 27 C and 3.3 V (code 8 at tt, 13 at ss, 4 at ff). The core, bias, feedback and offsets configurations ended in SIGNOFF PASS, lock checks included, and the macro's in SIGNOFF OPEN on the rows of `signoff/pending`. The vanlin configuration ended in SIGNOFF FAIL on two items, both mended in commit f3ff905: the model bench stopped because its copy of a power-down clamp, which carries picoamperes, differed from the circuit by 2 fA, and the planted CMFB fault's patch no longer applied to the redrawn core. The run took 46 minutes, over the 30 minutes of the plan. Many operating points of that run converged only by ngspice's transient fallback, which signoff noted for hd3, startup, loop_dm, loop_cm, noise, psrr and powerdown, and which makes each run slower. A whole run of `.ci/run` on the mended commit was not made.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -66,34 +66,38 @@ The table below gives the worst figure of each row of the specification over the
 | Gain at 10 MHz | -0.2 to 0.2 dB | -0.059 dB | ff_hot | core, bias and feedback extracted |
 | Gain at 10 MHz, drawn feedback network (feedback configuration) | -0.2 to 0.2 dB | -0.059 dB | ff_hot | core, bias and feedback extracted |
 | HD3 at 10 MHz, 1.6 Vppd | -66 dBc or less | -97.0 dBc | ss_cold | core, bias and feedback extracted |
-| HD3 under mismatch, 8 samples | -66 dBc or less | -108.3 dBc | tt, sample 4 | core, bias and feedback extracted, merged netlists |
+| HD3 under mismatch, 8 samples | -66 dBc or less | -108.4 dBc | tt, sample 6 | core, bias and feedback extracted, merged netlists |
 | HD3, stretch | -74 dBc or less | -109.5 dBc | tt | core, bias and feedback extracted |
-| Differential phase margin | 55 deg or more | 66.0 deg | ff_hot | core, bias and feedback extracted |
+| Differential phase margin | 55 deg or more | 65.5 deg | ff_hot | core, bias and feedback extracted |
 | Differential phase margin, drawn core (core configuration) | 55 deg or more | 66.0 deg | ff_hot | core, bias and feedback extracted |
 | Differential gain margin | 6 dB or more | 7.7 dB | ss_hot | core, bias and feedback extracted |
-| Common-mode phase margin | 45 deg or more | 76.9 deg | ff_cold | core, bias and feedback extracted |
-| Common-mode gain margin | 6 dB or more | 16.2 dB | ff_hot | core, bias and feedback extracted |
+| Common-mode phase margin | 45 deg or more | 76.5 deg | ff_cold | core, bias and feedback extracted |
+| Common-mode gain margin | 6 dB or more | 16.3 dB | ff_hot | core, bias and feedback extracted |
 | Output noise, 1 kHz to 20 MHz | 90 uVrms or less | 67.2 uVrms | ss_hot | core, bias and feedback extracted, `.noise` |
-| Bias error after trim, 27 C | 5 % or less | 0.84 % | ss_cold | bias extracted, alone |
+| Bias error after trim, 27 C | 5 % or less | 0.83 % | ss_cold | bias extracted, alone |
 | Bias error after trim, drawn bias generator (bias configuration) | 5 % or less | 0.84 % | ss_cold | bias extracted, alone |
-| Bias error after trim, 8 samples | 5 % or less | 1.18 % | tt, sample 8 | bias extracted, alone, merged netlist |
+| Bias error after trim, 8 samples | 5 % or less | 1.12 % | tt, sample 7 | bias extracted, alone, merged netlist |
 | Bias drift to -40 C and 85 C | reported | -20.3 % | ss_cold | bias extracted, alone |
-| Power at tt | 33 mW or less | 32.2 mW | tt | core, bias and feedback extracted |
-| Start-up from a 10 us ramp | 20 us or less | 16.3 us | ss_hot | core, bias and feedback extracted |
-| Model HD3 against transistors at 10 MHz | 3 dB or less | 1.25 dB | tt | model against core, bias and feedback extracted |
-| Supply rejection of the output common mode at 1 MHz (project's own) | 30 dB or more | 31.2 dB | ff_hot | core, bias and feedback extracted |
-| Supply rejection of the output common mode at 10 MHz (project's own) | 20 dB or more | 27.3 dB | ff_hot | core, bias and feedback extracted |
-| Supply rejection of the differential output at 1 MHz, 8 samples (project's own) | 50 dB or more | 65.4 dB | ff_cold, sample 1 | core, bias and feedback extracted, merged netlists |
+| Power at tt | 33 mW or less | 32.1 mW | tt | core, bias and feedback extracted |
+| Start-up from a 10 us ramp | 20 us or less | 10.8 us | ss_cold | core, bias and feedback extracted |
+| Model HD3 against transistors at 10 MHz | 3 dB or less | no figure, the model bench stopped (mended after the run) | tt | model against core, bias and feedback extracted |
+| Supply rejection of the output common mode at 1 MHz (project's own) | 30 dB or more | 31.6 dB | ff_hot | core, bias and feedback extracted |
+| Supply rejection of the output common mode at 10 MHz (project's own) | 20 dB or more | 27.1 dB | ff_hot | core, bias and feedback extracted |
+| Supply rejection of the differential output at 1 MHz, 8 samples (project's own) | 50 dB or more | 61.1 dB | ff_cold, sample 3 | core, bias and feedback extracted, merged netlists |
+| Supply current with PD high, tt (project's own) | 1 uA or less | 0.30 uA | tt | core, bias and feedback extracted |
+| Supply current with PD high, ff_hot (project's own) | 10 uA or less | 0.50 uA | ff_hot | core, bias and feedback extracted |
+| Wake-up from PD falling, codes 0, 15 and production (project's own) | 5 us or less | 3.38 us | ss_cold | core, bias and feedback extracted |
+| Turn-off from PD rising, to under 10 uA (project's own) | 1 us or less | 0.60 us | ss_cold | core, bias and feedback extracted |
 
 The figures at each corner are given in the table below, from the same run.
 
 | Corner | Code | HD3 (dBc) | pm_dm (deg) | pm_cm (deg) | f_u dm (MHz) | Noise (uVrms) | Start-up (us) | Power (mW) | CM supply rejection 1 MHz / 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | -109.5 | 71.5 | 85.4 | 298 | 59.5 | 13.7 | 32.2 | 32.3 / 27.6 |
-| ss_cold | 13 | -97.0 | 75.7 | 89.9 | 264 | 54.4 | 16.0 | 23.4 | 34.9 / 27.9 |
-| ss_hot | 13 | -112.9 | 74.1 | 91.0 | 280 | 67.2 | 16.3 | 34.5 | 34.5 / 27.9 |
-| ff_cold | 4 | -108.1 | 68.1 | 76.9 | 316 | 50.7 | 11.8 | 28.7 | 33.1 / 29.7 |
-| ff_hot | 4 | -102.2 | 66.0 | 78.9 | 332 | 62.7 | 11.9 | 42.0 | 31.2 / 27.3 |
+| tt | 8 | -109.5 | 71.1 | 85.0 | 298 | 59.5 | 8.8 | 32.1 | 33.2 / 27.4 |
+| ss_cold | 13 | -97.0 | 75.4 | 89.7 | 264 | 54.4 | 10.8 | 23.4 | 35.6 / 27.9 |
+| ss_hot | 13 | -112.9 | 73.7 | 90.7 | 280 | 67.2 | 10.4 | 34.4 | 34.8 / 27.6 |
+| ff_cold | 4 | -107.9 | 67.7 | 76.5 | 316 | 50.7 | 8.1 | 28.7 | 33.4 / 29.6 |
+| ff_hot | 4 | -102.0 | 65.5 | 78.5 | 331 | 62.7 | 7.4 | 41.9 | 31.6 / 27.1 |
 
 Power is a row at tt only. Its 42.0 mW at ff_hot is reported here and gates nothing. Start-up rose from 11.2 us to 16.3 us at the slow corners with the supply-rejection cure, 3.7 us inside the 20 us limit; the cure changed only the gate filters and the line caps, and which filter delays the start-up was not separated. The supply-rejection margin at 1 MHz is thin, 1.2 dB at ff_hot. Signoff noted that some operating points of the trim scan converged only by ngspice's transient fallback: in loop_dm at tt (also in the core configuration), in psrr samples 5 at ss_cold and ss_hot and sample 6 at tt, and in the trim run of offset sample 1 at ss_cold; each of those runs picked the code of its corner or sample as the others did. The failure note on the trim scan's false operating point gives a case where a scan took a wrong point.
 
@@ -101,10 +105,10 @@ The DC accuracy of the outputs is held by two rows of the project's own, in `sig
 
 | Row | Limit | Sigma | Where |
 |---|---|---|---|
-| Output common mode against VOCM | 5 mV or less | 3.32 mV | ss_cold, 30 samples |
-| Differential output offset | 5 mV or less | 3.01 mV | ff_cold, 30 samples |
+| Output common mode against VOCM | 5 mV or less | 2.63 mV | ss_cold, 30 samples |
+| Differential output offset | 5 mV or less | 2.94 mV | ff_cold, 30 samples |
 
-The drawn blocks measure 195.0 um x 667.2 um (core), 171.0 um x 574.6 um (bias generator) and 90.0 um x 99.9 um (feedback network), and their layouts are shown in the vanlin datasheet (section 10). The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power, the crossings of the ranges, the noise by device group, the phasor model against the transistors, the operating-point convergence, the offsets by device group, the merged netlists against Magic's own, the offsets over 90 samples, and the supply rejection with the supply step, the trim code change and the open VOCM) are recorded in vanlin runs outside CI, each with its design and views.
+The drawn blocks measure 199.5 um x 739.2 um (core), 171.0 um x 646.2 um (bias generator) and 90.0 um x 99.9 um (feedback network), and their layouts are shown in the vanlin datasheet (section 10). The runs outside CI (operating point, mismatch headroom, VOCM step, slow ramps, overload, pins, back-power, the crossings of the ranges, the noise by device group, the phasor model against the transistors, the operating-point convergence, the offsets by device group, the merged netlists against Magic's own, the offsets over 90 samples, the supply rejection with the supply step, the trim code change and the open VOCM, and the power-down mode) are recorded in vanlin runs outside CI, each with its design and views.
 
 ## 4 Build and test
 
@@ -139,4 +143,4 @@ The phasor model of HD2, HD3 and output noise is the command bench `model` (`van
 
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`. Every row of the specification, both offset rows and the three supply-rejection rows are met. The power-down mode and the whole macro, the next steps of the plan, are listed there as not built. The trim scan of the benches accepts whatever operating point ngspice returns at each code; one run outside CI took a false point and a wrong code, which is not yet guarded (see the failure note on the trim scan's false operating point). Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. Every row of the specification, both offset rows, the three supply-rejection rows and the four power-down rows are met in the last clean-clone run, except the model agreement, which gave no figure there and is mended after it. The whole macro, the next step of the plan, is listed as not built, and the gate voltage of M5 during a wake-up at 3.6 V (3.55 V against 3.3 V) as not met. The last clean-clone CI run took 46 minutes, over the plan's 30, with many operating points converging only by ngspice's transient fallback; that is not mended. The trim scan of the benches accepts whatever operating point ngspice returns at each code; one run outside CI took a false point and a wrong code, which is not yet guarded (see the failure note on the trim scan's false operating point). Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
