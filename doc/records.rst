@@ -5480,5 +5480,7 @@ at tt, gmin and source stepping failed four times in the trim scan. The cause
 was not found in this session. The model bench stopped at its check that each
 device's copy carries the circuit's current: a power-down clamp carries
 picoamperes, and the fit's constant term differed by 2 fA. The check now
-allows 1 nA; the rerun on commit f3ff905 is recorded in the closing run of
-the next session, as no whole run of ``.ci/run`` was made on it.
+allows 1 nA. On commit f3ff905, ``signoff sim signoff/vanlin.toml model
+--corner tt`` (folder ``build/scratch/model_tt``) read the model's HD3 at
+-108.28 dBc against the transistors' -109.49 dBc, 1.21 dB apart (limit 3 dB).
+No whole run of ``.ci/run`` was made on that commit.

@@ -80,7 +80,7 @@ The table below gives the worst figure of each row of the specification over the
 | Bias drift to -40 C and 85 C | reported | -20.3 % | ss_cold | bias extracted, alone |
 | Power at tt | 33 mW or less | 32.1 mW | tt | core, bias and feedback extracted |
 | Start-up from a 10 us ramp | 20 us or less | 10.8 us | ss_cold | core, bias and feedback extracted |
-| Model HD3 against transistors at 10 MHz | 3 dB or less | no figure, the model bench stopped (mended after the run) | tt | model against core, bias and feedback extracted |
+| Model HD3 against transistors at 10 MHz | 3 dB or less | 1.21 dB (commit f3ff905, `signoff sim`; the CI run gave no figure) | tt | model against core, bias and feedback extracted |
 | Supply rejection of the output common mode at 1 MHz (project's own) | 30 dB or more | 31.6 dB | ff_hot | core, bias and feedback extracted |
 | Supply rejection of the output common mode at 10 MHz (project's own) | 20 dB or more | 27.1 dB | ff_hot | core, bias and feedback extracted |
 | Supply rejection of the differential output at 1 MHz, 8 samples (project's own) | 50 dB or more | 61.1 dB | ff_cold, sample 3 | core, bias and feedback extracted, merged netlists |
