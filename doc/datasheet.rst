@@ -862,6 +862,11 @@ corner. The pin and the other cases are given below.
    * - Largest gate voltage during a wake-up, 3.6 V
      - 3.55 V, M5, above the 3.3 V of the design rules (open)
      - extracted, ``make pd-cases``, section 19.3
+   * - Largest gate voltage while running, 3.6 V
+     - XWS in the bias generator, gate to drain: almost VDD, above the 3.3 V
+       of the design rules at the fast corners (open)
+     - no figure from the project's runs; PDS at VDD holds XWS off, and
+       only leakage sets WKN, its drain, well below a diode drop
 
 PD should be driven to within 0.3 V of a rail. It may be high while the
 supply ramps up, and the part comes up powered down.

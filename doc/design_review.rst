@@ -13,7 +13,7 @@ The plan was reviewed before design work by reading it against the
 specification and working concrete cases by hand. A second reading added
 DR11 to DR13. DR14 to DR20 were found by simulating and reading the first
 transistor cut, DR21 to DR26 by reading and simulating the drawn core and
-the model, and DR27 to DR31 by reading and simulating the three drawn blocks
+the model, and DR27 to DR32 by reading and simulating the three drawn blocks
 together. The table below keeps each failing case, its severity, the fix
 that the design carries, and the test or run that covers it.
 
@@ -343,3 +343,10 @@ that the design carries, and the test or run that covers it.
        present design, against 4.39 mV to 5.17 mV before.
      - vanlin runs outside CI, sections 16 and 18, and the rows
        vcm_error_sigma and offset_sigma (offsets configuration).
+   * - DR32
+     - At 3.6 V, while running, XWS's gate sits almost VDD above its drain,
+       over the 3.3 V rule at the fast corners; the documents named only
+       M5's wake-up.
+     - medium-high
+     - None; stated as open.
+     - Not covered by a run.

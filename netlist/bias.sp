@@ -218,9 +218,11 @@ XPN2  pdm2   PDH    pdbot  VSS  sg13_hv_nmos w=2u   l=1u
 
 * WKN, the NMOS bypass gate, one diode below VDD while PDS is low. A wide
 * diode puts XWS's threshold about 0.3 V above that of the PMOS bypasses, so
-* the NMOS bypasses open a little later. Once PDS has risen, 0.2 uA pulls it
-* down to one diode above VSS, which keeps XWS's gate-drain voltage under
-* 3 V. Held at pdbot while down.
+* the NMOS bypasses open a little later. Once PDS has risen XWS is off, and
+* XWK pulls WKN down through the diode XWN, which then passes only leakage,
+* to a level well below a diode drop. XWS's gate then sits almost VDD above
+* its drain, above the 3.3 V of the design rules at the fast corners at 3.6 V
+* (open). Held at pdbot while down.
 XWC   wks    pcore  VDD    VDD  sg13_hv_pmos w=5u   l=6u
 XWD   wkd    wkd    wks    VDD  sg13_hv_pmos w=4u   l=1u
 XWS   WKN    PDS    wkd    VDD  sg13_hv_pmos w=2u   l=0.5u

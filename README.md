@@ -52,7 +52,7 @@ TRIM3 to TRIM0 and IBTEST must stay within VSS - 0.3 V and VDD + 0.3 V, so the t
 
 VOCM must be driven by a source of 1.2 V to 1.4 V whenever VDD is up. Left open at tt, the pin rose to 2.37 V as the supply ramped, the bias generator's supply detector, whose threshold follows VOCM, held every bias current off, and both outputs sat at the source's common mode with no gain. With only 100 nF on the pin, it stayed at 0 V and the loop pulled both outputs to 34 mV (`make disturb`, every block extracted, vanlin runs outside CI, section 17.8). The trim code is meant to be set before or with the supply; changed by one code while running, it moves the output common mode by 7.1 mV at most (section 17.7).
 
-PD is active high. At VDD level it turns every current off: the bias core, the start-up, the trim DAC, the output mirrors and so every current of the core and the CMFB. The outputs then rest at the source's common mode through the feedback network. Held at VSS or left open it lets vanlin run, because 1 MOhm of rhigh pulls it to VSS with every current off (about 3 uA from a pin at 3.3 V). PD may be high while the supply ramps up. In slow ramps of the schematic the circuit turned off with PD above 1.04 V to 1.41 V and woke with PD below 0.48 V to 0.55 V (vanlin runs outside CI, section 19.2), so PD should be driven to within 0.3 V of a rail. Its supply current while down, wake-up and turn-off are rows of the project's own (section 3). At 3.6 V, M5's gate sees up to 3.55 V for some tens of nanoseconds during a wake-up, above the 3.3 V of the design rules, which stays listed in `signoff/pending`.
+PD is active high. At VDD level it turns every current off: the bias core, the start-up, the trim DAC, the output mirrors and so every current of the core and the CMFB. The outputs then rest at the source's common mode through the feedback network. Held at VSS or left open it lets vanlin run, because 1 MOhm of rhigh pulls it to VSS with every current off (about 3 uA from a pin at 3.3 V). PD may be high while the supply ramps up. In slow ramps of the schematic the circuit turned off with PD above 1.04 V to 1.41 V and woke with PD below 0.48 V to 0.55 V (vanlin runs outside CI, section 19.2), so PD should be driven to within 0.3 V of a rail. Its supply current while down, wake-up and turn-off are rows of the project's own (section 3). At 3.6 V, M5's gate sees up to 3.55 V for some tens of nanoseconds during a wake-up, above the 3.3 V of the design rules. While vanlin runs at 3.6 V, XWS in the bias generator holds its gate almost VDD above its drain, above the 3.3 V of the design rules at the fast corners. Both stay listed in `signoff/pending`.
 
 INP, INN and VOCM may be driven while VDD is off. With VDD held at 0 V, a source at a common mode of 1.4 V pushes up to 1.10 mA into the inputs, which reaches the VDD rail through the output stage, and VOCM draws less than 1 nA. With VDD left open into 10 kOhm, the rail rises to 1.04 V and the source supplies up to 112 uA. A tester that holds IBTEST at 1.0 V against an unpowered part drives up to 180 uA through the 2 kOhm series resistor. These are the worst figures of tt, ff_hot and ss_cold from `make backpower`, with every block extracted (vanlin runs outside CI, section 14.3).
 
@@ -143,4 +143,4 @@ The phasor model of HD2, HD3 and output noise is the command bench `model` (`van
 
 ## 5 Open items
 
-The rows and parts that are not met or not built yet are listed in `signoff/pending`. Every row of the specification, both offset rows, the three supply-rejection rows and the four power-down rows are met in the last clean-clone run, except the model agreement, which gave no figure there and is mended after it. The whole macro, the next step of the plan, is listed as not built, and the gate voltage of M5 during a wake-up at 3.6 V (3.55 V against 3.3 V) as not met. The last clean-clone CI run took 46 minutes, over the plan's 30, with many operating points converging only by ngspice's transient fallback; that is not mended. The trim scan of the benches accepts whatever operating point ngspice returns at each code; one run outside CI took a false point and a wrong code, which is not yet guarded (see the failure note on the trim scan's false operating point). Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
+The rows and parts that are not met or not built yet are listed in `signoff/pending`. Every row of the specification, both offset rows, the three supply-rejection rows and the four power-down rows are met in the last clean-clone run, except the model agreement, which gave no figure there and is mended after it. The whole macro, the next step of the plan, is listed as not built, and two gate voltages at 3.6 V as not met: M5's during a wake-up (3.55 V against 3.3 V), and, while vanlin runs, XWS's in the bias generator, which holds its gate almost VDD above its drain, above the 3.3 V of the design rules at the fast corners. The last clean-clone CI run took 46 minutes, over the plan's 30, with many operating points converging only by ngspice's transient fallback; that is not mended. The trim scan of the benches accepts whatever operating point ngspice returns at each code; one run outside CI took a false point and a wrong code, which is not yet guarded (see the failure note on the trim scan's false operating point). Design failures met so far are kept as short notes under `doc/failures/`, and the review findings with their coverage in vanlin design review findings.
