@@ -16,7 +16,7 @@ feedback network were drawn, and have not been rerun since, except where
 section 14 gives a run of the present design. Section 9 keeps the records of
 the first cut, which are schematic with estimated wire loads and predate the
 changes of DR14 to DR20. Section 11 compares the phasor model with the
-transistors, and its model figures are marked as such. Sections 12 to 18 name
+transistors, and its model figures are marked as such. Sections 12 to 20 name
 their design and views. Section 16 redrew the core for the offsets' margin
 after sections 13 to 15 were made, and gives the rows of the specification on
 the redrawn core. Section 17 records the supply-rejection cure, which added
@@ -5484,3 +5484,31 @@ allows 1 nA. On commit f3ff905, ``signoff sim signoff/vanlin.toml model
 --corner tt`` (folder ``build/scratch/model_tt``) read the model's HD3 at
 -108.28 dBc against the transistors' -109.49 dBc, 1.21 dB apart (limit 3 dB).
 No whole run of ``.ci/run`` was made on that commit.
+
+
+20 Wide-metal spacing of the straps
+===================================
+
+A check of Mn.e made outside this project on the layout of commit e27d84a
+found 125 gaps between Metal2 lines wider than 0.39 um closer than 0.24 um in
+the bias generator and one in the core: the drain and source straps of the
+2 um fingers, 0.82 um wide and 0.22 um apart. The kit's Metal1 and Metaln
+tables (``run_drc.py --table=metal1 --table=metaln`` on that GDS) reported
+none, nor did ``vanlin.layout_rules``; both ran the separation with KLayout's
+shielding on, which hides a wide line from a second wide line beside it. The
+passes of the wide-metal rules recorded in the sections above were read with
+that measure. The failure note on the wide-metal spacing of the drain and
+source straps gives the cause and the fix.
+
+On the fixed layout, run in the working tree of this change:
+``python3 -m vanlin.layout_rules`` passes on the core, the bias generator and
+the feedback network (LU.b and every wide-metal rule, the separation
+unshielded; on the GDS of e27d84a it reads the 125 and the one gaps), and
+``signoff run signoff/bias.toml --only drc,lvs,pex`` and the same on
+``signoff/core.toml`` pass DRC, LVS and extraction. ``signoff sim
+signoff/bias.toml hd3 --corner tt`` (folder ``build/scratch/strap_hd3_tt``,
+every block extracted) read HD3 -109.49 dBc, HD2 -110.22 dBc, gain -0.02 dB
+and 32.141 mW at trim code 8, the HD3 of the model bench's transistor run on
+commit f3ff905 to the printed digit. No other bench was run on the fixed
+layout outside CI.
+

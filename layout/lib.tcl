@@ -170,10 +170,12 @@ proc draw_mos {spec cx cy sw} {
 
     # drain strap above the centre, source strap below. Under 2.5 um the
     # straps stay within the contacts' Metal1, which ends 0.07 inside the
-    # diffusion, to keep clear of the gate bar (M1.b, M2.b, V1.c).
+    # diffusion, to keep clear of the gate bar (M1.b, M2.b, V1.c). Straps
+    # wider than 0.39 stand 0.24 apart (M2.e); narrower ones 0.22, so that
+    # a 1 um finger keeps the 0.2 um of Via1 that Magic needs for a cut.
     if {$w < 2.5} {
-        set lo 0.11
         set hi [expr {$w / 2.0 - 0.07}]
+        set lo [expr {$hi - 0.11 > 0.39 ? 0.12 : 0.11}]
     } else {
         set lo 0.25
         set hi 1.05

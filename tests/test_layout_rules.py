@@ -52,6 +52,14 @@ def test_latchup_marks_the_far_end(tmp_path):
     assert 20.0 <= x_um <= 21.0
 
 
+def test_two_wide_lines_count_one_gap(tmp_path):
+    path = cases.draw("m2_two_wide_fail", tmp_path / "straps.gds")
+    findings, _ = layout_rules.check(path)
+    counts = {finding.rule: finding.count for finding in findings}
+    assert counts["M2.e"] == 1
+    assert sum(counts.values()) == 1
+
+
 def test_latchup_without_ties_fails(tmp_path):
     path = tmp_path / "bare.gds"
     layout = db.Layout()

@@ -10,7 +10,10 @@ a tie and runs away from it passes there and fails here.
 
 The wide-metal rules (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) take the space between
 any line and a part of a line that is wider than the rule's width, where the
-two run side by side for more than the rule's run length.
+two run side by side for more than the rule's run length. The kit's deck runs
+the same separation with shielding on, so a wide line's own edge hides it
+from a second wide line beside it: two 0.82 um Metal2 lines 0.22 um apart
+pass there and fail here.
 """
 
 import argparse
@@ -163,16 +166,20 @@ def wide_spacing(layout, cell, rule):
     # wider than the rule's width.
     wide = metal.sized(-half).sized(half) & metal
     run = int(round(rule.run_um / dbu)) + 1
+
+    # Unshielded: every wide part lies on its own line's edge, and with
+    # shielding that edge would hide the line from a wide part beside it.
     pairs = metal.separation_check(
         wide, int(round(rule.space_um / dbu)), False, db.Metrics.Euclidian,
-        None, run, None)
-    where = []
-    for pair in pairs.each():
-        box = pair.bbox()
-        where.append((round(box.left * dbu, 3), round(box.bottom * dbu, 3)))
-        if len(where) == 5:
-            break
-    return Finding(rule.name, pairs.count(), where)
+        None, run, None, False)
+
+    # Two wide lines give each gap twice, once from either side; a gap is
+    # counted once, by the box of its pair of edges.
+    gaps = sorted({(box.left, box.bottom, box.right, box.top)
+                   for box in (pair.bbox() for pair in pairs.each())})
+    where = [(round(left * dbu, 3), round(bottom * dbu, 3))
+             for left, bottom, _, _ in gaps[:5]]
+    return Finding(rule.name, len(gaps), where)
 
 
 # ------------------------------------------------------------------------------

@@ -14,4 +14,4 @@ The row procedures drew the Metal2 drain and source straps and their Via1 cuts a
 3 Fix
 -----
 
-Under 2.5 um of finger width, the straps now run from 0.11 um off the centre to 0.07 um inside the diffusion edge, which is where the contacts' Metal1 ends, and the cuts and riser vias follow them. Wider devices keep the old straps, so the core's GDS did not change (no layer differs). The bias generator then passed DRC with no errors, and LVS matched.
+Under 2.5 um of finger width, the straps now run from 0.11 um off the centre to 0.07 um inside the diffusion edge, which is where the contacts' Metal1 ends, and the cuts and riser vias follow them. Wider devices keep the old straps, so the core's GDS did not change (no layer differs). The bias generator then passed DRC with no errors, and LVS matched. Straps wider than 0.39 um now start 0.12 um off the centre instead, as the failure note on the wide-metal spacing of the drain and source straps explains.

@@ -23,7 +23,8 @@ def tie(x, y):
 
 
 def pair(layer, wide, narrow, space, run):
-    """A line of width wide and a 0.2 um wide line beside it, over run."""
+    """A line of width wide and one of width narrow (0.2 um at least) beside
+    it, over run."""
     return [(layer, (0, 0, run, wide)),
             (layer, (0, wide + space, run, wide + space + max(narrow, 0.2)))]
 
@@ -42,6 +43,10 @@ CASES = {
     "m1_edge_pass": pair(METAL1, 0.3, 0.2, 0.20, 5) +
                     [(METAL1, (20, 0, 20.9, 0.5)), (METAL1, (20, 0.7, 20.9, 0.9))],
 
+    # two wide lines, as the 0.82 um drain and source straps of a 2 um finger
+    "m2_two_wide_pass": pair(METAL2, 0.82, 0.82, 0.24, 6.68),
+    "m2_two_wide_fail": pair(METAL2, 0.82, 0.82, 0.22, 6.68),
+
     "m3_wide_pass": pair(METAL3, 0.5, 0.2, 0.24, 5),
     "m3_wide_fail": pair(METAL3, 0.5, 0.2, 0.23, 5),
 
@@ -55,6 +60,7 @@ CASES = {
 FAILS = {
     "latchup_fail":  "LU.b",
     "m1_wide_fail":  "M1.e",
+    "m2_two_wide_fail": "M2.e",
     "m3_wide_fail":  "M3.e",
     "m2_bus_fail":   "M2.f",
     "tm2_wide_fail": "TM2.bR",

@@ -118,7 +118,7 @@ The project needs the `signoff` command, which is the project's sign-off tool, t
 |---|---|
 | `make` | runs the hd3 bench at tt and prints HD3, gain and power |
 | `make layout` | draws the core, the bias generator and the feedback network in Magic, extracts them, and writes the merged and split netlists of the core and the merged netlist of the bias generator |
-| `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on every drawn block, runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the Python tests, measures LU.b and the wide-metal spacing on every drawn block (both read more strictly than the kit's deck reads them), runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/vanlin.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make ramps`, `make pins`, `make backpower`, `make stress`, `make crossings`, `make offset-shares`, `make disturb`, `make pd-cases` | runs outside CI, recorded in vanlin runs outside CI |
 | `python3 -m vanlin.psrr_shares write FOLDER`, then `run FOLDER --corner C` and `table FOLDER --corner C` | each bias line's share of the output common mode per volt of supply, with that line held to its rail in a copy of the extracted netlists |
